@@ -143,3 +143,107 @@ Findings of the second review
      - ``top`` bench checks each frame's firing slots against the mask that the logic drove, and
        compares the logic's counted pairs and ZCD2 events with those that the held replica
        values give, as decision errors.
+
+Findings of the review of the first cut
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The four code-64 delays lay 6 to 60 ps apart in the mismatch samples, about 12 ps sigma
+       per channel, because each starving sink copied a single 1.2 by 1 um diode 1:44.
+     - serious
+     - A starving bias matched within about 1% sigma, from a larger diode at a smaller ratio.
+     - ``trim`` bench ``mid_spread_ps`` in every mismatch sample. The model's d0 draws are
+       pending with the model.
+   * - C2
+     - The bias settled for 140 ns after any disturbance and about 0.5 us after power-up.
+     - serious
+     - A stiffer diode with less decoupling, so the bias recovers from the sink switch's kick
+       within 20 ns.
+     - ``trim`` bench steps (no slow ripple) and the ``top`` bench reading its first code within
+       its shortened settling prefix.
+   * - C3
+     - Tracking started from a current-charged node, after the phase had fallen at ss, -40 C, and
+       gave a -29.3 dBc image spur at ss, 85 C.
+     - serious
+     - Tracking of channel j starts a gate delay after channel j-2's own sampling edge, taken from
+       its ``cks`` inside the array.
+     - ``trim`` bench ``track_margin_ps`` at every corner and sample, ``th`` bench
+       ``image_spur_dbc``.
+   * - C4
+     - Channel 2's comparator enable flop sampled the counter's decode 1 ns after ck1 rose, and
+       the slow corners gave 9 and 16 decision errors.
+     - serious
+     - The enable path in ``seq`` is retimed so that every enable is stable at least 200 ps
+       around its fire pulse at every corner and code.
+     - ``top`` bench ``decision_errors`` at every corner, with codes that span the range.
+   * - C5
+     - A straight line through two codes mispredicted the final codes, 7.01 ps at ss, -40 C.
+     - serious
+     - The search confirms the predicted codes with a third point and corrects once.
+     - ``top`` bench ``spacing_error_ps`` at every corner.
+   * - C6
+     - At the top bench's tolerances the delays erred by up to 3 ps against a fine run.
+     - serious
+     - The bench's settings are checked once against a fine run at tt.
+     - ``make top-accuracy``, its result in the design notes.
+   * - C7
+     - The vpp bank unit comes out of signoff's flattened extraction as wiring and fails LVS.
+     - serious
+     - MOS gate capacitors, one area-scaled device a bit, each plate driven by its own inverter.
+     - ``signoff/dlyarray.toml`` LVS, and the planted fault ``bank_bit6_short``.
+   * - C8
+     - CI took 70 to 106 minutes before the array, model, cal and flow existed.
+     - serious
+     - A CPU budget a bench, the longest benches listed first, shorter settling prefixes.
+     - The README's CPU table of the final whole CI run.
+   * - C9
+     - The buffer's jitter estimate was 0.6 to 0.9 ps rms against 0.3 ps.
+     - moderate
+     - Estimated again from ``.noise`` on the new buffer.
+     - ``make sizing`` jitter tables (``build/sizing/jitter_CORNER.csv``), not yet read again.
+
+Findings of the review of the revised plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - 508 MOS bank units would spend the whole trim budget.
+     - serious
+     - One area-scaled capacitor device a bit, seven a channel.
+     - The ``trim`` bench's ``cpu_s`` and the README's CPU table.
+   * - V2
+     - A decision run at code 64 cannot catch a comparator gate that slips at code 34, and
+       ``glitch_ps`` gated nothing.
+     - serious
+     - The decision run takes fixed codes that span the range, and ``glitch_ps`` has a row of
+       the project's own, at most 3 ps.
+     - ``top`` bench ``decision_errors`` and the ``glitch`` row of ``signoff/mudsit.toml``.
+   * - V3
+     - With the vpp unit's conversion the worst channel needed 65 to 68 of its 64 steps.
+     - moderate
+     - The layout row at 1 fF, the step near 1.15 ps at tt, the range at least 50 ps at ff.
+     - ``signoff/dlyarray.toml`` trunk row and the ``trim`` range rows.
+   * - V4
+     - Clocked 2 ns from the trimmed edge, the comparator could still be regenerating when its
+       replica tracks again.
+     - serious
+     - The comparator fires a fixed delay after its own trimmed ``cks`` and must decide before
+       its replica tracks again.
+     - ``top`` bench ``decision_errors`` at every corner.
