@@ -1,14 +1,15 @@
-# MUDSIT: sizing tables, logic builds and tests
+# MUDSIT: sizing tables, logic builds, layout and tests
 PYTHON ?= python3
 BUILD := build
 
 .PHONY: all test sizing clean
 
-all: sizing rtl
+all: sizing rtl layout
 
 include sizing/gmid.mk
 include sizing/delay.mk
 include rtl/rtl.mk
+include layout/layout.mk
 
 sizing: sizing-gmid sizing-delay
 

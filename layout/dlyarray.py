@@ -1,0 +1,353 @@
+"""Delay array layout: the four buffers interleaved device by device in one row."""
+
+import argparse
+import math
+import sys
+
+import gdstk
+
+# SKY130 layers
+NWELL, DIFF, TAP, POLY = (64, 20), (65, 20), (65, 44), (66, 20)
+LICON, NPC, NSDM, PSDM = (66, 44), (95, 20), (93, 44), (94, 20)
+LI, MCON, MET1, VIA1 = (67, 20), (67, 44), (68, 20), (68, 44)
+MET2, VIA2, MET3 = (69, 20), (69, 44), (70, 20)
+VIA3, MET4 = (70, 44), (71, 20)
+MET2_LABEL, BOUNDARY = (69, 5), (235, 4)
+
+MOS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
+
+# Device column
+SD = 0.31                # source or drain strip, licon and 0.07 to the gate
+GATE_X = 0.4             # gate contact column
+DIFF_X = GATE_X + 0.5    # licon on poly to diffusion, 0.19 at least
+BUS_GAP = 0.2            # diffusion to gate bus
+BUS = 0.33               # gate bus height
+TAP_TOP = -0.4           # tap below the diffusion
+TAP_SIZE = 0.41
+COLUMN_GAP = 0.6         # body column to the next column
+MAX_FINGER = 4.0         # wider fingers are split, and LVS merges them again
+
+# Wiring
+RISER = 0.26             # metal 1 riser, 0.055 around a via
+TRACK = 0.3              # metal 2 track
+PITCH = 0.6
+BLOCK_PITCH = 0.8        # trunk block
+JOG = 1.0                # metal 3 jog pitch
+STRAP = 0.4              # metal 3 strap and jog; pads 0.5 for the area rule
+
+
+def snap(v):
+    return round(v / 0.005) * 0.005
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, size):
+    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+# Netlist
+
+def read_subcircuits(path):
+    """Subcircuits as {name: (ports, [(instance, nodes, model, params)])}."""
+    lines = []
+    with open(path) as handle:
+        for raw in handle:
+            text = raw.split("$")[0].rstrip()
+            if not text.strip() or text.lstrip().startswith("*"):
+                continue
+            if text.lstrip().startswith("+"):
+                if not lines:
+                    raise ValueError(f"{path}: continuation before any line")
+                lines[-1] += " " + text.lstrip()[1:]
+            else:
+                lines.append(text.strip())
+    subcircuits, current = {}, None
+    for line in lines:
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt":
+            current = words[1]
+            subcircuits[current] = (words[2:], [])
+        elif key == ".ends":
+            current = None
+        elif current is not None:
+            if not key.startswith("x"):
+                raise ValueError(f"{path}: element {words[0]} is not a subcircuit or device")
+            nodes = [w for w in words[1:] if "=" not in w]
+            params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+            subcircuits[current][1].append((words[0], nodes[:-1], nodes[-1], params))
+    return subcircuits
+
+
+def flatten(subcircuits, top):
+    """Devices of top as (group, channel, kind, d, g, s, b, w, l, fingers)."""
+    devices = []
+
+    def walk(name, mapping, path, group):
+        ports, elements = subcircuits[name]
+        for instance, nodes, model, params in elements:
+            nets = [mapping.get(n, path + n) for n in nodes]
+            if model in subcircuits:
+                if len(nodes) != len(subcircuits[model][0]):
+                    raise ValueError(f"{instance}: {len(nodes)} nodes for {model}")
+                inner = dict(zip(subcircuits[model][0], nets))
+                walk(model, inner, path + instance + "/", group + [instance])
+            elif model in MOS:
+                if len(nodes) != 4:
+                    raise ValueError(f"{instance}: {len(nodes)} nodes for {model}")
+                w, l = float(params["w"]), float(params["l"])
+                copies = int(float(params.get("m", 1)))
+                fingers = int(float(params.get("nf", 1))) * copies
+                w *= copies
+                fingers = max(fingers, math.ceil(w / fingers / MAX_FINGER - 1e-9) * fingers)
+                channel = group[0] if group else ""
+                key = "/".join(group[1:] + [instance])
+                devices.append((key, channel, MOS[model], *nets, w, l, fingers))
+            else:
+                raise ValueError(f"{instance}: model {model} cannot be drawn")
+
+    walk(top, {p: p for p in subcircuits[top][0]}, "", [])
+    return devices
+
+
+# Geometry
+
+class Row:
+    """The device row and its wiring; risers are collected and tracks drawn last."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.x = 0.0
+        self.risers = []       # (x, y_bottom, net)
+        self.top = 0.0         # highest device shape
+        self.wells = []        # nwell boxes of p columns
+
+    def contact_stack(self, x, y, net):
+        """mcon and a metal 1 riser on li1 at (x, y)."""
+        square(self.cell, MCON, x, y, 0.17)
+        self.risers.append((x, y - 0.085 - 0.06, net))
+
+    def device(self, kind, d, g, s, b, w, l, fingers):
+        """One column: gate contact, fingers, tap below and body contact on the right."""
+        c, x0 = self.cell, self.x
+        wf = w / fingers
+        gx = x0 + GATE_X
+        xd0 = x0 + DIFF_X
+        xd1 = xd0 + fingers * l + (fingers + 1) * SD
+        bx = xd1 + 0.5
+        # diffusion and implant
+        box(c, DIFF, xd0, 0, xd1, wf)
+        box(c, NSDM if kind == "n" else PSDM, xd0 - 0.125, -0.125, xd1 + 0.125, wf + 0.125)
+        # fingers and gate bus
+        bus0 = wf + BUS_GAP
+        for k in range(fingers):
+            px = xd0 + SD + k * (l + SD)
+            box(c, POLY, px, -0.13, px + l, bus0 + BUS)
+        box(c, POLY, gx - 0.165, bus0, xd1 - SD, bus0 + BUS)
+        gy = bus0 + BUS / 2
+        square(c, LICON, gx, gy, 0.17)
+        square(c, NPC, gx, gy, 0.37)
+        box(c, LI, gx - 0.085, gy - 0.185, gx + 0.085, gy + 0.185)
+        self.contact_stack(gx, gy, g)
+        # source and drain strips, source first
+        count = max(1, int((wf - 0.14 - 0.17) / 0.34) + 1)
+        y0 = (wf - (count - 1) * 0.34) / 2
+        for k in range(fingers + 1):
+            sx = xd0 + k * (l + SD) + SD / 2
+            for n in range(count):
+                square(c, LICON, sx, y0 + n * 0.34, 0.17)
+            ytop = y0 + (count - 1) * 0.34
+            box(c, LI, sx - 0.085, y0 - 0.185, sx + 0.085, ytop + 0.185)
+            self.contact_stack(sx, ytop, s if k % 2 == 0 else d)
+        # body tap
+        ty = TAP_TOP - TAP_SIZE / 2
+        box(c, TAP, xd0, TAP_TOP - TAP_SIZE, bx + 0.205, TAP_TOP)
+        # tap contacts every 2 um, within the latch-up reach of all diffusion
+        taps = [xd0 + 0.2 + 2.0 * k for k in range(int((bx - xd0 - 0.7) / 2.0) + 1)] + [bx]
+        for tx in taps:
+            square(c, LICON, tx, ty, 0.17)
+        box(c, LI, taps[0] - 0.185, ty - 0.085, bx + 0.185, ty + 0.085)
+        box(c, PSDM if kind == "n" else NSDM, xd0 - 0.125, ty - 0.33, bx + 0.33, ty + 0.33)
+        box(c, LI, bx - 0.085, ty - 0.185, bx + 0.085, ty + 0.185)
+        self.contact_stack(bx, ty, b)
+        if kind == "p":
+            self.wells.append([xd0 - 0.18, TAP_TOP - TAP_SIZE - 0.18, bx + 0.205 + 0.18, wf + 0.18])
+        self.top = max(self.top, bus0 + BUS)
+        self.x = bx + 0.205 + COLUMN_GAP
+
+    def draw_wells(self):
+        """One nwell over each run of touching or near p columns."""
+        merged = []
+        for well in sorted(self.wells):
+            if merged and well[0] - merged[-1][2] < 1.27:
+                last = merged[-1]
+                merged[-1] = [last[0], min(last[1], well[1]), well[2], max(last[3], well[3])]
+            else:
+                merged.append(list(well))
+        for well in merged:
+            box(self.cell, NWELL, *well)
+
+
+def trunk_order(count):
+    """Slot of each trunk in each of count segments.
+
+    Every trunk takes every slot once and moves the same number of slots in all, so
+    that the trunks see the same neighbours and jogs."""
+    if count == 4:
+        return [[0, 1, 3, 2], [1, 0, 2, 3], [2, 3, 1, 0], [3, 2, 0, 1]]
+    return [[(j + k) % count for k in range(count)] for j in range(count)]
+
+
+def build(netlist, top, gds, trunk="s"):
+    subcircuits = read_subcircuits(netlist)
+    if top not in subcircuits:
+        raise ValueError(f"{netlist}: no subcircuit {top}")
+    devices = flatten(subcircuits, top)
+    channels = sorted({d[1] for d in devices if d[1]})
+    trunks = [f"{ch}/{trunk}" for ch in channels]
+    if len(channels) < 2 or not all(any(t in d[3:7] for d in devices) for t in trunks):
+        raise ValueError(f"{netlist}: no channels with a node {trunk}")
+    groups = []
+    for device in devices:
+        if device[0] not in groups:
+            groups.append(device[0])
+    by_key = {(d[0], d[1]): d for d in devices}
+    ground = subcircuits[top][0][1]
+
+    # Trunk groups together, after the groups that come before the first of them.
+    touches = [g for g in groups if any(d[0] == g and set(d[3:7]) & set(trunks) for d in devices)]
+    first = groups.index(touches[0])
+    groups = groups[:first] + touches + [g for g in groups[first:] if g not in touches]
+
+    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    cell = library.new_cell(top)
+    row = Row(cell)
+
+    # dummies, interleaved groups with the channel order rotating, dummies
+    def dummy():
+        row.device("n", ground, ground, ground, ground, 0.84, 0.15, 2)
+
+    dummy()
+    for index, key in enumerate(groups):
+        members = [by_key[(key, ch)] for ch in channels if (key, ch) in by_key]
+        if (key, "") in by_key:
+            members = [by_key[(key, "")]]
+        shift = index % len(members)
+        for device in members[shift:] + members[:shift]:
+            row.device(*device[2:])
+    dummy()
+    row.draw_wells()
+    left, right = -0.5, row.x - COLUMN_GAP + 0.5
+
+    # Trunk block next to the devices, then the ground track and the other nets
+    block = ["dummy", "shield"]
+    for _ in trunks:
+        block += ["trunk", "shield"]
+    block += ["dummy"]
+    slot_y = [row.top + 0.8 + BLOCK_PITCH * k for k in range(len(block))]
+    trunk_slots = [k for k, kind in enumerate(block) if kind == "trunk"]
+    ground_slots = [k for k, kind in enumerate(block) if kind != "trunk"]
+    nets = [ground]
+    for _, _, net in row.risers:
+        if net not in nets and net not in trunks:
+            nets.append(net)
+    track_y = {net: slot_y[-1] + BLOCK_PITCH + PITCH * k for k, net in enumerate(nets)}
+    block_top = slot_y[-1]
+    top_y = track_y[nets[-1]]
+
+    # Trunk segments: equal lengths, each boundary moved to a gap between trunk risers
+    trunk_x = sorted(x for x, _, net in row.risers if net in trunks)
+    x0, x1 = trunk_x[0] - 1.0, trunk_x[-1] + 1.0
+    order = trunk_order(len(trunks))
+    zone = JOG * (len(trunks) + 1)
+    gaps = [(a + 0.5, b - 0.5 - zone) for a, b in zip(trunk_x, trunk_x[1:]) if b - a > zone + 1.0]
+    bounds = []
+    for k in range(1, len(trunks)):
+        ideal = x0 + (x1 - x0) * k / len(trunks)
+        fits = [min(max(ideal, lo), hi) for lo, hi in gaps if not bounds or lo > bounds[-1] + zone]
+        if not fits:
+            raise ValueError("no room for the trunk jogs")
+        bounds.append(snap(min(fits, key=lambda v: abs(v - ideal))))
+    edges = [x0] + bounds + [x1]
+
+    def segment(x):
+        return sum(1 for b in bounds if x > b)
+
+    # risers and vias; trunk risers cross the whole block
+    extent = {}
+    for x, y0, net in row.risers:
+        if net in trunks:
+            j = trunks.index(net)
+            ty = slot_y[trunk_slots[order[j][segment(x)]]]
+            box(cell, MET1, x - RISER / 2, y0, x + RISER / 2, block_top + 0.17)
+        else:
+            ty = track_y[net]
+            box(cell, MET1, x - RISER / 2, y0, x + RISER / 2, ty + 0.17)
+        square(cell, VIA1, x, ty, 0.15)
+        lo, hi = extent.get(net, (x, x))
+        extent[net] = (min(lo, x), max(hi, x))
+
+    # ordinary tracks, ports labelled at the left end
+    ports = subcircuits[top][0]
+    for net in nets:
+        lo, hi = extent[net]
+        if net == ground:
+            lo, hi = min(lo, x0), max(hi, x1)
+        ty = track_y[net]
+        box(cell, MET2, lo - 0.2, ty - TRACK / 2, hi + 0.2, ty + TRACK / 2)
+        if net in ports:
+            cell.add(gdstk.Label(net, (snap(lo), snap(ty)), layer=MET2_LABEL[0],
+                                 texttype=MET2_LABEL[1]))
+
+    # grounded block tracks, tied to the ground track at both ends
+    for k in ground_slots:
+        box(cell, MET2, x0, slot_y[k] - TRACK / 2, x1, slot_y[k] + TRACK / 2)
+    for sx in (x0 + 0.3, x1 - 0.3):
+        for k in ground_slots:
+            square(cell, VIA2, sx, slot_y[k], 0.2)
+        square(cell, VIA2, sx, track_y[ground], 0.2)
+        box(cell, MET3, sx - STRAP / 2, slot_y[0] - STRAP / 2, sx + STRAP / 2,
+            track_y[ground] + STRAP / 2)
+
+    # trunk segments, and jogs over metal 4 then down metal 3 into the next slot
+    for j in range(len(trunks)):
+        for k in range(len(edges) - 1):
+            ty = slot_y[trunk_slots[order[j][k]]]
+            start = edges[k] if k == 0 else edges[k] + JOG * (1 + (j + k) % len(trunks)) - 0.2
+            end = edges[k + 1] if k == len(edges) - 2 else edges[k + 1] + 0.2
+            box(cell, MET2, start, ty - TRACK / 2, end, ty + TRACK / 2)
+            if k == len(edges) - 2:
+                continue
+            xb = edges[k + 1]
+            xj = xb + JOG * (1 + (j + k + 1) % len(trunks))
+            yb = slot_y[trunk_slots[order[j][k + 1]]]
+            square(cell, VIA2, xb, ty, 0.2)
+            square(cell, MET3, xb, ty, 0.5)
+            square(cell, VIA3, xb, ty, 0.2)
+            box(cell, MET4, xb - STRAP / 2, ty - STRAP / 2, xj + STRAP / 2, ty + STRAP / 2)
+            square(cell, VIA3, xj, ty, 0.2)
+            box(cell, MET3, xj - STRAP / 2, min(ty, yb) - STRAP / 2, xj + STRAP / 2,
+                max(ty, yb) + STRAP / 2)
+            square(cell, VIA2, xj, yb, 0.2)
+
+    box(cell, BOUNDARY, left - 1, TAP_TOP - TAP_SIZE - 1, right + 1, top_y + 1)
+    library.write_gds(gds)
+    return len(devices)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlist", default="netlist/dlyarray.spice")
+    parser.add_argument("--top", default="dlyarray")
+    parser.add_argument("--gds", default="build/layout/dlyarray.gds")
+    args = parser.parse_args()
+    count = build(args.netlist, args.top, args.gds)
+    print(f"{args.gds}: {count} devices")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
