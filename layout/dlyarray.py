@@ -263,7 +263,7 @@ def build(netlist, top, gds, trunk="s"):
     trunk_x = sorted(x for x, _, net in row.risers if net in trunks)
     x0, x1 = trunk_x[0] - 1.0, trunk_x[-1] + 1.0
     order = trunk_order(len(trunks))
-    zone = JOG * (len(trunks) + 1)
+    zone = JOG * (2 * len(trunks) - 1) + 0.5
     gaps = [(a + 0.5, b - 0.5 - zone) for a, b in zip(trunk_x, trunk_x[1:]) if b - a > zone + 1.0]
     bounds = []
     for k in range(1, len(trunks)):
@@ -313,17 +313,19 @@ def build(netlist, top, gds, trunk="s"):
         box(cell, MET3, sx - STRAP / 2, slot_y[0] - STRAP / 2, sx + STRAP / 2,
             track_y[ground] + STRAP / 2)
 
-    # trunk segments, and jogs over metal 4 then down metal 3 into the next slot
+    # trunk segments, and jogs over metal 4 then down metal 3 into the next slot;
+    # every jog runs the same length, so every trunk has the same metal 2 and metal 4
+    run = JOG * len(trunks)
     for j in range(len(trunks)):
         for k in range(len(edges) - 1):
             ty = slot_y[trunk_slots[order[j][k]]]
-            start = edges[k] if k == 0 else edges[k] + JOG * (1 + (j + k) % len(trunks)) - 0.2
-            end = edges[k + 1] if k == len(edges) - 2 else edges[k + 1] + 0.2
+            start = edges[k] if k == 0 else edges[k] + JOG * j + run - 0.2
+            end = edges[k + 1] if k == len(edges) - 2 else edges[k + 1] + JOG * j + 0.2
             box(cell, MET2, start, ty - TRACK / 2, end, ty + TRACK / 2)
             if k == len(edges) - 2:
                 continue
-            xb = edges[k + 1]
-            xj = xb + JOG * (1 + (j + k + 1) % len(trunks))
+            xb = edges[k + 1] + JOG * j
+            xj = xb + run
             yb = slot_y[trunk_slots[order[j][k + 1]]]
             square(cell, VIA2, xb, ty, 0.2)
             square(cell, MET3, xb, ty, 0.5)
