@@ -347,8 +347,13 @@ def main():
     parser.add_argument("--top", default="dlyarray")
     parser.add_argument("--gds", default="build/layout/dlyarray.gds")
     args = parser.parse_args()
-    count = build(args.netlist, args.top, args.gds)
+    try:
+        count = build(args.netlist, args.top, args.gds)
+    except (OSError, ValueError) as error:
+        print(f"dlyarray: {error}", file=sys.stderr)
+        return 1
     print(f"{args.gds}: {count} devices")
+    return 0
 
 
 if __name__ == "__main__":
