@@ -33,7 +33,7 @@ TRACK = 0.3              # metal 2 track
 PITCH = 0.6
 BLOCK_PITCH = 0.8        # trunk block
 JOG = 1.0                # metal 3 jog pitch
-STRAP = 0.4              # metal 3 strap and jog; pads 0.5 for the area rule
+STRAP = 0.4              # metal 3 strap and jog, with 0.5 pads for the area rule
 
 
 def snap(v):
@@ -117,7 +117,7 @@ def flatten(subcircuits, top):
 # Geometry
 
 class Row:
-    """The device row and its wiring; risers are collected and tracks drawn last."""
+    """The device row, which collects the risers for the tracks drawn last."""
 
     def __init__(self, cell):
         self.cell = cell
@@ -202,7 +202,8 @@ def trunk_order(count):
     return [[(j + k) % count for k in range(count)] for j in range(count)]
 
 
-def build(netlist, top, gds, trunk="s"):
+def build(netlist, top, gds, trunk="s", ground="vss"):
+    """Draw subcircuit top of netlist into gds, and return its device count."""
     subcircuits = read_subcircuits(netlist)
     if top not in subcircuits:
         raise ValueError(f"{netlist}: no subcircuit {top}")
@@ -216,9 +217,10 @@ def build(netlist, top, gds, trunk="s"):
         if device[0] not in groups:
             groups.append(device[0])
     by_key = {(d[0], d[1]): d for d in devices}
-    ground = subcircuits[top][0][1]
+    if ground not in subcircuits[top][0]:
+        raise ValueError(f"{netlist}: {top} has no port {ground}")
 
-    # Trunk groups together, after the groups that come before the first of them.
+    # trunk groups together, after the groups that come before the first of them
     touches = [g for g in groups if any(d[0] == g and set(d[3:7]) & set(trunks) for d in devices)]
     first = groups.index(touches[0])
     groups = groups[:first] + touches + [g for g in groups[first:] if g not in touches]
@@ -243,7 +245,7 @@ def build(netlist, top, gds, trunk="s"):
     row.draw_wells()
     left, right = -0.5, row.x - COLUMN_GAP + 0.5
 
-    # Trunk block next to the devices, then the ground track and the other nets
+    # trunk block next to the devices, then the ground track and the other nets
     block = ["dummy", "shield"]
     for _ in trunks:
         block += ["trunk", "shield"]
@@ -259,7 +261,7 @@ def build(netlist, top, gds, trunk="s"):
     block_top = slot_y[-1]
     top_y = track_y[nets[-1]]
 
-    # Trunk segments: equal lengths, each boundary moved to a gap between trunk risers
+    # trunk segments of equal length, each boundary moved to a gap between trunk risers
     trunk_x = sorted(x for x, _, net in row.risers if net in trunks)
     x0, x1 = trunk_x[0] - 1.0, trunk_x[-1] + 1.0
     order = trunk_order(len(trunks))
@@ -277,7 +279,7 @@ def build(netlist, top, gds, trunk="s"):
     def segment(x):
         return sum(1 for b in bounds if x > b)
 
-    # risers and vias; trunk risers cross the whole block
+    # risers and vias, trunk risers through the whole block
     extent = {}
     for x, y0, net in row.risers:
         if net in trunks:
@@ -313,8 +315,8 @@ def build(netlist, top, gds, trunk="s"):
         box(cell, MET3, sx - STRAP / 2, slot_y[0] - STRAP / 2, sx + STRAP / 2,
             track_y[ground] + STRAP / 2)
 
-    # trunk segments, and jogs over metal 4 then down metal 3 into the next slot;
-    # every jog runs the same length, so every trunk has the same metal 2 and metal 4
+    # trunk segments, with jogs over metal 4 and down metal 3 into the next slot.
+    # Every jog runs the same length, so every trunk has the same metal 2 and metal 4.
     run = JOG * len(trunks)
     for j in range(len(trunks)):
         for k in range(len(edges) - 1):

@@ -1,4 +1,4 @@
-# Layout picture for the documents; run with klayout -zz -rd gds=FILE -rd png=FILE
+# Layout picture for the documents, run by klayout -zz with gds and png set by -rd
 import os
 
 import pya
