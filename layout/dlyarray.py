@@ -1,7 +1,6 @@
 """Delay array layout: the four buffers interleaved device by device in one row."""
 
 import argparse
-import math
 import sys
 
 import gdstk
@@ -25,7 +24,6 @@ BUS = 0.33               # gate bus height
 TAP_TOP = -0.4           # tap below the diffusion
 TAP_SIZE = 0.41
 COLUMN_GAP = 0.6         # body column to the next column
-MAX_FINGER = 4.0         # wider fingers are split, and LVS merges them again
 
 # Wiring
 RISER = 0.26             # metal 1 riser, 0.055 around a via
@@ -103,7 +101,6 @@ def flatten(subcircuits, top):
                 copies = int(float(params.get("m", 1)))
                 fingers = int(float(params.get("nf", 1))) * copies
                 w *= copies
-                fingers = max(fingers, math.ceil(w / fingers / MAX_FINGER - 1e-9) * fingers)
                 channel = group[0] if group else ""
                 key = "/".join(group[1:] + [instance])
                 devices.append((key, channel, MOS[model], *nets, w, l, fingers))
