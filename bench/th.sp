@@ -30,68 +30,69 @@ Vinn inns 0 dc 0.8 sin(0.8 {-amplitude/2} {fin} 0 0 0)
 Rinp inps inp 50
 Rinn inns inn 50
 
-* delay codes, each bit inverted as the code latches give it
-Vb1_0 bs1_0 0 {vdd*(1-(floor(code1/1)-2*floor(code1/2)))}
-Rb1_0 bs1_0 bn1_0 1k
-Vb1_1 bs1_1 0 {vdd*(1-(floor(code1/2)-2*floor(code1/4)))}
-Rb1_1 bs1_1 bn1_1 1k
-Vb1_2 bs1_2 0 {vdd*(1-(floor(code1/4)-2*floor(code1/8)))}
-Rb1_2 bs1_2 bn1_2 1k
-Vb1_3 bs1_3 0 {vdd*(1-(floor(code1/8)-2*floor(code1/16)))}
-Rb1_3 bs1_3 bn1_3 1k
-Vb1_4 bs1_4 0 {vdd*(1-(floor(code1/16)-2*floor(code1/32)))}
-Rb1_4 bs1_4 bn1_4 1k
-Vb1_5 bs1_5 0 {vdd*(1-(floor(code1/32)-2*floor(code1/64)))}
-Rb1_5 bs1_5 bn1_5 1k
-Vb1_6 bs1_6 0 {vdd*(1-(floor(code1/64)-2*floor(code1/128)))}
-Rb1_6 bs1_6 bn1_6 1k
-Vb2_0 bs2_0 0 {vdd*(1-(floor(code2/1)-2*floor(code2/2)))}
-Rb2_0 bs2_0 bn2_0 1k
-Vb2_1 bs2_1 0 {vdd*(1-(floor(code2/2)-2*floor(code2/4)))}
-Rb2_1 bs2_1 bn2_1 1k
-Vb2_2 bs2_2 0 {vdd*(1-(floor(code2/4)-2*floor(code2/8)))}
-Rb2_2 bs2_2 bn2_2 1k
-Vb2_3 bs2_3 0 {vdd*(1-(floor(code2/8)-2*floor(code2/16)))}
-Rb2_3 bs2_3 bn2_3 1k
-Vb2_4 bs2_4 0 {vdd*(1-(floor(code2/16)-2*floor(code2/32)))}
-Rb2_4 bs2_4 bn2_4 1k
-Vb2_5 bs2_5 0 {vdd*(1-(floor(code2/32)-2*floor(code2/64)))}
-Rb2_5 bs2_5 bn2_5 1k
-Vb2_6 bs2_6 0 {vdd*(1-(floor(code2/64)-2*floor(code2/128)))}
-Rb2_6 bs2_6 bn2_6 1k
-Vb3_0 bs3_0 0 {vdd*(1-(floor(code3/1)-2*floor(code3/2)))}
-Rb3_0 bs3_0 bn3_0 1k
-Vb3_1 bs3_1 0 {vdd*(1-(floor(code3/2)-2*floor(code3/4)))}
-Rb3_1 bs3_1 bn3_1 1k
-Vb3_2 bs3_2 0 {vdd*(1-(floor(code3/4)-2*floor(code3/8)))}
-Rb3_2 bs3_2 bn3_2 1k
-Vb3_3 bs3_3 0 {vdd*(1-(floor(code3/8)-2*floor(code3/16)))}
-Rb3_3 bs3_3 bn3_3 1k
-Vb3_4 bs3_4 0 {vdd*(1-(floor(code3/16)-2*floor(code3/32)))}
-Rb3_4 bs3_4 bn3_4 1k
-Vb3_5 bs3_5 0 {vdd*(1-(floor(code3/32)-2*floor(code3/64)))}
-Rb3_5 bs3_5 bn3_5 1k
-Vb3_6 bs3_6 0 {vdd*(1-(floor(code3/64)-2*floor(code3/128)))}
-Rb3_6 bs3_6 bn3_6 1k
-Vb4_0 bs4_0 0 {vdd*(1-(floor(code4/1)-2*floor(code4/2)))}
-Rb4_0 bs4_0 bn4_0 1k
-Vb4_1 bs4_1 0 {vdd*(1-(floor(code4/2)-2*floor(code4/4)))}
-Rb4_1 bs4_1 bn4_1 1k
-Vb4_2 bs4_2 0 {vdd*(1-(floor(code4/4)-2*floor(code4/8)))}
-Rb4_2 bs4_2 bn4_2 1k
-Vb4_3 bs4_3 0 {vdd*(1-(floor(code4/8)-2*floor(code4/16)))}
-Rb4_3 bs4_3 bn4_3 1k
-Vb4_4 bs4_4 0 {vdd*(1-(floor(code4/16)-2*floor(code4/32)))}
-Rb4_4 bs4_4 bn4_4 1k
-Vb4_5 bs4_5 0 {vdd*(1-(floor(code4/32)-2*floor(code4/64)))}
-Rb4_5 bs4_5 bn4_5 1k
-Vb4_6 bs4_6 0 {vdd*(1-(floor(code4/64)-2*floor(code4/128)))}
-Rb4_6 bs4_6 bn4_6 1k
+* delay codes, true polarity
+Vb1_0 bs1_0 0 {vdd*(floor(code1/1)-2*floor(code1/2))}
+Rb1_0 bs1_0 b1_0 1k
+Vb1_1 bs1_1 0 {vdd*(floor(code1/2)-2*floor(code1/4))}
+Rb1_1 bs1_1 b1_1 1k
+Vb1_2 bs1_2 0 {vdd*(floor(code1/4)-2*floor(code1/8))}
+Rb1_2 bs1_2 b1_2 1k
+Vb1_3 bs1_3 0 {vdd*(floor(code1/8)-2*floor(code1/16))}
+Rb1_3 bs1_3 b1_3 1k
+Vb1_4 bs1_4 0 {vdd*(floor(code1/16)-2*floor(code1/32))}
+Rb1_4 bs1_4 b1_4 1k
+Vb1_5 bs1_5 0 {vdd*(floor(code1/32)-2*floor(code1/64))}
+Rb1_5 bs1_5 b1_5 1k
+Vb1_6 bs1_6 0 {vdd*(floor(code1/64)-2*floor(code1/128))}
+Rb1_6 bs1_6 b1_6 1k
+Vb2_0 bs2_0 0 {vdd*(floor(code2/1)-2*floor(code2/2))}
+Rb2_0 bs2_0 b2_0 1k
+Vb2_1 bs2_1 0 {vdd*(floor(code2/2)-2*floor(code2/4))}
+Rb2_1 bs2_1 b2_1 1k
+Vb2_2 bs2_2 0 {vdd*(floor(code2/4)-2*floor(code2/8))}
+Rb2_2 bs2_2 b2_2 1k
+Vb2_3 bs2_3 0 {vdd*(floor(code2/8)-2*floor(code2/16))}
+Rb2_3 bs2_3 b2_3 1k
+Vb2_4 bs2_4 0 {vdd*(floor(code2/16)-2*floor(code2/32))}
+Rb2_4 bs2_4 b2_4 1k
+Vb2_5 bs2_5 0 {vdd*(floor(code2/32)-2*floor(code2/64))}
+Rb2_5 bs2_5 b2_5 1k
+Vb2_6 bs2_6 0 {vdd*(floor(code2/64)-2*floor(code2/128))}
+Rb2_6 bs2_6 b2_6 1k
+Vb3_0 bs3_0 0 {vdd*(floor(code3/1)-2*floor(code3/2))}
+Rb3_0 bs3_0 b3_0 1k
+Vb3_1 bs3_1 0 {vdd*(floor(code3/2)-2*floor(code3/4))}
+Rb3_1 bs3_1 b3_1 1k
+Vb3_2 bs3_2 0 {vdd*(floor(code3/4)-2*floor(code3/8))}
+Rb3_2 bs3_2 b3_2 1k
+Vb3_3 bs3_3 0 {vdd*(floor(code3/8)-2*floor(code3/16))}
+Rb3_3 bs3_3 b3_3 1k
+Vb3_4 bs3_4 0 {vdd*(floor(code3/16)-2*floor(code3/32))}
+Rb3_4 bs3_4 b3_4 1k
+Vb3_5 bs3_5 0 {vdd*(floor(code3/32)-2*floor(code3/64))}
+Rb3_5 bs3_5 b3_5 1k
+Vb3_6 bs3_6 0 {vdd*(floor(code3/64)-2*floor(code3/128))}
+Rb3_6 bs3_6 b3_6 1k
+Vb4_0 bs4_0 0 {vdd*(floor(code4/1)-2*floor(code4/2))}
+Rb4_0 bs4_0 b4_0 1k
+Vb4_1 bs4_1 0 {vdd*(floor(code4/2)-2*floor(code4/4))}
+Rb4_1 bs4_1 b4_1 1k
+Vb4_2 bs4_2 0 {vdd*(floor(code4/4)-2*floor(code4/8))}
+Rb4_2 bs4_2 b4_2 1k
+Vb4_3 bs4_3 0 {vdd*(floor(code4/8)-2*floor(code4/16))}
+Rb4_3 bs4_3 b4_3 1k
+Vb4_4 bs4_4 0 {vdd*(floor(code4/16)-2*floor(code4/32))}
+Rb4_4 bs4_4 b4_4 1k
+Vb4_5 bs4_5 0 {vdd*(floor(code4/32)-2*floor(code4/64))}
+Rb4_5 bs4_5 b4_5 1k
+Vb4_6 bs4_6 0 {vdd*(floor(code4/64)-2*floor(code4/128))}
+Rb4_6 bs4_6 b4_6 1k
 
-Xmirror vdd 0 iref vbp1 vbn1 vbp2 vbn2 vbp3 vbn3 vbp4 vbn4 mirror
-Xdelay vdd 0 ck1 ck2 ck3 ck4 vbp1 vbn1 vbp2 vbn2 vbp3 vbn3 vbp4 vbn4 bn1_0 bn1_1 bn1_2 bn1_3 bn1_4 bn1_5
-+ bn1_6 bn2_0 bn2_1 bn2_2 bn2_3 bn2_4 bn2_5 bn2_6 bn3_0 bn3_1 bn3_2 bn3_3 bn3_4 bn3_5 bn3_6 bn4_0 bn4_1 bn4_2 bn4_3
-+ bn4_4 bn4_5 bn4_6 cks1 cks2 cks3 cks4 dlyarray
+Xmirror vdd 0 iref vbn1 vbn2 vbn3 vbn4 mirror
+Xdelay vdd 0 ck1 ck2 ck3 ck4 vbn1 vbn2 vbn3 vbn4
++ b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 b1_6 b2_0 b2_1 b2_2 b2_3 b2_4 b2_5 b2_6
++ b3_0 b3_1 b3_2 b3_3 b3_4 b3_5 b3_6 b4_0 b4_1 b4_2 b4_3 b4_4 b4_5 b4_6
++ cks1 cks2 cks3 cks4 dlyarray
 
 * samplers, each loaded by the sub-ADC's 128 fF a side
 Xsignal1 vdd 0 cks1 inp inn outp1 outn1 th

@@ -17,72 +17,71 @@ vck4 ckg4 0 pulse(0 {vdd} 4n 50p 50p 1.95n 4n)
 rck4 ckg4 ck4 50
 
 * Code bits count up once a cycle, code k in cycle k + 10, after the biases have settled.
-* The bank takes each bit inverted, as the code latches give it.
 * Each channel's bits move 0.5 ns after its own phase rises, as the code register's do,
 * while the bank holds every switch closed.
-vb1_0 bg1_0 0 pulse({vdd} 0 45.5n 100p 100p 3.9n 8n)
-rb1_0 bg1_0 bn1_0 1k
-vb1_1 bg1_1 0 pulse({vdd} 0 49.5n 100p 100p 7.9n 16n)
-rb1_1 bg1_1 bn1_1 1k
-vb1_2 bg1_2 0 pulse({vdd} 0 57.5n 100p 100p 15.9n 32n)
-rb1_2 bg1_2 bn1_2 1k
-vb1_3 bg1_3 0 pulse({vdd} 0 73.5n 100p 100p 31.9n 64n)
-rb1_3 bg1_3 bn1_3 1k
-vb1_4 bg1_4 0 pulse({vdd} 0 105.5n 100p 100p 63.9n 128n)
-rb1_4 bg1_4 bn1_4 1k
-vb1_5 bg1_5 0 pulse({vdd} 0 169.5n 100p 100p 127.9n 256n)
-rb1_5 bg1_5 bn1_5 1k
-vb1_6 bg1_6 0 pulse({vdd} 0 297.5n 100p 100p 255.9n 512n)
-rb1_6 bg1_6 bn1_6 1k
-vb2_0 bg2_0 0 pulse({vdd} 0 46.5n 100p 100p 3.9n 8n)
-rb2_0 bg2_0 bn2_0 1k
-vb2_1 bg2_1 0 pulse({vdd} 0 50.5n 100p 100p 7.9n 16n)
-rb2_1 bg2_1 bn2_1 1k
-vb2_2 bg2_2 0 pulse({vdd} 0 58.5n 100p 100p 15.9n 32n)
-rb2_2 bg2_2 bn2_2 1k
-vb2_3 bg2_3 0 pulse({vdd} 0 74.5n 100p 100p 31.9n 64n)
-rb2_3 bg2_3 bn2_3 1k
-vb2_4 bg2_4 0 pulse({vdd} 0 106.5n 100p 100p 63.9n 128n)
-rb2_4 bg2_4 bn2_4 1k
-vb2_5 bg2_5 0 pulse({vdd} 0 170.5n 100p 100p 127.9n 256n)
-rb2_5 bg2_5 bn2_5 1k
-vb2_6 bg2_6 0 pulse({vdd} 0 298.5n 100p 100p 255.9n 512n)
-rb2_6 bg2_6 bn2_6 1k
-vb3_0 bg3_0 0 pulse({vdd} 0 47.5n 100p 100p 3.9n 8n)
-rb3_0 bg3_0 bn3_0 1k
-vb3_1 bg3_1 0 pulse({vdd} 0 51.5n 100p 100p 7.9n 16n)
-rb3_1 bg3_1 bn3_1 1k
-vb3_2 bg3_2 0 pulse({vdd} 0 59.5n 100p 100p 15.9n 32n)
-rb3_2 bg3_2 bn3_2 1k
-vb3_3 bg3_3 0 pulse({vdd} 0 75.5n 100p 100p 31.9n 64n)
-rb3_3 bg3_3 bn3_3 1k
-vb3_4 bg3_4 0 pulse({vdd} 0 107.5n 100p 100p 63.9n 128n)
-rb3_4 bg3_4 bn3_4 1k
-vb3_5 bg3_5 0 pulse({vdd} 0 171.5n 100p 100p 127.9n 256n)
-rb3_5 bg3_5 bn3_5 1k
-vb3_6 bg3_6 0 pulse({vdd} 0 299.5n 100p 100p 255.9n 512n)
-rb3_6 bg3_6 bn3_6 1k
-vb4_0 bg4_0 0 pulse({vdd} 0 48.5n 100p 100p 3.9n 8n)
-rb4_0 bg4_0 bn4_0 1k
-vb4_1 bg4_1 0 pulse({vdd} 0 52.5n 100p 100p 7.9n 16n)
-rb4_1 bg4_1 bn4_1 1k
-vb4_2 bg4_2 0 pulse({vdd} 0 60.5n 100p 100p 15.9n 32n)
-rb4_2 bg4_2 bn4_2 1k
-vb4_3 bg4_3 0 pulse({vdd} 0 76.5n 100p 100p 31.9n 64n)
-rb4_3 bg4_3 bn4_3 1k
-vb4_4 bg4_4 0 pulse({vdd} 0 108.5n 100p 100p 63.9n 128n)
-rb4_4 bg4_4 bn4_4 1k
-vb4_5 bg4_5 0 pulse({vdd} 0 172.5n 100p 100p 127.9n 256n)
-rb4_5 bg4_5 bn4_5 1k
-vb4_6 bg4_6 0 pulse({vdd} 0 300.5n 100p 100p 255.9n 512n)
-rb4_6 bg4_6 bn4_6 1k
+vb1_0 bg1_0 0 pulse(0 {vdd} 45.5n 100p 100p 3.9n 8n)
+rb1_0 bg1_0 b1_0 1k
+vb1_1 bg1_1 0 pulse(0 {vdd} 49.5n 100p 100p 7.9n 16n)
+rb1_1 bg1_1 b1_1 1k
+vb1_2 bg1_2 0 pulse(0 {vdd} 57.5n 100p 100p 15.9n 32n)
+rb1_2 bg1_2 b1_2 1k
+vb1_3 bg1_3 0 pulse(0 {vdd} 73.5n 100p 100p 31.9n 64n)
+rb1_3 bg1_3 b1_3 1k
+vb1_4 bg1_4 0 pulse(0 {vdd} 105.5n 100p 100p 63.9n 128n)
+rb1_4 bg1_4 b1_4 1k
+vb1_5 bg1_5 0 pulse(0 {vdd} 169.5n 100p 100p 127.9n 256n)
+rb1_5 bg1_5 b1_5 1k
+vb1_6 bg1_6 0 pulse(0 {vdd} 297.5n 100p 100p 255.9n 512n)
+rb1_6 bg1_6 b1_6 1k
+vb2_0 bg2_0 0 pulse(0 {vdd} 46.5n 100p 100p 3.9n 8n)
+rb2_0 bg2_0 b2_0 1k
+vb2_1 bg2_1 0 pulse(0 {vdd} 50.5n 100p 100p 7.9n 16n)
+rb2_1 bg2_1 b2_1 1k
+vb2_2 bg2_2 0 pulse(0 {vdd} 58.5n 100p 100p 15.9n 32n)
+rb2_2 bg2_2 b2_2 1k
+vb2_3 bg2_3 0 pulse(0 {vdd} 74.5n 100p 100p 31.9n 64n)
+rb2_3 bg2_3 b2_3 1k
+vb2_4 bg2_4 0 pulse(0 {vdd} 106.5n 100p 100p 63.9n 128n)
+rb2_4 bg2_4 b2_4 1k
+vb2_5 bg2_5 0 pulse(0 {vdd} 170.5n 100p 100p 127.9n 256n)
+rb2_5 bg2_5 b2_5 1k
+vb2_6 bg2_6 0 pulse(0 {vdd} 298.5n 100p 100p 255.9n 512n)
+rb2_6 bg2_6 b2_6 1k
+vb3_0 bg3_0 0 pulse(0 {vdd} 47.5n 100p 100p 3.9n 8n)
+rb3_0 bg3_0 b3_0 1k
+vb3_1 bg3_1 0 pulse(0 {vdd} 51.5n 100p 100p 7.9n 16n)
+rb3_1 bg3_1 b3_1 1k
+vb3_2 bg3_2 0 pulse(0 {vdd} 59.5n 100p 100p 15.9n 32n)
+rb3_2 bg3_2 b3_2 1k
+vb3_3 bg3_3 0 pulse(0 {vdd} 75.5n 100p 100p 31.9n 64n)
+rb3_3 bg3_3 b3_3 1k
+vb3_4 bg3_4 0 pulse(0 {vdd} 107.5n 100p 100p 63.9n 128n)
+rb3_4 bg3_4 b3_4 1k
+vb3_5 bg3_5 0 pulse(0 {vdd} 171.5n 100p 100p 127.9n 256n)
+rb3_5 bg3_5 b3_5 1k
+vb3_6 bg3_6 0 pulse(0 {vdd} 299.5n 100p 100p 255.9n 512n)
+rb3_6 bg3_6 b3_6 1k
+vb4_0 bg4_0 0 pulse(0 {vdd} 48.5n 100p 100p 3.9n 8n)
+rb4_0 bg4_0 b4_0 1k
+vb4_1 bg4_1 0 pulse(0 {vdd} 52.5n 100p 100p 7.9n 16n)
+rb4_1 bg4_1 b4_1 1k
+vb4_2 bg4_2 0 pulse(0 {vdd} 60.5n 100p 100p 15.9n 32n)
+rb4_2 bg4_2 b4_2 1k
+vb4_3 bg4_3 0 pulse(0 {vdd} 76.5n 100p 100p 31.9n 64n)
+rb4_3 bg4_3 b4_3 1k
+vb4_4 bg4_4 0 pulse(0 {vdd} 108.5n 100p 100p 63.9n 128n)
+rb4_4 bg4_4 b4_4 1k
+vb4_5 bg4_5 0 pulse(0 {vdd} 172.5n 100p 100p 127.9n 256n)
+rb4_5 bg4_5 b4_5 1k
+vb4_6 bg4_6 0 pulse(0 {vdd} 300.5n 100p 100p 255.9n 512n)
+rb4_6 bg4_6 b4_6 1k
 
-xmirror vdd 0 iref vbp1 vbn1 vbp2 vbn2 vbp3 vbn3 vbp4 vbn4 mirror
-xdly vdd 0 ck1 ck2 ck3 ck4 vbp1 vbn1 vbp2 vbn2 vbp3 vbn3 vbp4 vbn4
-+ bn1_0 bn1_1 bn1_2 bn1_3 bn1_4 bn1_5 bn1_6
-+ bn2_0 bn2_1 bn2_2 bn2_3 bn2_4 bn2_5 bn2_6
-+ bn3_0 bn3_1 bn3_2 bn3_3 bn3_4 bn3_5 bn3_6
-+ bn4_0 bn4_1 bn4_2 bn4_3 bn4_4 bn4_5 bn4_6
+xmirror vdd 0 iref vbn1 vbn2 vbn3 vbn4 mirror
+xdly vdd 0 ck1 ck2 ck3 ck4 vbn1 vbn2 vbn3 vbn4
++ b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 b1_6
++ b2_0 b2_1 b2_2 b2_3 b2_4 b2_5 b2_6
++ b3_0 b3_1 b3_2 b3_3 b3_4 b3_5 b3_6
++ b4_0 b4_1 b4_2 b4_3 b4_4 b4_5 b4_6
 + cks1 cks2 cks3 cks4 dlyarray
 
 * Each cks drives two sampler switch inputs (about 30 fF each) and one clock-gate input.

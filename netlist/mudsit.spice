@@ -6,10 +6,11 @@
 + late4 dec1 dec2 dec3 dec4 clk_cal
 
 * bias and trimmed clocks
-Xmirror vdd vss iref vbp1 vbn1 vbp2 vbn2 vbp3 vbn3 vbp4 vbn4 mirror
-Xdelay vdd vss ck1 ck2 ck3 ck4 vbp1 vbn1 vbp2 vbn2 vbp3 vbn3 vbp4 vbn4 bn1_0 bn1_1 bn1_2 bn1_3 bn1_4 bn1_5
-+ bn1_6 bn2_0 bn2_1 bn2_2 bn2_3 bn2_4 bn2_5 bn2_6 bn3_0 bn3_1 bn3_2 bn3_3 bn3_4 bn3_5 bn3_6 bn4_0 bn4_1 bn4_2 bn4_3
-+ bn4_4 bn4_5 bn4_6 cks1 cks2 cks3 cks4 dlyarray
+Xmirror vdd vss iref vbn1 vbn2 vbn3 vbn4 mirror
+Xdelay vdd vss ck1 ck2 ck3 ck4 vbn1 vbn2 vbn3 vbn4
++ b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 b1_6 b2_0 b2_1 b2_2 b2_3 b2_4 b2_5 b2_6
++ b3_0 b3_1 b3_2 b3_3 b3_4 b3_5 b3_6 b4_0 b4_1 b4_2 b4_3 b4_4 b4_5 b4_6
++ cks1 cks2 cks3 cks4 dlyarray
 
 * signal samplers; their hold load is the sub-ADC's, outside the IP
 Xsignal1 vdd vss cks1 inp inn holdp1 holdn1 th
