@@ -3,9 +3,8 @@ drc off
 gds read $::env(LAYOUT_GDS)
 load dlyarray
 select top cell
-extract no all
-extract do capacitance
-extract do coupling
+# Keep Magic's default extract options. After "extract no all", no "extract do" brought the
+# substrate capacitances back, and they came out 50 to 75 times too large.
 extract all
 ext2spice format ngspice
 ext2spice cthresh 0
