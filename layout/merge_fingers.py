@@ -62,8 +62,8 @@ def read_extraction(lines):
                 raise ValueError(f"line {number}: transistor without four nodes and a model: {text}")
             sizes = {}
             for param in params:
-                key, _, number_text = param.partition("=")
-                sizes[key.lower()] = value(number_text)
+                key, _, text_value = param.partition("=")
+                sizes[key.lower()] = value(text_value)
             missing = [key for key in ("w", "l") + AREAS if key not in sizes]
             if missing:
                 raise ValueError(f"line {number}: transistor without {', '.join(missing)}: {text}")
@@ -100,17 +100,19 @@ def merge(fingers):
         area, perimeter = group["area"], group["perimeter"]
         if drain == source:
             # Source and drain on one net: the net's diffusion is split evenly between them.
-            ad = as_ = area[drain] / 2
-            pd = ps = perimeter[drain] / 2
+            drain_area = source_area = area[drain] / 2
+            drain_perimeter = source_perimeter = perimeter[drain] / 2
         else:
-            ad, as_, pd, ps = area[drain], area[source], perimeter[drain], perimeter[source]
+            drain_area, source_area = area[drain], area[source]
+            drain_perimeter, source_perimeter = perimeter[drain], perimeter[source]
         devices.append({"nodes": group["nodes"], "model": model, "w": width * group["count"],
-                        "l": length, "nf": group["count"], "ad": ad, "as": as_, "pd": pd, "ps": ps})
+                        "l": length, "nf": group["count"], "ad": drain_area, "as": source_area,
+                        "pd": drain_perimeter, "ps": source_perimeter})
     return devices
 
 
-def number(x):
-    return f"{x:.6g}"
+def formatted(quantity):
+    return f"{quantity:.6g}"
 
 
 def write(devices, capacitors, ports, name):
@@ -123,10 +125,10 @@ def write(devices, capacitors, ports, name):
     lines = [f"* {name}, extracted by Magic with parallel fingers merged",
              f".subckt {name} {' '.join(ports)}"]
     for index, device in enumerate(devices):
-        sizes = f"w={number(device['w'])} l={number(device['l'])}"
+        sizes = f"w={formatted(device['w'])} l={formatted(device['l'])}"
         if device["nf"] > 1:
             sizes += f" nf={device['nf']}"
-        sizes += " " + " ".join(f"{key}={number(device[key])}" for key in AREAS)
+        sizes += " " + " ".join(f"{key}={formatted(device[key])}" for key in AREAS)
         lines.append(f"X{index} {' '.join(device['nodes'])} {device['model']} {sizes}")
     lines += [" ".join(words) for words in capacitors]
     lines.append(f".ends {name}")
