@@ -71,20 +71,37 @@ def figures(delay):
 
 
 def tracking_figures(timing):
-    """Tracking length at mid-code and the margin of each tracking start over the sampling
-    edge of the channel two slots earlier, both channels at code 127 less the bench skew."""
+    """Tracking length at mid-code, the margin of each tracking start over the sampling edge
+    of the channel two slots earlier, and the lead of that start over the next sampling edge,
+    of the channel one slot earlier, at the worst pair of codes with opposite bench skews.
+    A start follows the earlier channel's own edge, so the skews move only the lead."""
     channels = sorted(timing)
+    if channels != list(range(1, CHANNELS + 1)):
+        raise ValueError(f"expected channels 1 to {CHANNELS}, got {channels}")
     length = min(timing[channel]["tracking"][MID_CODE] for channel in channels)
-    margins = []
+    margins, leads = [], []
     for channel in channels:
         earlier = (channel - 3) % CHANNELS + 1
-        opened = timing[channel]["sample"][CODES - 1] - timing[channel]["tracking"][CODES - 1]
-        before = timing[earlier]["sample"]
-        closed = before[before < opened]
-        if closed.size == 0:
-            raise ValueError(f"no sampling edge of channel {earlier} before channel {channel} opens")
-        margins.append(opened - closed[-1] - BENCH_SKEW)
-    return {"tracking_ns": length * 1e9, "track_margin_ps": min(margins) * 1e12}
+        between = (channel - 2) % CHANNELS + 1
+        opened = timing[channel]["sample"] - timing[channel]["tracking"]
+        closed = np.asarray(timing[earlier]["sample"])
+        gaps = []
+        # The first code's start follows an edge from before the first code.
+        for start in opened[1:]:
+            before = closed[closed < start]
+            if before.size == 0:
+                raise ValueError(f"no sampling edge of channel {earlier} before channel {channel} opens")
+            gaps.append(start - before[-1])
+        gaps = np.array(gaps)
+        margins.append(gaps.min())
+        fall_earlier = timing[earlier]["sample"] - timing[earlier]["delay"]
+        fall_between = timing[between]["sample"] - timing[between]["delay"]
+        spacing = fall_between - fall_earlier
+        spacing = np.where(spacing < 0, spacing + PERIOD, spacing).min()
+        leads.append(spacing + timing[between]["delay"].min() - timing[earlier]["delay"].max()
+                     - gaps.max() - 2 * BENCH_SKEW)
+    return {"tracking_ns": length * 1e9, "track_margin_ps": min(margins) * 1e12,
+            "track_lead_ps": min(leads) * 1e12}
 
 
 def analysis_seconds(log_path):
