@@ -21,17 +21,19 @@ xbuf4 vdd vss ck4 cks2 vbn4 b4_0 b4_1 b4_2 b4_3 b4_4 b4_5 b4_6 cks4 dlybuf
 * period of start-up.
 .subckt dlybuf vdd vss ck start vbn b0 b1 b2 b3 b4 b5 b6 cks
 
-* input stage, one inverter for low mismatch
-xnin xg ck vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 $ switch, reset and the 0.2 pF compensation gate
-xpin xg ck vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 $ switch, reset and the 0.2 pF compensation gate
+* input stage, one inverter for the trimmed path and one for the charge-return gate
+xnin xg ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch and reset, 20 fF
+xpin xg ck vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 $ switch and reset, 20 fF
+xnink xk ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charge-return gate, 0.2 pF
+xpink xk ck vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 $ charge-return gate, 0.2 pF
 
 * starved stage
 xnst s vbn n1 vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=10 $ starving sink, five times the mirror diode with equal fingers, 500 uA
 xnsw n1 xg vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 $ source switch, 60 mV at 500 uA, keeps the sink's channel charge off s
 xprst s xg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 $ resets s to vdd within 1 ns of the phase rising
 * The sink's channel forms from vbn each time the switch closes. This gate, on vbn with its
-* channel on xg, gives that charge back as xg rises, so vbn carries no kick to settle.
-xnkick xg vbn xg vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 $ channel charge of the sink, 0.8 of its area
+* channel on xk, gives that charge back as xk rises, so vbn carries no kick to settle.
+xnkick xk vbn xk vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 $ channel charge of the sink, 0.8 of its area
 
 * Capacitor bank. Bit i is one gate capacitor of 2^i fingers, 0.42 by 0.22 um, between s and its
 * plate q. The 0.22 um length gives a 1.15 ps step with the 500 uA sink.

@@ -3,10 +3,10 @@
 .subckt mirror vdd vss iref vbn1 vbn2 vbn3 vbn4
 
 * reference, 20 uA in, 10 uA to the PMOS diode
-xnr iref iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 $ reference diode, 64 um2 for matching
-xnc pg iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 $ half of xnr, 10 uA
-xpr pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 $ PMOS diode, 10 uA
-xpl vbn0 pg vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=40 $ ten times xpr, 100 uA
+xnr iref iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 nf=4 $ reference diode, 256 um2 and 0.3 V overdrive for matching
+xnc pg iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 nf=2 $ half of xnr, 10 uA
+xpr pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=8 $ PMOS diode, 10 uA, low threshold for xnc's headroom at 1.6 V and -40 C
+xpl vbn0 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=8 nf=80 $ ten times xpr, 100 uA
 
 * The sinks copy this diode 5:1 with equal 3 by 1 um fingers, so the four channels share its
 * mismatch and differ only by their own sinks.

@@ -22,19 +22,20 @@ CORNERS = {
 }
 RESCAP_FILE = {"nom": "typical", "high": "high", "low": "low"}
 
-# The stage as drawn in netlist/dlyarray.spice: starving sink of one-finger units, drain-side
-# switch, reset and sense inverter. The sink's diode is fed from an ideal source here.
-SINK_FINGERS = 44
-DIODE_CURRENTS_UA = (6.0, 8.0, 10.0, 12.0, 14.0)
+# The stage as drawn in netlist/dlyarray.spice: starving sink of 3 by 1 um fingers, source
+# switch, reset and sense inverter. The sink's two-finger diode is fed from an ideal source here.
+SINK_FINGERS = 10
+DIODE_FINGERS = 2
+DIODE_CURRENTS_UA = (60.0, 80.0, 100.0, 120.0, 140.0)
 LOADS_FF = (0.0, 25.0, 50.0, 100.0, 150.0, 200.0)
 PERIOD_NS = 4.0
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
-# Jitter estimate: starved node capacitance at mid-code (bank, dead units, trunk, devices),
+# Jitter estimate: starved node capacitance at mid-code (bank, clear units, devices),
 # and the band in which current noise is seen as jitter rather than as slow skew that the
 # calibration follows.
-NODE_FF = 230.0
+NODE_FF = 140.0
 WANDER_BAND_HZ = (1e3, 125e6)
 
 
@@ -75,13 +76,14 @@ def fet(name, d, g, s, b, kind, w, l, nf=1):
 
 STAGE = "\n".join([
     ".subckt stage vdd vss xg ibias a load=0",
-    fet("xnd", "ibias", "ibias", "vss", "vss", "n", 1.2, 1.0),
-    "xcdn ibias vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50",
-    fet("xnst", "n1", "ibias", "vss", "vss", "n", round(1.2 * SINK_FINGERS, 3), 1.0, SINK_FINGERS),
-    fet("xnsw", "s", "xg", "n1", "vss", "n", 6.0, 0.15, 2),
-    fet("xprst", "s", "xg", "vdd", "vdd", "p", 8.0, 0.15, 4),
-    fet("xnsen", "a", "s", "vss", "vss", "n", 4.0, 0.15),
-    fet("xpsen", "a", "s", "vdd", "vdd", "p", 8.0, 0.15),
+    fet("xnd", "ibias", "ibias", "vss", "vss", "n", 3.0 * DIODE_FINGERS, 1.0, DIODE_FINGERS),
+    "xcdn ibias vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32",
+    fet("xnst", "s", "ibias", "n1", "vss", "n", 3.0 * SINK_FINGERS, 1.0, SINK_FINGERS),
+    fet("xnsw", "n1", "xg", "vss", "vss", "n", 8.0, 0.15, 4),
+    fet("xnkick", "xg", "ibias", "xg", "vss", "n", 24.0, 1.0, 8),
+    fet("xprst", "s", "xg", "vdd", "vdd", "p", 4.0, 0.15, 2),
+    fet("xnsen", "a", "s", "vss", "vss", "n", 2.0, 0.3),
+    fet("xpsen", "a", "s", "vdd", "vdd", "p", 16.0, 0.15, 4),
     "cload s vss {load}",
     "cnext a vss 10f",
     ".ends stage",
@@ -115,9 +117,9 @@ def current_deck(corner):
     names = []
     for i, current in enumerate(DIODE_CURRENTS_UA):
         lines.append(f"ib{i} vdd ib{i} {current}u")
-        lines.append(fet(f"xnd{i}", f"ib{i}", f"ib{i}", "0", "0", "n", 1.2, 1.0))
-        lines.append(fet(f"xnst{i}", f"n{i}", f"ib{i}", "0", "0", "n", round(1.2 * SINK_FINGERS, 3), 1.0, SINK_FINGERS))
-        lines.append(fet(f"xnsw{i}", f"m{i}", "vdd", f"n{i}", "0", "n", 6.0, 0.15, 2))
+        lines.append(fet(f"xnd{i}", f"ib{i}", f"ib{i}", "0", "0", "n", 3.0 * DIODE_FINGERS, 1.0, DIODE_FINGERS))
+        lines.append(fet(f"xnst{i}", f"m{i}", f"ib{i}", f"n{i}", "0", "n", 3.0 * SINK_FINGERS, 1.0, SINK_FINGERS))
+        lines.append(fet(f"xnsw{i}", f"n{i}", "vdd", "0", "0", "n", 8.0, 0.15, 4))
         lines.append(f"vm{i} s m{i} 0")
         names.append(f"i(vm{i})")
     lines += [".control", "op", "print " + " ".join(names), ".endc", ".end"]
@@ -125,17 +127,17 @@ def current_deck(corner):
 
 
 def unit_deck(corner):
-    # One unit, and 64 units with their bit switch and wiring, on and off, at mid-supply
-    lines = ["kit capacitor unit", header(corner), "vdd vdd 0 {vdd}",
+    # One set unit, and bit 6 set and clear with its plate driver, at mid-supply
+    lines = ["gate capacitor unit", header(corner), "vdd vdd 0 {vdd}",
              "vu u 0 dc {vdd/2} ac 1",
-             "xunit u 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield",
+             fet("xunit", "0", "u", "0", "0", "n", 0.42, 0.22),
              "von son 0 dc {vdd/2} ac 1", "voff soff 0 dc {vdd/2} ac 1",
-             fet("xswon", "qon", "0", "vdd", "vdd", "p", 0.42, 0.15) + " m=64",
-             fet("xswoff", "qoff", "vdd", "vdd", "vdd", "p", 0.42, 0.15) + " m=64",
-             "cwon qon 0 19.2f", "cwoff qoff 0 19.2f"]
-    for unit in range(64):
-        lines.append(f"xon{unit} son qon 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield")
-        lines.append(f"xoff{unit} soff qoff 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield")
+             fet("xnqon", "qon", "vdd", "0", "0", "n", 4.0, 0.15, 4),
+             fet("xpqon", "qon", "vdd", "vdd", "vdd", "p", 4.0, 0.15, 4),
+             fet("xnqoff", "qoff", "0", "0", "0", "n", 4.0, 0.15, 4),
+             fet("xpqoff", "qoff", "0", "vdd", "vdd", "p", 4.0, 0.15, 4),
+             fet("xon", "qon", "son", "qon", "0", "n", 26.88, 0.22, 64),
+             fet("xoff", "qoff", "soff", "qoff", "0", "n", 26.88, 0.22, 64)]
     lines += [".control", "ac lin 1 100meg 100meg",
               "let scale = 1e15 / (2 * 3.14159265 * 100e6)",
               "print abs(i(vu))*scale abs(i(von))*scale/64 abs(i(voff))*scale/64",
@@ -150,10 +152,9 @@ def noise_deck(corner, output):
     lines = ["starving sink current noise", header(corner),
              f".include {root}/netlist/mirror.spice",
              "vdd vdd 0 {vdd}", "iref vdd iref 20u",
-             "xmirror vdd 0 iref vbp1 vbn1 vbp2 vbn2 vbp3 vbn3 vbp4 vbn4 mirror",
-             "xcdn vbn1 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50",
-             fet("xnst", "n1", "vbn1", "0", "0", "n", round(1.2 * SINK_FINGERS, 3), 1.0, SINK_FINGERS),
-             fet("xnsw", "s", "vdd", "n1", "0", "n", 6.0, 0.15, 2),
+             "xmirror vdd 0 iref vbn1 vbn2 vbn3 vbn4 mirror",
+             fet("xnst", "s", "vbn1", "n1", "0", "n", 3.0 * SINK_FINGERS, 1.0, SINK_FINGERS),
+             fet("xnsw", "n1", "vdd", "0", "0", "n", 8.0, 0.15, 4),
              "vmeas s held 0", "vheld held 0 dc {vdd/2} ac 0", "hsense out 0 vmeas 1",
              ".control", "set wr_singlescale", "set wr_vecnames", "op", "print i(vmeas)",
              "noise v(out) vheld dec 20 100 1e10", "setplot noise1",
