@@ -39,6 +39,29 @@ def capacitances(lines, nets):
     return total
 
 
+CHANNEL = re.compile(r"^(xbuf|[a-z]+)(\d)(_.+)?$")
+
+
+def families(lines, channels=4):
+    """Capacitance of every net with a channel number, as {family: [fF of channel 1..n]}."""
+    nets = set()
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "cC":
+            nets.update(words[1:3])
+    grouped = {}
+    for net in nets:
+        match = CHANNEL.match(net)
+        if match:
+            family = f"{match.group(1)}#{match.group(3) or ''}"
+            grouped.setdefault(family, {})[int(match.group(2))] = net
+    grouped = {f: n for f, n in grouped.items() if set(n) == set(range(1, channels + 1))}
+    if not grouped:
+        raise ValueError("no nets numbered by channel")
+    total = capacitances(lines, [net for n in grouped.values() for net in n.values()])
+    return {f: [total[n[k]] for k in range(1, channels + 1)] for f, n in sorted(grouped.items())}
+
+
 def spread(total):
     """Largest less smallest, with the nets that give them."""
     high = max(total, key=total.get)
@@ -50,13 +73,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", nargs="?", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--nets", nargs="+", default=NETS)
+    parser.add_argument("--table", action="store_true", help="every net of each channel")
     args = parser.parse_args(argv)
     if not args.netlist:
         print("trunk: no netlist given and SIGNOFF_NETLIST unset", file=sys.stderr)
         return 1
     try:
         with open(args.netlist) as handle:
-            total = capacitances(handle.readlines(), args.nets)
+            lines = handle.readlines()
+        total = capacitances(lines, args.nets)
+        table = families(lines) if args.table else {}
     except (OSError, ValueError) as error:
         print(f"trunk: {error}", file=sys.stderr)
         return 1
@@ -65,6 +91,11 @@ def main(argv=None):
     difference, high, low = spread(total)
     print(f"spread_fF = {difference:.4f}")
     print(f"largest {high}, smallest {low}")
+    if table:
+        print(f"{'net':12} " + " ".join(f"{'ch' + str(k):>8}" for k in range(1, 5)) + f" {'spread':>8}")
+        for family, values in table.items():
+            cells = " ".join(f"{v:8.2f}" for v in values)
+            print(f"{family:12} {cells} {max(values) - min(values):8.2f}")
     return 0
 
 

@@ -1,4 +1,4 @@
-"""Delay array layout: the four buffers interleaved device by device in one row."""
+"""Delay array layout: trunk devices and bank interleaved, each buffer's logic in a cluster."""
 
 import argparse
 import sys
@@ -150,16 +150,28 @@ class Row:
         square(c, NPC, gx, gy, 0.37)
         box(c, LI, gx - 0.085, gy - 0.185, gx + 0.085, gy + 0.185)
         self.contact_stack(gx, gy, g)
-        # source and drain strips, source first
+        # Source and drain strips, source first. Each side is strapped across its fingers
+        # and leaves on one riser, since parallel risers over every strip cost more than the
+        # fingers themselves. Sources strap on metal 1 over the diffusion, drains on li1 over
+        # the gate bus.
         count = max(1, int((wf - 0.14 - 0.17) / 0.34) + 1)
         y0 = (wf - (count - 1) * 0.34) / 2
-        for k in range(fingers + 1):
-            sx = xd0 + k * (l + SD) + SD / 2
+        ytop = y0 + (count - 1) * 0.34
+        strips = [xd0 + k * (l + SD) + SD / 2 for k in range(fingers + 1)]
+        lower = strips if d == s else strips[0::2]
+        upper = [] if d == s else strips[1::2]
+        for sx in strips:
             for n in range(count):
                 square(c, LICON, sx, y0 + n * 0.34, 0.17)
-            ytop = y0 + (count - 1) * 0.34
-            box(c, LI, sx - 0.085, y0 - 0.185, sx + 0.085, ytop + 0.185)
-            self.contact_stack(sx, ytop, s if k % 2 == 0 else d)
+            high = gy + 0.085 if sx in upper else ytop + 0.185
+            box(c, LI, sx - 0.085, y0 - 0.185, sx + 0.085, high)
+        for sx in lower:
+            square(c, MCON, sx, ytop, 0.17)
+        box(c, MET1, lower[0] - 0.13, ytop - 0.145, lower[-1] + 0.13, ytop + 0.145)
+        self.risers.append((lower[0], ytop - 0.145, s))
+        if upper:
+            box(c, LI, upper[0] - 0.085, gy - 0.085, upper[-1] + 0.085, gy + 0.085)
+            self.contact_stack(upper[-1], gy, d)
         # body tap
         ty = TAP_TOP - TAP_SIZE / 2
         box(c, TAP, xd0, TAP_TOP - TAP_SIZE, bx + 0.205, TAP_TOP)
@@ -199,6 +211,83 @@ def trunk_order(count):
     return [[(j + k) % count for k in range(count)] for j in range(count)]
 
 
+def roles(subcircuits, top):
+    """Role of each net of top: the set of subcircuit names it has in the channels."""
+    role = {}
+    for instance, nodes, model, _ in subcircuits[top][1]:
+        if model in subcircuits:
+            for port, net in zip(subcircuits[model][0], nodes):
+                role.setdefault(net, set()).add(port)
+    return role
+
+
+def role_of(net, role):
+    if "/" in net:
+        return frozenset([net.split("/", 1)[1]])
+    return frozenset(role.get(net, {net}))
+
+
+def placement(devices, channels, trunks, supplies, ports):
+    """Device order of the row, and the slice of it that is interleaved.
+
+    Each channel's logic sits in a cluster with its own trunk devices (sense, reset, switch,
+    sink) next to it, two channels on each side of the bank, the right side mirrored. The
+    bank in the middle holds each capacitor between its plate drivers, interleaved over all
+    four channels with the order rotating."""
+    on_trunk = [d for d in devices if d[1] and set(d[3:6]) & set(trunks)]
+    capacitors = [d for d in on_trunk if d[4] in trunks and d[3] == d[5] and d[3] not in supplies]
+    plates = {d[3] for d in capacitors}
+    drivers = [d for d in devices if d not in on_trunk and {d[3], d[5]} & plates]
+    # series partners of the devices whose channel is on a trunk, like the sink's switch
+    inner = {(h[1], n) for h in on_trunk if h not in capacitors and {h[3], h[5]} & set(trunks)
+             for n in (h[3], h[5]) if n not in supplies and n not in trunks}
+    heads = [d for d in devices if d[1] and d not in capacitors and d not in drivers and (
+        d in on_trunk or (d[1], d[3]) in inner or (d[1], d[5]) in inner)]
+    shared = [d for d in devices if not d[1]]
+    taken = capacitors + drivers + heads + shared
+    local = {n for d in heads for n in d[3:6]} - supplies - set(ports) - set(trunks)
+    crossing = {n for n in ports if len({d[1] for d in devices if n in d[3:6]}) > 1} - supplies
+
+    def cluster(ch):
+        """Logic of one channel, the devices on nets to its trunk devices last."""
+        own = [d for d in devices if d[1] == ch and d not in taken]
+        return sorted(own, key=lambda d: 2 if set(d[3:6]) & local else 1 if set(d[3:6]) & crossing else 0)
+
+    def head(ch):
+        """Trunk devices of one channel, the sense first and the sink last."""
+        own = [d for d in heads if d[1] == ch]
+        gates = {n for d in cluster(ch) for n in d[3:6]}
+        return sorted(own, key=lambda d: 0 if d[4] in trunks else 1 if d[4] in gates else 2)
+
+    bank = []
+    for index, key in enumerate(dict.fromkeys(d[0] for d in capacitors)):
+        shift = index % len(channels)
+        for ch in channels[shift:] + channels[:shift]:
+            for cap in [d for d in capacitors if d[0] == key and d[1] == ch]:
+                own = [d for d in drivers if d[1] == ch and d[3] == cap[3]]
+                bank += own[:1] + [cap] + own[1:]
+    bank += [d for d in drivers if d not in bank]
+    left, right = channels[0::2], channels[1::2]
+    before = shared + [d for ch in left for d in cluster(ch) + head(ch)]
+    after = [d for ch in right for d in cluster(ch) + head(ch)][::-1]
+    return before, bank, after
+
+
+def pack(spans, gap=1.0):
+    """Row of each net, first fit over spans sorted by their left end."""
+    rows, ends = {}, []
+    for net in sorted(spans, key=lambda n: (spans[n][0], spans[n][1])):
+        lo, hi = spans[net]
+        for k, end in enumerate(ends):
+            if lo > end + gap:
+                rows[net], ends[k] = k, hi
+                break
+        else:
+            rows[net] = len(ends)
+            ends.append(hi)
+    return rows
+
+
 def build(netlist, top, gds, trunk="s", ground="vss"):
     """Draw subcircuit top of netlist into gds, and return its device count."""
     subcircuits = read_subcircuits(netlist)
@@ -209,36 +298,27 @@ def build(netlist, top, gds, trunk="s", ground="vss"):
     trunks = [f"{ch}/{trunk}" for ch in channels]
     if len(channels) < 2 or not all(any(t in d[3:7] for d in devices) for t in trunks):
         raise ValueError(f"{netlist}: no channels with a node {trunk}")
-    groups = []
-    for device in devices:
-        if device[0] not in groups:
-            groups.append(device[0])
-    by_key = {(d[0], d[1]): d for d in devices}
     if ground not in subcircuits[top][0]:
         raise ValueError(f"{netlist}: {top} has no port {ground}")
-
-    # trunk groups together, after the groups that come before the first of them
-    touches = [g for g in groups if any(d[0] == g and set(d[3:7]) & set(trunks) for d in devices)]
-    first = groups.index(touches[0])
-    groups = groups[:first] + touches + [g for g in groups[first:] if g not in touches]
+    supplies = {d[6] for d in devices}
+    outer_left, middle, outer_right = placement(devices, channels, trunks, supplies,
+                                               subcircuits[top][0])
 
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     cell = library.new_cell(top)
     row = Row(cell)
 
-    # dummies, interleaved groups with the channel order rotating, dummies
     def dummy():
         row.device("n", ground, ground, ground, ground, 0.84, 0.15, 2)
 
+    for device in outer_left:
+        row.device(*device[2:])
     dummy()
-    for index, key in enumerate(groups):
-        members = [by_key[(key, ch)] for ch in channels if (key, ch) in by_key]
-        if (key, "") in by_key:
-            members = [by_key[(key, "")]]
-        shift = index % len(members)
-        for device in members[shift:] + members[:shift]:
-            row.device(*device[2:])
+    for device in middle:
+        row.device(*device[2:])
     dummy()
+    for device in outer_right:
+        row.device(*device[2:])
     row.draw_wells()
     left, right = -0.5, row.x - COLUMN_GAP + 0.5
 
@@ -250,13 +330,32 @@ def build(netlist, top, gds, trunk="s", ground="vss"):
     slot_y = [row.top + 0.8 + BLOCK_PITCH * k for k in range(len(block))]
     trunk_slots = [k for k, kind in enumerate(block) if kind == "trunk"]
     ground_slots = [k for k, kind in enumerate(block) if kind != "trunk"]
-    nets = [ground]
-    for _, _, net in row.risers:
-        if net not in nets and net not in trunks:
-            nets.append(net)
-    track_y = {net: slot_y[-1] + BLOCK_PITCH + PITCH * k for k, net in enumerate(nets)}
+    # track spans, matched across channels, then packed into shared rows
+    extent = {}
+    for x, _, net in row.risers:
+        if net not in trunks:
+            lo, hi = extent.get(net, (x, x))
+            extent[net] = (min(lo, x), max(hi, x))
+    extent[ground] = (left, right)
+    middle_x = (left + right) / 2
+    role = roles(subcircuits, top)
+    families = {}
+    for net in extent:
+        families.setdefault(role_of(net, role), []).append(net)
+    for family in families.values():
+        # Extend the shorter tracks of a family toward the middle to the longest one's length,
+        # so a channel's wiring costs the same in all four and leaves no fixed skew.
+        length = max(extent[n][1] - extent[n][0] for n in family)
+        for net in family:
+            lo, hi = extent[net]
+            if hi - lo < length:
+                extent[net] = (lo, lo + length) if lo < middle_x else (hi - length, hi)
+    rows = pack({n: span for n, span in extent.items() if n != ground})
+    track_y = {net: slot_y[-1] + BLOCK_PITCH + PITCH * (k + 1) for net, k in rows.items()}
+    track_y[ground] = slot_y[-1] + BLOCK_PITCH
+    nets = [ground] + sorted(rows, key=lambda n: (rows[n], extent[n][0]))
     block_top = slot_y[-1]
-    top_y = track_y[nets[-1]]
+    top_y = max(track_y.values())
 
     # trunk segments of equal length, each boundary moved to a gap between trunk risers
     trunk_x = sorted(x for x, _, net in row.risers if net in trunks)
@@ -277,7 +376,6 @@ def build(netlist, top, gds, trunk="s", ground="vss"):
         return sum(1 for b in bounds if x > b)
 
     # risers and vias, trunk risers through the whole block
-    extent = {}
     for x, y0, net in row.risers:
         if net in trunks:
             j = trunks.index(net)
@@ -287,15 +385,11 @@ def build(netlist, top, gds, trunk="s", ground="vss"):
             ty = track_y[net]
             box(cell, MET1, x - RISER / 2, y0, x + RISER / 2, ty + 0.17)
         square(cell, VIA1, x, ty, 0.15)
-        lo, hi = extent.get(net, (x, x))
-        extent[net] = (min(lo, x), max(hi, x))
 
     # ordinary tracks, ports labelled at the left end
     ports = subcircuits[top][0]
     for net in nets:
         lo, hi = extent[net]
-        if net == ground:
-            lo, hi = min(lo, x0), max(hi, x1)
         ty = track_y[net]
         box(cell, MET2, lo - 0.2, ty - TRACK / 2, hi + 0.2, ty + TRACK / 2)
         if net in ports:

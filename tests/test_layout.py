@@ -61,3 +61,41 @@ def test_refuses_other_devices(tmp_path):
 def test_refuses_a_missing_top(tmp_path):
     with pytest.raises(ValueError, match="no subcircuit"):
         dlyarray.build(str(STANDIN), "dlyarray_top", str(tmp_path / "array.gds"))
+
+
+@pytest.fixture(scope="module")
+def placed():
+    subcircuits = dlyarray.read_subcircuits(str(STANDIN))
+    devices = dlyarray.flatten(subcircuits, "dlyarray")
+    channels = sorted({d[1] for d in devices if d[1]})
+    trunks = [f"{ch}/s" for ch in channels]
+    supplies = {d[6] for d in devices}
+    return dlyarray.placement(devices, channels, trunks, supplies, subcircuits["dlyarray"][0])
+
+
+def test_bank_interleaved_between_plate_drivers(placed):
+    _, bank, _ = placed
+    capacitors = [k for k, d in enumerate(bank) if d[0].startswith("xc")]
+    assert len(capacitors) == 4 * 7
+    for k in capacitors:
+        cap = bank[k]
+        assert bank[k - 1][1] == cap[1] == bank[k + 1][1]
+        assert bank[k - 1][3] == cap[3] == bank[k + 1][3]
+    # first channel of each bit rotates
+    firsts = [bank[k][1] for k in capacitors[::4]]
+    assert firsts[:4] == ["xbuf1", "xbuf2", "xbuf3", "xbuf4"]
+
+
+def test_logic_beside_its_own_trunk_devices(placed):
+    before, bank, after = placed
+    assert [d[1] for d in before] == ["xbuf1"] * (len(before) // 2) + ["xbuf3"] * (len(before) // 2)
+    assert [d[1] for d in after] == ["xbuf4"] * (len(after) // 2) + ["xbuf2"] * (len(after) // 2)
+    sense = [k for k, d in enumerate(before) if d[0] == "xnsen"]
+    inputs = [k for k, d in enumerate(before) if d[0] == "xnin3"]
+    assert all(abs(s - i) < 6 for s, i in zip(sense, inputs))
+    assert not {d[0] for d in bank} & {"xnsen", "xnsw", "xnin3"}
+
+
+def test_tracks_share_rows():
+    rows = dlyarray.pack({"a": (0, 10), "b": (12, 20), "c": (5, 15), "d": (10.5, 11)})
+    assert rows == {"a": 0, "c": 1, "b": 0, "d": 2}

@@ -59,3 +59,24 @@ def test_bad_input_fails(case, capsys):
 def test_no_netlist_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert trunk.main([]) == 1
+
+
+def test_table_of_every_net(capsys):
+    assert trunk.main([str(CASES / "trunk_table.spice"), "--table"]) == 0
+    rows = {}
+    for line in capsys.readouterr().out.splitlines():
+        words = line.split()
+        if words and "#" in words[0]:
+            rows[words[0]] = [float(w) for w in words[1:]]
+    assert rows["xbuf#_a"] == pytest.approx([6.0, 8.0, 9.0, 5.0, 4.0])
+    assert rows["ck#"] == pytest.approx([1.0, 1.0, 1.0, 3.0, 2.0])
+    assert rows["xbuf#_s"] == pytest.approx([10.0, 11.0, 12.0, 13.0, 3.0])
+    # nets missing in a channel are left out
+    assert "b#_6" not in rows and "xbuf#_q0" not in rows
+
+
+def test_table_without_channel_nets_fails(tmp_path, capsys):
+    netlist = tmp_path / "plain.spice"
+    netlist.write_text("C0 ta vss 1f\nC1 tb vss 2f\n")
+    assert trunk.main([str(netlist), "--nets", "ta", "tb", "--table"]) == 1
+    assert "no nets numbered by channel" in capsys.readouterr().err
