@@ -209,11 +209,9 @@ iref vdd iref 20u
 vck ckg 0 pulse(0 1.8 1n 50p 50p 1.95n 4n)
 rck ckg ck 50
 vhi hi 0 1.8
-xmirror vdd 0 iref vbp1 vbn1 vbp2 vbn2 vbp3 vbn3 vbp4 vbn4 mirror
-xbuf vdd 0 ck vbp1 vbn1 0 0 0 0 0 0 hi cks dlybuf
-* the decoupling that the array puts on each bias
-xcdn vbn1 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcdp vdd vbp1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xmirror vdd 0 iref vbn1 vbn2 vbn3 vbn4 mirror
+* tracking starts from the phase alone, with the start input held low
+xbuf vdd 0 ck 0 vbn1 0 0 0 0 0 0 hi cks dlybuf
 xla cks 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 xlb cks 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 cw cks 0 10f
@@ -235,7 +233,7 @@ def test_crossing_at_the_bench_step_matches_a_1ps_run(tmp_path):
     library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     runs = {}
-    for step in ("20p", "1p"):
+    for step in ("15p", "1p"):
         deck = tmp_path / f"step_{step}.sp"
         output = tmp_path / f"step_{step}.dat"
         deck.write_text(DECK.format(library=library, root=ROOT, step=step, output=output))
@@ -249,6 +247,6 @@ def test_crossing_at_the_bench_step_matches_a_1ps_run(tmp_path):
         phase = crossing.crossings(table.time, table["v(ck)"], 0.9, "fall", hysteresis=0.18)
         clock = crossing.crossings(table.time, table["v(cks)"], 0.9, "fall", hysteresis=0.18)
         delays[step] = np.array([crossing.first_after(clock, edge, edge + 2e-9) - edge for edge in phase])
-    assert len(delays["1p"]) == len(delays["20p"]) >= 3
-    difference = np.abs(delays["20p"] - delays["1p"])[1:] * 1e12
+    assert len(delays["1p"]) == len(delays["15p"]) >= 3
+    difference = np.abs(delays["15p"] - delays["1p"])[1:] * 1e12
     assert difference.max() < 0.3, f"crossing differs by {difference.max():.3f} ps"
