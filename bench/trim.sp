@@ -16,9 +16,9 @@ rck3 ckg3 ck3 50
 vck4 ckg4 0 pulse(0 {vdd} 4n 50p 50p 1.95n 4n)
 rck4 ckg4 ck4 50
 
-* Code bits count up once a cycle, code k in cycle k + 10, after the biases have settled.
+* Code bits count up once a cycle, code k in cycle k + 10.
 * Each channel's bits move 0.5 ns after its own phase rises, as the code register's do,
-* while the bank holds every switch closed.
+* while the reset holds s at vdd.
 vb1_0 bg1_0 0 pulse(0 {vdd} 45.5n 100p 100p 3.9n 8n)
 rb1_0 bg1_0 b1_0 1k
 vb1_1 bg1_1 0 pulse(0 {vdd} 49.5n 100p 100p 7.9n 16n)
