@@ -30,7 +30,7 @@ xpink xk ck vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 $ charge-return gate
 * starved stage
 xnst s vbn n1 vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=10 $ starving sink, five times the mirror diode with equal fingers, 500 uA
 xnsw n1 xg vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 $ source switch, 60 mV at 500 uA, keeps the sink's channel charge off s
-xprst s xg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 $ resets s to vdd within 1 ns of the phase rising
+xprst s xg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 $ resets a within 0.35 ns of the phase rising, before the partner channel samples
 * The sink's channel forms from vbn each time the switch closes. This gate, on vbn with its
 * channel on xk, gives that charge back as xk rises, so vbn carries no kick to settle.
 xnkick xk vbn xk vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 $ channel charge of the sink, 0.8 of its area
