@@ -396,9 +396,10 @@ def build(netlist, top, gds, trunk="s", ground="vss"):
             cell.add(gdstk.Label(net, (snap(lo), snap(ty)), layer=MET2_LABEL[0],
                                  texttype=MET2_LABEL[1]))
 
-    # grounded block tracks, tied to the ground track at both ends
+    # Grounded block tracks, tied to the ground track at both ends. They run the whole row,
+    # so the risers of the outer clusters cross the same ground as those of the inner ones.
     for k in ground_slots:
-        box(cell, MET2, x0, slot_y[k] - TRACK / 2, x1, slot_y[k] + TRACK / 2)
+        box(cell, MET2, left, slot_y[k] - TRACK / 2, right, slot_y[k] + TRACK / 2)
     for sx in (x0 + 0.3, x1 - 0.3):
         for k in ground_slots:
             square(cell, VIA2, sx, slot_y[k], 0.2)
