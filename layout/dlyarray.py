@@ -350,10 +350,26 @@ def build(netlist, top, gds, trunk="s", ground="vss"):
             lo, hi = extent[net]
             if hi - lo < length:
                 extent[net] = (lo, lo + length) if lo < middle_x else (hi - length, hi)
-    rows = pack({n: span for n, span in extent.items() if n != ground})
+    # The bank plates, then the shortest other nets, run in one row under the trunk block,
+    # so their risers stop below it. A family goes there in all channels or in none.
+    plates = {d[3] for d in devices if d[4] in trunks and d[3] == d[5]}
+    local = []
+
+    def fits(net):
+        lo, hi = extent[net]
+        return all(hi + 1.0 < extent[m][0] or lo > extent[m][1] + 1.0 for m in local)
+
+    def rank(family):
+        return (not set(family) & plates, max(extent[n][1] - extent[n][0] for n in family))
+
+    for family in sorted(families.values(), key=rank):
+        if ground not in family and all(fits(n) for n in family):
+            local += family
+    rows = pack({n: span for n, span in extent.items() if n != ground and n not in local})
     track_y = {net: slot_y[-1] + BLOCK_PITCH + PITCH * (k + 1) for net, k in rows.items()}
+    track_y.update({net: row.top + 0.25 for net in local})
     track_y[ground] = slot_y[-1] + BLOCK_PITCH
-    nets = [ground] + sorted(rows, key=lambda n: (rows[n], extent[n][0]))
+    nets = [ground] + local + sorted(rows, key=lambda n: (rows[n], extent[n][0]))
     block_top = slot_y[-1]
     top_y = max(track_y.values())
 
