@@ -29,7 +29,7 @@ COLUMN_GAP = 0.6         # body column to the next column
 RISER = 0.26             # metal 1 riser, 0.055 around a via
 TRACK = 0.3              # metal 2 track
 PITCH = 0.6
-BLOCK_PITCH = 0.8        # trunk block
+BLOCK_PITCH = 1.2        # trunk block, wide for less coupling to the shields
 JOG = 1.0                # metal 3 jog pitch
 STRAP = 0.4              # metal 3 strap and jog, with 0.5 pads for the area rule
 
