@@ -32,6 +32,7 @@ PITCH = 0.6
 BLOCK_PITCH = 1.2        # trunk block, wide for less coupling to the shields
 JOG = 1.0                # metal 3 jog pitch
 STRAP = 0.4              # metal 3 strap and jog, with 0.5 pads for the area rule
+LOCAL_ROWS = 4           # track rows under the trunk block
 
 
 def snap(v):
@@ -248,16 +249,23 @@ def placement(devices, channels, trunks, supplies, ports):
     local = {n for d in heads for n in d[3:6]} - supplies - set(ports) - set(trunks)
     crossing = {n for n in ports if len({d[1] for d in devices if n in d[3:6]}) > 1} - supplies
 
+    head_gates = {d[4] for d in heads} - supplies - set(trunks) - set(ports)
+
     def cluster(ch):
-        """Logic of one channel, the devices on nets to its trunk devices last."""
+        """Logic of one channel, the drivers of its trunk devices' gates last."""
         own = [d for d in devices if d[1] == ch and d not in taken]
-        return sorted(own, key=lambda d: 2 if set(d[3:6]) & local else 1 if set(d[3:6]) & crossing else 0)
+
+        def rank(d):
+            nets = set(d[3:6])
+            if nets & head_gates:
+                return 3
+            return 2 if nets & local else 1 if nets & crossing else 0
+        return sorted(own, key=rank)
 
     def head(ch):
-        """Trunk devices of one channel, the sense first and the sink last."""
+        """Trunk devices of one channel, the switches first and the sink last."""
         own = [d for d in heads if d[1] == ch]
-        gates = {n for d in cluster(ch) for n in d[3:6]}
-        return sorted(own, key=lambda d: 0 if d[4] in trunks else 1 if d[4] in gates else 2)
+        return sorted(own, key=lambda d: 0 if d[4] in head_gates else 1 if d[4] in trunks else 2)
 
     bank = []
     for index, key in enumerate(dict.fromkeys(d[0] for d in capacitors)):
@@ -327,7 +335,7 @@ def build(netlist, top, gds, trunk="s", ground="vss"):
     for _ in trunks:
         block += ["trunk", "shield"]
     block += ["dummy"]
-    slot_y = [row.top + 0.8 + BLOCK_PITCH * k for k in range(len(block))]
+    slot_y = [row.top + 0.8 + PITCH * (LOCAL_ROWS - 1) + BLOCK_PITCH * k for k in range(len(block))]
     trunk_slots = [k for k, kind in enumerate(block) if kind == "trunk"]
     ground_slots = [k for k, kind in enumerate(block) if kind != "trunk"]
     # track spans, matched across channels, then packed into shared rows
@@ -350,26 +358,29 @@ def build(netlist, top, gds, trunk="s", ground="vss"):
             lo, hi = extent[net]
             if hi - lo < length:
                 extent[net] = (lo, lo + length) if lo < middle_x else (hi - length, hi)
-    # The bank plates, then the shortest other nets, run in one row under the trunk block,
+    # The bank plates, then the shortest other nets, run in the rows under the trunk block,
     # so their risers stop below it. A family goes there in all channels or in none.
     plates = {d[3] for d in devices if d[4] in trunks and d[3] == d[5]}
-    local = []
+    local = [[] for _ in range(LOCAL_ROWS)]
 
-    def fits(net):
+    def fits(net, taken):
         lo, hi = extent[net]
-        return all(hi + 1.0 < extent[m][0] or lo > extent[m][1] + 1.0 for m in local)
+        return all(hi + 1.0 < extent[m][0] or lo > extent[m][1] + 1.0 for m in taken)
 
     def rank(family):
         return (not set(family) & plates, max(extent[n][1] - extent[n][0] for n in family))
 
     for family in sorted(families.values(), key=rank):
-        if ground not in family and all(fits(n) for n in family):
-            local += family
-    rows = pack({n: span for n, span in extent.items() if n != ground and n not in local})
+        free = [taken for taken in local if all(fits(n, taken) for n in family)]
+        if ground not in family and free:
+            free[0] += family
+    lower = [n for taken in local for n in taken]
+    rows = pack({n: span for n, span in extent.items() if n != ground and n not in lower})
     track_y = {net: slot_y[-1] + BLOCK_PITCH + PITCH * (k + 1) for net, k in rows.items()}
-    track_y.update({net: row.top + 0.25 for net in local})
+    for k, taken in enumerate(local):
+        track_y.update({net: row.top + 0.25 + PITCH * k for net in taken})
     track_y[ground] = slot_y[-1] + BLOCK_PITCH
-    nets = [ground] + local + sorted(rows, key=lambda n: (rows[n], extent[n][0]))
+    nets = [ground] + lower + sorted(rows, key=lambda n: (rows[n], extent[n][0]))
     block_top = slot_y[-1]
     top_y = max(track_y.values())
 
