@@ -229,7 +229,7 @@ def role_of(net, role):
 
 
 def placement(devices, channels, trunks, supplies, ports):
-    """Device order of the row, and the slice of it that is interleaved.
+    """Device order of the row in three parts: left clusters, bank, right clusters.
 
     Each channel's logic sits in a cluster with its own trunk devices (sense, reset, switch,
     sink) next to it, two channels on each side of the bank, the right side mirrored. The
@@ -248,7 +248,6 @@ def placement(devices, channels, trunks, supplies, ports):
     taken = capacitors + drivers + heads + shared
     local = {n for d in heads for n in d[3:6]} - supplies - set(ports) - set(trunks)
     crossing = {n for n in ports if len({d[1] for d in devices if n in d[3:6]}) > 1} - supplies
-
     head_gates = {d[4] for d in heads} - supplies - set(trunks) - set(ports)
 
     def cluster(ch):
