@@ -251,12 +251,17 @@ def placement(devices, channels, trunks, supplies, ports):
     head_gates = {d[4] for d in heads} - supplies - set(trunks) - set(ports)
 
     def cluster(ch):
-        """Logic of one channel, the drivers of its trunk devices' gates last."""
+        """Logic of one channel, the drivers of its trunk devices' gates last, after the
+        other devices on their inputs."""
         own = [d for d in devices if d[1] == ch and d not in taken]
+
+        inputs = {d[4] for d in own if set(d[3:6]) & head_gates}
 
         def rank(d):
             nets = set(d[3:6])
             if nets & head_gates:
+                return 4
+            if d[4] in inputs:
                 return 3
             return 2 if nets & local else 1 if nets & crossing else 0
         return sorted(own, key=rank)
