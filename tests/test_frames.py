@@ -124,3 +124,34 @@ def test_counts_undecided_inside_margin():
     counted, events = frames.expected_counts(previous, frame)
     assert events[1] is None
     assert frames.check_counts(previous, frame, counted, [0, 0, 1, 1]) == []
+
+
+def test_edge_margins_known_answer():
+    # fire edges at 3.0 and 7.2 ns, enable moving at 1.2, 5.4 and 9.1 ns
+    before, after = frames.edge_margins([3.0 * NS, 7.2 * NS], [1.2 * NS, 5.4 * NS, 9.1 * NS])
+    assert before == pytest.approx(1.8 * NS)
+    assert after == pytest.approx(1.9 * NS)
+
+
+def test_edge_margins_picks_the_worst_in_either_order():
+    # the tight side is the first reference in one case and the second in the other
+    tight_first = frames.edge_margins([2.0 * NS, 6.0 * NS], [1.9 * NS, 2.3 * NS, 4.0 * NS, 7.0 * NS])
+    tight_second = frames.edge_margins([2.0 * NS, 6.0 * NS], [1.0 * NS, 3.0 * NS, 5.9 * NS, 6.3 * NS])
+    assert tight_first == pytest.approx((0.1 * NS, 0.3 * NS))
+    assert tight_second == pytest.approx((0.1 * NS, 0.3 * NS))
+    assert frames.edge_margins([6.0 * NS, 2.0 * NS], [6.3 * NS, 1.0 * NS, 5.9 * NS, 3.0 * NS]) == pytest.approx((0.1 * NS, 0.3 * NS))
+
+
+def test_edge_margins_quiet_side_is_unbounded():
+    before, after = frames.edge_margins([2.0 * NS], [1.0 * NS])
+    assert before == pytest.approx(1.0 * NS)
+    assert after == float("inf")
+
+
+def test_edge_margins_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        frames.edge_margins([], [1.0 * NS])
+    with pytest.raises(ValueError):
+        frames.edge_margins([float("nan")], [1.0 * NS])
+    with pytest.raises(ValueError):
+        frames.edge_margins([[1.0 * NS]], [1.0 * NS])

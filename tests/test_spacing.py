@@ -89,3 +89,41 @@ def test_codes_from_per_channel_second_codes():
     assert error < 1.21 * PS
     with pytest.raises(ValueError):
         spacing.equalising_codes(first, second, 64, [39, 64, 54, 74])
+
+
+def test_corrected_codes_follow_a_curved_delay():
+    # delay(code) = 0.8 ps a code plus a bend of 0.004 ps per code squared, equal offsets
+    def delay(code):
+        return (0.8 * code + 0.004 * code * code) * PS
+    skews = np.array([10, -10, 4, -4]) * PS
+    first = [(64, delay(64) + skew) for skew in skews]
+    guess = [(54, delay(54) + skews[0]), (74, delay(74) + skews[1]), (60, delay(60) + skews[2]), (68, delay(68) + skews[3])]
+    predicted, _ = spacing.equalising_codes([p[1] for p in first], [g[1] for g in guess], 64, [g[0] for g in guess])
+    points = [[first[j], guess[j], (predicted[j], delay(predicted[j]) + skews[j])] for j in range(4)]
+    codes, steps = spacing.corrected_codes(points)
+    residuals = np.array([delay(code) for code in codes]) + skews
+    error, _ = spacing.spacing_error(residuals)
+    assert error < 1.0 * PS
+    assert np.all(steps > 0.8 * PS)
+    # the same points given in another order for the earlier ones give the same codes
+    swapped = [[guess[j], first[j], points[j][2]] for j in range(4)]
+    assert spacing.corrected_codes(swapped)[0] == codes
+
+
+def test_corrected_codes_use_the_nearest_earlier_point():
+    # latest at 70; the earlier point at 66 is nearer than 20, so its slope of 2 ps a code is used
+    points = [[(20, 0.0), (66, 92 * PS), (70, 100 * PS)]] + [[(60, 0.0), (70, 10 * PS)]] * 3
+    _, steps = spacing.corrected_codes(points)
+    assert steps[0] == pytest.approx(2 * PS)
+    assert steps[1] == pytest.approx(1 * PS)
+
+
+def test_corrected_codes_refuse_garbled_points():
+    with pytest.raises(ValueError):
+        spacing.corrected_codes([[(64, 0.0), (70, 6 * PS)]] * 3)
+    with pytest.raises(ValueError):
+        spacing.corrected_codes([[(64, 0.0)]] * 4)
+    with pytest.raises(ValueError):
+        spacing.corrected_codes([[(64, 0.0), (64, 1 * PS)]] * 4)
+    with pytest.raises(ValueError):
+        spacing.corrected_codes([[(64, 0.0), (70, float("nan"))]] * 4)

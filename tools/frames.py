@@ -124,3 +124,27 @@ def check_counts(previous, frame, counted, events):
         elif want_counted[bit] and want_events[bit] is not None and bool(events[bit]) != want_events[bit]:
             errors.append(f"frame {frame.index}: pair {bit + 1} event {bool(events[bit])}, expected {want_events[bit]}")
     return errors
+
+
+def edge_margins(references, transitions):
+    """Smallest time from any transition up to a reference edge, and from a reference edge to the next transition.
+
+    references: the edges that must see a quiet signal (a gate's fire edge, a flop's clock edge).
+    transitions: every crossing of the signal, either direction. A reference with no transition on
+    one side counts as unbounded there. Returns (before, after) in seconds.
+    """
+    references = np.asarray(references, dtype=float)
+    transitions = np.sort(np.asarray(transitions, dtype=float))
+    if references.ndim != 1 or transitions.ndim != 1 or references.size == 0:
+        raise ValueError("at least one reference edge, and both as flat lists of times")
+    if not (np.all(np.isfinite(references)) and np.all(np.isfinite(transitions))):
+        raise ValueError("edge times must be finite numbers")
+    before, after = np.inf, np.inf
+    for edge in references:
+        earlier = transitions[transitions <= edge]
+        later = transitions[transitions > edge]
+        if earlier.size:
+            before = min(before, edge - earlier[-1])
+        if later.size:
+            after = min(after, later[0] - edge)
+    return float(before), float(after)

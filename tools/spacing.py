@@ -34,7 +34,7 @@ def equalising_codes(first, second, first_code, second_code, mean_code=64):
     steps = (second - first) / (second_code - first_code)
     if np.any(steps <= 0):
         raise ValueError(f"delay does not rise with code on every channel (steps {steps * 1e12} ps)")
-    target = (4 * (mean_code - first_code) + np.sum(first / steps)) / np.sum(1 / steps)
+    target = (np.sum(mean_code - first_code) + np.sum(first / steps)) / np.sum(1 / steps)
     codes = np.clip(np.round(first_code + (target - first) / steps), 0, 127).astype(int)
     return [int(code) for code in codes], steps
 
@@ -65,3 +65,27 @@ def glitch_excursion(residuals, codes, low_code=63, high_code=64):
     low, high = min(levels), max(levels)
     outside = np.maximum(0.0, np.maximum(residuals - high, low - residuals))
     return float(outside.max()), high - low
+
+
+def corrected_codes(points, mean_code=64):
+    """Codes that equalise four channels from each one's measured (code, residual) points, latest last.
+
+    Each channel's line runs through its latest point and the earlier point nearest to it in code,
+    so a curved delay is followed where the codes will land. Returns (codes, steps in seconds per code).
+    """
+    if len(points) != 4:
+        raise ValueError("points for four channels")
+    latest, other, latest_code, other_code = [], [], [], []
+    for channel_points in points:
+        if len(channel_points) < 2:
+            raise ValueError("each channel needs at least two measured points")
+        code, residual = channel_points[-1]
+        earlier = [point for point in channel_points[:-1] if point[0] != code]
+        if not earlier:
+            raise ValueError(f"no earlier point at another code than {code}")
+        near_code, near_residual = min(earlier, key=lambda point: abs(point[0] - code))
+        latest.append(residual)
+        latest_code.append(code)
+        other.append(near_residual)
+        other_code.append(near_code)
+    return equalising_codes(latest, other, latest_code, other_code, mean_code)
