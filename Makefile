@@ -9,6 +9,7 @@ all: sizing rtl
 include sizing/gmid.mk
 include sizing/delay.mk
 include rtl/rtl.mk
+include bench/accuracy.mk
 
 sizing: sizing-gmid sizing-delay
 

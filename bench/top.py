@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Whole-circuit bench: a two-code trim search, then three blocks from s = 4 with the calibration logic."""
+"""Whole-circuit bench: a trim search with its spacing run, beside a decision run of three blocks with the logic."""
 
+import concurrent.futures
 import os
 import pathlib
 import sys
+import time
 
 import numpy as np
 
@@ -15,29 +17,35 @@ from tools import frames, instants, spacing, waves  # noqa: E402
 from tools.crossing import crossings  # noqa: E402
 
 SKEWS_PS = (25, -25, 10, -10)
-SEARCH_CODE = 64            # the reset code, before the override arrives
+SEARCH_CODE = 64
 # Mean trim step at each corner from the trim bench, so the guessed codes land near the final ones.
 NOMINAL_STEP_PS = {"tt_1v80_27c": 0.861, "ss_1v60_85c": 1.046, "ss_1v60_m40c": 1.380, "ff_1v98_m40c": 0.678}
-GLITCH_CHANNEL = 1
-# Sampling instant at code 64 after the phase's falling edge, for the search's signal phase: the
-# trim bench's delay at code 64 at each corner plus 40 ps from the cks edge to the sampler's
-# instant. Held values far from a zero crossing bend the instants by a few picoseconds, and by
-# different amounts per channel and code, so the search must sample near the crossing as the
-# final run does.
+# Sampling instant at code 64 after the phase's falling edge: the trim bench's delay at code 64
+# plus 40 ps from the cks edge to the sampler's instant. Held values far from a zero crossing
+# bend the instants by a few picoseconds, by different amounts per channel and code, so every
+# run samples near the crossing.
 DELAY_GUESS = {"tt_1v80_27c": 0.746e-9, "ss_1v60_85c": 0.888e-9, "ss_1v60_m40c": 1.013e-9, "ff_1v98_m40c": 0.678e-9}
 READ_AFTER = 0.6e-9         # held value read this long after the sampling edge
 SEARCH_WINDOW = 0.3e-9      # instant sought this far about the clock edge
 FRAME = 32e-9
-SLOT = 1e-9
 
-SEARCH_STOP = 245e-9
-CODE_CHANGE = 189e-9        # the logic puts out an override set at time zero on its sixth clk_cal edge, 188.4 ns
-# The sampling instants drift while the bias settles from the operating point, by over 100 ps
-# in the first 140 ns at ff, -40 C and by under 2 ps at the other corners.
-SETTLED = 140e-9
+# Runs without the logic take their codes on the pins. The code latches first take them on the
+# frame's capture pulse about 44 ns into the run, and again about 32 ns after each change.
+LATCHED = 45e-9
+SETTLED = 55e-9             # bias and bank settled after the first capture
+SEARCH_CHANGE = 92e-9       # pins move between captures, latched near 104 ns
+SEARCH_SETTLED = 118e-9
+SEARCH_STOP = 168e-9
+SPACING_STOP = 100e-9
+
+# Decision run: the logic from reset with fixed codes through the override, which reach the
+# latches about 190 ns after reset, then a 63, 64 toggle on one channel.
+DECISION_CODES = (0, 127, 34, 94)
+GLITCH_CHANNEL = 4
 GLITCH_START = 380e-9
 TOGGLES = (GLITCH_START, 450e-9, 520e-9)
-FINAL_STOP = 615e-9         # through the first counted frame of the third block, read on the 604.4 ns edge
+DECISION_STOP = 615e-9      # through the first counted frame of the third block, read on the 604.4 ns edge
+GATE_NODES = [f"v(xdut.xseq.{name}{j})" for name in ("enable", "fire") for j in range(1, 5)]
 
 
 def environment(name):
@@ -63,10 +71,10 @@ def held_instants(wave, channel, vdd, signal_crossing):
 
 
 def latched_codes(wave, channel, times, vdd):
-    """Codes held by the sequencer's latches, read from their inverted outputs at the bank."""
+    """Codes held by the sequencer's latches, read at the bank's bit inputs (high is a set bit)."""
     code = np.zeros(len(times), dtype=int)
     for bit in range(7):
-        code += (wave.at(f"v(xdut.bn{channel}_{bit})", times) < vdd / 2).astype(int) << bit
+        code += (wave.at(f"v(xdut.b{channel}_{bit})", times) > vdd / 2).astype(int) << bit
     return code
 
 
@@ -89,46 +97,69 @@ def guess_codes(corner):
     return tuple(int(round(SEARCH_CODE - skew / NOMINAL_STEP_PS[corner])) for skew in SKEWS_PS)
 
 
-def search(folder, header, cells, vdd):
-    """Instants at the reset code and at the first guess on the whole circuit, and the codes that equalise them.
-
-    The second code set is the guess, so the final codes lie close to the measured ones and the
-    bank's departure from a straight line between them stays small. The codes go straight onto
-    the code pins at the times the logic would give them, so this run needs no co-simulation,
-    and the guess is measured in the same window after reset as the final codes are.
-    """
-    corner = environment("SIGNOFF_CORNER")
+def corner_crossing(corner):
     if corner not in DELAY_GUESS:
         raise SystemExit(f"no sampling delay is known for corner {corner}")
-    crossing = whole.CLOCK_START + 2e-9 + DELAY_GUESS[corner]
+    return whole.CLOCK_START + 2e-9 + DELAY_GUESS[corner]
+
+
+def pin_run(folder, header, cells, vdd, name, schedule, crossing, stop, fine=False):
+    text = whole.deck(header, cells, stop, SKEWS_PS, schedule, crossing, [], f"{name}.txt", logic=False, fine=fine)
+    cpu = whole.simulate(text, folder, name)
+    return waves.read(folder / f"{name}.txt"), cpu
+
+
+def residuals_at(wave, vdd, crossing, codes, after=SETTLED, before=np.inf):
+    return [mean_residual(wave, j, vdd, crossing, codes[j - 1], before=before, after=after)[0] for j in range(1, 5)]
+
+
+def search(folder, header, cells, vdd, corner, log):
+    """Instants at code 64 and at a guess, a confirming run at the codes they predict, and one correction.
+
+    Returns the corrected codes, the mean residual at the confirmed codes, and the CPU seconds.
+    """
+    crossing = corner_crossing(corner)
     guess = guess_codes(corner)
-    schedule = [(0.0, (SEARCH_CODE,) * 4), (CODE_CHANGE, guess)]
-    text = whole.deck(header, cells, SEARCH_STOP, SKEWS_PS, schedule, crossing, [], "search.txt", logic=False)
-    cpu = whole.simulate(text, folder, "search")
-    wave = waves.read(folder / "search.txt")
-    first = [mean_residual(wave, j, vdd, crossing, SEARCH_CODE, before=CODE_CHANGE, after=SETTLED)[0] for j in range(1, 5)]
-    second = [mean_residual(wave, j, vdd, crossing, guess[j - 1])[0] for j in range(1, 5)]
-    codes, slopes = spacing.equalising_codes(first, second, [SEARCH_CODE] * 4, guess)
-    target = float(np.mean([r + (c - SEARCH_CODE) * s for r, c, s in zip(first, codes, slopes)]))
-    return codes, slopes, target, cpu
+    schedule = [(0.0, (SEARCH_CODE,) * 4), (SEARCH_CHANGE, guess)]
+    wave, cpu = pin_run(folder, header, cells, vdd, "search", schedule, crossing, SEARCH_STOP)
+    first = residuals_at(wave, vdd, crossing, (SEARCH_CODE,) * 4, before=SEARCH_CHANGE + 10e-9)
+    second = residuals_at(wave, vdd, crossing, guess, after=SEARCH_SETTLED)
+    predicted, slopes = spacing.equalising_codes(first, second, [SEARCH_CODE] * 4, guess)
+    target = float(np.mean([r + (c - SEARCH_CODE) * s for r, c, s in zip(first, predicted, slopes)]))
+    log(f"search_guess = {' '.join(map(str, guess))}")
+    log(f"search_predicted = {' '.join(map(str, predicted))}")
+    log(f"search_step_ps = {' '.join(f'{slope * 1e12:.3f}' for slope in slopes)}")
 
-
-def final(folder, header, cells, vdd, codes, target):
-    """Three blocks from reset with the search codes, then an override toggle 63, 64 on one channel."""
     crossing = whole.CLOCK_START + 2e-9 + target
-    schedule = [(0.0, tuple(codes))]
-    for index, time in enumerate(TOGGLES):
-        toggled = list(codes)
+    wave, confirm_cpu = pin_run(folder, header, cells, vdd, "confirm", [(0.0, tuple(predicted))], crossing, SPACING_STOP)
+    third = residuals_at(wave, vdd, crossing, predicted)
+    error, _ = spacing.spacing_error(third)
+    log(f"confirm_error_ps = {error * 1e12:.3f}")
+    points = [[(SEARCH_CODE, first[j]), (guess[j], second[j]), (predicted[j], third[j])] for j in range(4)]
+    codes, _ = spacing.corrected_codes(points)
+    log(f"corrected_codes = {' '.join(map(str, codes))}")
+    return codes, predicted, float(np.mean(third)), wave, cpu + confirm_cpu
+
+
+def spacing_run(folder, header, cells, vdd, codes, target, fine=False, name="spacing"):
+    """Codes on the pins from the start, read once the bias has settled. Returns (error, spacings, cpu)."""
+    crossing = whole.CLOCK_START + 2e-9 + target
+    wave, cpu = pin_run(folder, header, cells, vdd, name, [(0.0, tuple(codes))], crossing, SPACING_STOP, fine=fine)
+    error, spacings = spacing.spacing_error(residuals_at(wave, vdd, crossing, codes))
+    return error, spacings, cpu
+
+
+def decision_run(folder, header, cells, vdd, corner):
+    """Three blocks from reset with fixed codes over the range, then an override toggle 63, 64 on one channel."""
+    crossing = corner_crossing(corner)
+    schedule = [(0.0, DECISION_CODES)]
+    for index, moment in enumerate(TOGGLES):
+        toggled = list(DECISION_CODES)
         toggled[GLITCH_CHANNEL - 1] = 63 if index % 2 == 0 else 64
-        schedule.append((time, tuple(toggled)))
-    text = whole.deck(header, cells, FINAL_STOP, SKEWS_PS, schedule, crossing, [], "final.txt")
-    cpu = whole.simulate(text, folder, "final")
-    return waves.read(folder / "final.txt"), crossing, cpu
-
-
-def spacing_error(wave, vdd, crossing, codes):
-    residuals = [mean_residual(wave, j, vdd, crossing, codes[j - 1], before=GLITCH_START)[0] for j in range(1, 5)]
-    return spacing.spacing_error(residuals)
+        schedule.append((moment, tuple(toggled)))
+    text = whole.deck(header, cells, DECISION_STOP, SKEWS_PS, schedule, crossing, GATE_NODES, "decision.txt")
+    cpu = whole.simulate(text, folder, "decision")
+    return waves.read(folder / "decision.txt"), crossing, cpu
 
 
 def glitch(wave, vdd, crossing):
@@ -140,6 +171,20 @@ def glitch(wave, vdd, crossing):
         raise SystemExit("the override toggle never reached the code latches")
     window = slice(arrived[0], None)
     return spacing.glitch_excursion(spacing.slot_residual(found, GLITCH_CHANNEL)[window], codes[window])
+
+
+def gate_margins(wave, vdd):
+    """Each channel's enable against its fire edges, where the clock gate's latch closes: (before, after) in seconds."""
+    level = vdd / 2
+    after = whole.RESET_RELEASE + 2 * FRAME
+    margins = {}
+    for j in range(1, 5):
+        fires = crossings(wave.time, wave[f"v(xdut.xseq.fire{j})"], level, "rise")
+        fires = fires[fires > after]
+        enable = wave[f"v(xdut.xseq.enable{j})"]
+        moves = np.concatenate([crossings(wave.time, enable, level, "rise"), crossings(wave.time, enable, level, "fall")])
+        margins[j] = frames.edge_margins(fires, moves)
+    return margins
 
 
 def decision_errors(wave, vdd):
@@ -175,25 +220,76 @@ def decision_errors(wave, vdd):
     return errors, len(checked), blocks
 
 
+def decision_part(folder, header, cells, vdd, corner):
+    wave, crossing, cpu = decision_run(folder, header, cells, vdd, corner)
+    glitch_ps, _ = glitch(wave, vdd, crossing)
+    errors, checked, blocks = decision_errors(wave, vdd)
+    return errors, checked, blocks, glitch_ps, gate_margins(wave, vdd), cpu
+
+
+def accuracy(folder, header, cells, vdd, corner):
+    """The spacing run at the searched codes, at the bench's settings and fine, side by side."""
+    lines = []
+    codes, _, target, _, cpu = search(folder, header, cells, vdd, corner, lines.append)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        fine = pool.submit(spacing_run, folder, header, cells, vdd, codes, target, True, "spacing_fine")
+        normal_error, normal_spacings, normal_cpu = spacing_run(folder, header, cells, vdd, codes, target)
+        fine_error, fine_spacings, fine_cpu = fine.result()
+    for line in lines:
+        print(line)
+    print("spacings_ps = " + " ".join(f"{value * 1e12:.2f}" for value in normal_spacings))
+    print("fine_spacings_ps = " + " ".join(f"{value * 1e12:.2f}" for value in fine_spacings))
+    print(f"cpu_s = {cpu + normal_cpu:.1f} and {fine_cpu:.1f} fine")
+    print(f"spacing_error_ps = {normal_error * 1e12:.4f}")
+    print(f"fine_spacing_error_ps = {fine_error * 1e12:.4f}")
+    print(f"accuracy_difference_ps = {(normal_error - fine_error) * 1e12:.4f}")
+    print(f"largest_spacing_difference_ps = {np.max(np.abs(normal_spacings - fine_spacings)) * 1e12:.4f}")
+
+
 def main():
     header, cells = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
-    codes, slopes, target, cpu_search = search(folder, header, cells, vdd)
-    print("search_codes = " + " ".join(map(str, codes)))
-    print(f"search_step_ps = {np.mean(slopes) * 1e12:.4f}")
-    wave, crossing, cpu_final = final(folder, header, cells, vdd, codes, target)
-    error, spacings = spacing_error(wave, vdd, crossing, codes)
-    print("spacings_ps = " + " ".join(f"{spacing * 1e12:.2f}" for spacing in spacings))
-    glitch_ps, step = glitch(wave, vdd, crossing)
-    errors, checked, blocks = decision_errors(wave, vdd)
+    corner = environment("SIGNOFF_CORNER")
+    if os.environ.get("TOP_ACCURACY"):
+        accuracy(folder, header, cells, vdd, corner)
+        return
+    started = time.monotonic()
+    lines = []
+
+    # The decision run needs no searched codes, so it runs beside the search.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        decision = pool.submit(decision_part, folder, header, cells, vdd, corner)
+        codes, predicted, target, confirm_wave, cpu_search = search(folder, header, cells, vdd, corner, lines.append)
+        if codes == predicted:
+            # no code moved, so the confirming run is the spacing run
+            crossing = whole.CLOCK_START + 2e-9 + target
+            error, spacings = spacing.spacing_error(residuals_at(confirm_wave, vdd, crossing, codes))
+            cpu_spacing = 0.0
+            lines.append("spacing_run = confirm")
+        else:
+            error, spacings, cpu_spacing = spacing_run(folder, header, cells, vdd, codes, target)
+            lines.append("spacing_run = spacing")
+        errors, checked, blocks, glitch_ps, margins, cpu_decision = decision.result()
+
+    for line in lines:
+        print(line)
+    print("spacings_ps = " + " ".join(f"{value * 1e12:.2f}" for value in spacings))
     for line in errors:
         print("decision error:", line)
     print(f"frames_checked = {checked}")
+    print("blocks = " + " ".join(map(str, blocks)))
+    for j, (before, after) in margins.items():
+        print(f"gate_margin_ps channel {j} = {before * 1e12:.0f} before, {after * 1e12:.0f} after")
+    print(f"gate_margin_min_ps = {min(min(pair) for pair in margins.values()) * 1e12:.0f}")
+    print(f"cpu_search_s = {cpu_search:.1f}")
+    print(f"cpu_spacing_s = {cpu_spacing:.1f}")
+    print(f"cpu_decision_s = {cpu_decision:.1f}")
+    print(f"wall_s = {time.monotonic() - started:.0f}")
     print(f"spacing_error_ps = {error * 1e12:.4f}")
     print(f"decision_errors = {len(errors)}")
     print(f"glitch_ps = {glitch_ps * 1e12:.4f}")
-    print(f"cpu_s = {cpu_search + cpu_final:.1f}")
+    print(f"cpu_s = {cpu_search + cpu_spacing + cpu_decision:.1f}")
 
 
 if __name__ == "__main__":

@@ -2,8 +2,9 @@
 
 import os
 import pathlib
-import resource
+import signal
 import subprocess
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LOGIC = ROOT / "build" / "rtl" / "mudsit_cosim.vvp"
@@ -53,14 +54,15 @@ def code_sources(schedule):
     return lines
 
 
-def deck(header, cells, stop, skews_ps, schedule, signal_crossing, saves, output, ramp=False, logic=True):
+def deck(header, cells, stop, skews_ps, schedule, signal_crossing, saves, output, ramp=False, logic=True, fine=False):
     """Text of one whole-circuit transient.
 
     skews_ps: bench skew of each phase. schedule: override codes over time, or with logic=False
     the codes on the code pins themselves, with `late` held at its reset mask.
     signal_crossing: a time at which the signal input crosses zero rising, so held values near
     crossings give instants. saves: extra vectors to write. ramp: power up from zero; otherwise
-    the run starts from the operating point at full supply, with reset held.
+    the run starts from the operating point at full supply, with reset held. fine: a 5 ps step,
+    a tenth of the default relative tolerance and no device bypass, to check the normal settings.
     """
     lines = ["* MUDSIT whole circuit", f'.include "{header}"', f'.include "{cells}"',
              f'.include "{ROOT / "netlist" / "mudsit.spice"}"', ""]
@@ -116,11 +118,15 @@ def deck(header, cells, stop, skews_ps, schedule, signal_crossing, saves, output
     vectors += [f"v(xdut.replicap{j},xdut.replican{j})" for j in range(1, 5)]
     vectors += [f"v(xdut.cclk{j})" for j in range(1, 5)] + [f"v(dec{j})" for j in range(1, 5)]
     vectors += ["v(clk_cal)"] + [f"v({name})" for name in lates + debug]
-    vectors += [f"v(xdut.bn{j}_{i})" for j in range(1, 5) for i in range(7)] + list(saves)
+    vectors += [f"v(xdut.b{j}_{i})" for j in range(1, 5) for i in range(7)] + list(saves)
     nodes = sorted({part for vector in vectors if vector.startswith("v(") for part in vector[2:-1].split(",")})
     lines += [wrap(".save " + " ".join(f"v({node})" for node in nodes) + " i(vsup)")]
     # KLU and device bypass halve the run time here; XSPICE otherwise tightens trtol to 1 for the bridges.
-    lines += [".options klu bypass=1 xtrtol=7", f".tran 20p {stop:.6e} 0 20p", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+    if fine:
+        lines += [".options klu bypass=0 reltol=1e-4 xtrtol=7", f".tran 5p {stop:.6e} 0 5p"]
+    else:
+        lines += [".options klu bypass=1 xtrtol=7", f".tran 20p {stop:.6e} 0 20p"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
               wrap(f"wrdata {output} " + " ".join(vectors)), ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -136,8 +142,11 @@ def wrap(text, width=110):
     return "\n".join(out)
 
 
-def simulate(text, folder, name):
-    """Run one deck in folder with the logic beside it. Returns the CPU seconds of ngspice and Icarus."""
+def simulate(text, folder, name, timeout=3600):
+    """Run one deck in folder, with the logic beside it if the deck has it. Returns ngspice's CPU seconds.
+
+    The CPU time is read from this ngspice process alone, so two runs may go side by side.
+    """
     folder = pathlib.Path(folder)
     if "d_cosim" in text:
         if not LOGIC.exists():
@@ -149,16 +158,25 @@ def simulate(text, folder, name):
         link.symlink_to(LOGIC)
     path = folder / f"{name}.sp"
     path.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              env=os.environ, timeout=7200)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                   env=os.environ)
+        started = time.monotonic()
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() - started > timeout:
+                process.send_signal(signal.SIGKILL)
+                os.wait4(process.pid, 0)
+                raise RuntimeError(f"ngspice ran over {timeout} s in {folder / name}.log")
+            time.sleep(0.5)
+    process.returncode = os.waitstatus_to_exitcode(status)
     text = (folder / f"{name}.log").read_text(errors="replace")
-    failed = done.returncode != 0 or any(word in text for word in ("Error:", "ERROR", "Timestep too small", "aborted"))
+    failed = process.returncode != 0 or any(word in text for word in ("Error:", "ERROR", "Timestep too small", "aborted"))
     if failed:
-        raise RuntimeError(f"ngspice failed in {folder / name}.log (exit {done.returncode})")
+        raise RuntimeError(f"ngspice failed in {folder / name}.log (exit {process.returncode})")
     # A failed operating point falls back to a transient one and can leave latches metastable.
     if "Transient op" in text:
         raise RuntimeError(f"the operating point did not converge in {folder / name}.log")
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return usage.ru_utime + usage.ru_stime

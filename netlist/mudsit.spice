@@ -41,6 +41,6 @@ Xcomp4 vdd vss cclk4 replicap4 replican4 dec4 decb4 comp
 Xseq vdd vss rst_n ck1 ck2 ck3 ck4 cks1 cks2 cks3 cks4 code1_0 code1_1 code1_2 code1_3 code1_4
 + code1_5 code1_6 code2_0 code2_1 code2_2 code2_3 code2_4 code2_5 code2_6 code3_0 code3_1 code3_2
 + code3_3 code3_4 code3_5 code3_6 code4_0 code4_1 code4_2 code4_3 code4_4 code4_5 code4_6 late1
-+ late2 late3 late4 bn1_0 bn1_1 bn1_2 bn1_3 bn1_4 bn1_5 bn1_6 bn2_0 bn2_1 bn2_2 bn2_3 bn2_4 bn2_5 bn2_6 bn3_0 bn3_1
-+ bn3_2 bn3_3 bn3_4 bn3_5 bn3_6 bn4_0 bn4_1 bn4_2 bn4_3 bn4_4 bn4_5 bn4_6 cclk1 cclk2 cclk3 cclk4 clk_cal seq
++ late2 late3 late4 b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 b1_6 b2_0 b2_1 b2_2 b2_3 b2_4 b2_5 b2_6 b3_0 b3_1
++ b3_2 b3_3 b3_4 b3_5 b3_6 b4_0 b4_1 b4_2 b4_3 b4_4 b4_5 b4_6 cclk1 cclk2 cclk3 cclk4 clk_cal seq
 .ends mudsit
