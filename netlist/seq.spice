@@ -21,9 +21,10 @@ Xis1 q2 q1 q0 vss vss vdd vdd is1 sky130_fd_sc_hd__nor3b_1
 Xis6 q0 q1 q2 vss vss vdd vdd is6 sky130_fd_sc_hd__and3b_1
 Xis7 q0 q1 q2 vss vss vdd vdd is7 sky130_fd_sc_hd__and3_1
 
-* The count decodes settle up to 1.3 ns after ck1 rises at the slow corners, so no flop or gate
-* latch on ck2 or ck3 takes them straight. Channels 1 and 2 take theirs through flops on ck4,
-* one count earlier, and channel 3's code gate through the same is6 copy.
+* The count decodes settle up to 0.8 ns after ck1 rises (ss, -40 C), and the slot mux adds to
+* that, so no flop or gate latch on ck2 or ck3 takes them straight. Channels 1 and 2 take their
+* slots through flops on ck4, one count earlier, and the code gates of channels 2 and 3 take
+* is6 through one more flop on ck4.
 Xframe6 ck4 is6 vss vss vdd vdd frame6 sky130_fd_sc_hd__dfxtp_1
 
 * channel 1: code capture gate and code latches, true outputs to the bank
