@@ -15,9 +15,9 @@ import whole  # noqa: E402
 from tools import waves  # noqa: E402
 from tools.crossing import crossings  # noqa: E402
 
-# The run starts from the operating point at full supply, because the bias decoupling takes about
-# 0.5 us to charge after a supply ramp, and the window opens once the bias kick has settled.
-START = 100e-9
+# The run starts from the operating point at full supply with reset held. The window opens once
+# the code latches have taken their first codes, about 44 ns in, and the bias has settled.
+START = 56e-9
 FRAME = 32e-9
 WINDOW = 4 * FRAME  # four frames, so each comparator fires four times
 IREF = 20e-6

@@ -29,14 +29,14 @@ READ_AFTER = 0.6e-9         # held value read this long after the sampling edge
 SEARCH_WINDOW = 0.3e-9      # instant sought this far about the clock edge
 FRAME = 32e-9
 
-# Runs without the logic take their codes on the pins. The code latches first take them on the
-# frame's capture pulse about 44 ns into the run, and again about 32 ns after each change.
-LATCHED = 45e-9
-SETTLED = 55e-9             # bias and bank settled after the first capture
-SEARCH_CHANGE = 92e-9       # pins move between captures, latched near 104 ns
-SEARCH_SETTLED = 118e-9
-SEARCH_STOP = 168e-9
-SPACING_STOP = 100e-9
+# Runs without the logic take their codes on the pins. The code latches take them on each
+# frame's capture pulse, first about 44 ns into the run and then every 32 ns (72 ns, 104 ns).
+# The bias has settled by then, and the instants stay within 0.2 ps from one sample to the next.
+SETTLED = 50e-9
+SEARCH_CHANGE = 62e-9       # pins move between captures, latched near 74 ns
+SEARCH_SETTLED = 84e-9
+SEARCH_STOP = 106e-9
+SPACING_STOP = 75e-9
 
 # Decision run: the logic from reset with fixed codes through the override, which reach the
 # latches about 190 ns after reset, then a 63, 64 toggle on one channel.
