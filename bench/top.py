@@ -31,12 +31,13 @@ FRAME = 32e-9
 
 # Runs without the logic take their codes on the pins. The code latches take them on each
 # frame's capture pulse, first about 44 ns into the run and then every 32 ns (72 ns, 104 ns).
-# The bias has settled by then, and the instants stay within 0.2 ps from one sample to the next.
-SETTLED = 50e-9
-SEARCH_CHANGE = 62e-9       # pins move between captures, latched near 74 ns
-SEARCH_SETTLED = 84e-9
-SEARCH_STOP = 106e-9
-SPACING_STOP = 75e-9
+# At ff, -40 C the sampling edges drift by up to 400 ps for 70 ns after the operating point, so
+# the pin runs read from 80 ns.
+SETTLED = 80e-9
+SEARCH_CHANGE = 94e-9       # pins move between captures, latched near 106 ns
+SEARCH_SETTLED = 116e-9
+SEARCH_STOP = 138e-9
+SPACING_STOP = 102e-9
 
 # Decision run: the logic from reset with fixed codes through the override, which reach the
 # latches about 190 ns after reset, then a 63, 64 toggle on one channel.
@@ -59,10 +60,10 @@ def sampling_edges(wave, channel, vdd):
     return crossings(wave.time, wave[f"v(cks{channel})"], vdd / 2, "fall")
 
 
-def held_instants(wave, channel, vdd, signal_crossing):
-    """Sampling edges and instants of one channel's signal sampler, from its held values."""
+def held_instants(wave, channel, vdd, signal_crossing, after=0.0, before=np.inf):
+    """Sampling edges between after and before, and the instants of the channel's signal sampler from its held values."""
     edges = sampling_edges(wave, channel, vdd)
-    edges = edges[edges + READ_AFTER < wave.time[-1]]
+    edges = edges[(edges + READ_AFTER < wave.time[-1]) & (edges > after) & (edges < before)]
     held = wave.at(f"v(holdp{channel},holdn{channel})", edges + READ_AFTER)
     signal = instants.sine(whole.SIGNAL_AMPLITUDE, whole.SIGNAL_HZ, phase=-2 * np.pi * whole.SIGNAL_HZ * signal_crossing)
     found = np.array([instants.instant(float(value), signal, float(edge), window=SEARCH_WINDOW)
@@ -84,9 +85,10 @@ def mean_residual(wave, channel, vdd, signal_crossing, code, before=np.inf, afte
     The median keeps a rare sample that a comparator decision or a logic event disturbs from
     moving the channel's instant.
     """
-    edges, found = held_instants(wave, channel, vdd, signal_crossing)
+    # Only the window's edges are read, because the instants may still be drifting before it.
+    edges, found = held_instants(wave, channel, vdd, signal_crossing, after, before)
     codes = latched_codes(wave, channel, edges - 0.2e-9, vdd)
-    chosen = (codes == code) & (edges < before) & (edges > after)
+    chosen = codes == code
     if chosen.sum() < 4:
         raise SystemExit(f"channel {channel}: only {chosen.sum()} samples at code {code}; the override did not settle")
     return float(np.median(spacing.slot_residual(found[chosen], channel))), int(chosen.sum())
@@ -164,7 +166,7 @@ def decision_run(folder, header, cells, vdd, corner):
 
 def glitch(wave, vdd, crossing):
     """Largest excursion of the toggled channel's instants outside the band between codes 63 and 64."""
-    edges, found = held_instants(wave, GLITCH_CHANNEL, vdd, crossing)
+    edges, found = held_instants(wave, GLITCH_CHANNEL, vdd, crossing, after=GLITCH_START)
     codes = latched_codes(wave, GLITCH_CHANNEL, edges - 0.2e-9, vdd)
     arrived = np.nonzero((edges > GLITCH_START) & np.isin(codes, (63, 64)))[0]
     if not len(arrived):
