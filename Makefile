@@ -11,6 +11,7 @@ include sizing/delay.mk
 include rtl/rtl.mk
 include layout/layout.mk
 include bench/crossed.mk
+include bench/accuracy.mk
 
 sizing: sizing-gmid sizing-delay
 
