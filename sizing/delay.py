@@ -81,7 +81,7 @@ STAGE = "\n".join([
     fet("xnst", "s", "ibias", "n1", "vss", "n", 3.0 * SINK_FINGERS, 1.0, SINK_FINGERS),
     fet("xnsw", "n1", "xg", "vss", "vss", "n", 8.0, 0.15, 4),
     fet("xnkick", "xg", "ibias", "xg", "vss", "n", 24.0, 1.0, 8),
-    fet("xprst", "s", "xg", "vdd", "vdd", "p", 4.0, 0.15, 2),
+    fet("xprst", "s", "xg", "vdd", "vdd", "p", 8.0, 0.15, 4),
     fet("xnsen", "a", "s", "vss", "vss", "n", 2.0, 0.3),
     fet("xpsen", "a", "s", "vdd", "vdd", "p", 16.0, 0.15, 4),
     "cload s vss {load}",
