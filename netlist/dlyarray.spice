@@ -41,14 +41,14 @@ xnkick xk vbn xk vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 $ channel charge of t
 * vdd and leaves the channel off. The plates are always driven, so the bank has no history.
 * Each plate follows s a little through its driver, which weighs the bit, so every driver's
 * resistance scales inversely with its bit, by length on the three smallest.
-xnq0 q0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate driver, conductance 1/64 of bit 6's
-xpq0 q0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate driver, conductance 1/64 of bit 6's
+xnq0 q0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate driver, minimum
+xpq0 q0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate driver, minimum
 xc0 q0 s q0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit
-xnq1 q1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate driver, conductance 1/32 of bit 6's
-xpq1 q1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate driver, conductance 1/32 of bit 6's
+xnq1 q1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate driver, minimum
+xpq1 q1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate driver, minimum
 xc1 q1 s q1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.22 nf=2 $ two units
-xnq2 q2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate driver, conductance 1/16 of bit 6's
-xpq2 q2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate driver, conductance 1/16 of bit 6's
+xnq2 q2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate driver, minimum
+xpq2 q2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate driver, minimum
 xc2 q2 s q2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.22 nf=4 $ four units
 xnq3 q3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ plate driver, conductance 1/8 of bit 6's
 xpq3 q3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ plate driver, conductance 1/8 of bit 6's
@@ -68,10 +68,10 @@ xnsen a s vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4
 xpsen a s vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 $ drives the trimmed edge, wide for little overdrive at ss, -40 C
 
 * tracking start, a gate delay after the start input falls
-xnd0 dn start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the start delay
-xpd0 dn start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long, sets the start delay
-xnd1 d dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xpd1 d dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+xnd0 dn start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, start delay
+xpd0 dn start vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tracking-start edge, 10 fF
+xnd1 d dn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ tracking-start edge into the NOR's 20 fF
+xpd1 d dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holding edge, not timed
 
 * cks is NOR of a and d, and drives the load itself so the sampling edge passes one gate only
 xnra cks a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 $ sampling edge into 90 fF
