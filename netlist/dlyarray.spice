@@ -39,8 +39,9 @@ xnkick xk vbn xk vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 $ channel charge of t
 * plate q. The 0.22 um length gives a 1.15 ps step with the 500 uA sink.
 * A set bit holds q at vss, so the channel is inverted while s is high. A clear bit holds q at
 * vdd and leaves the channel off. The plates are always driven, so the bank has no history.
-* Each plate follows s a little through its driver, which weighs the bit, so every driver's
-* resistance scales inversely with its bit, by length on the three smallest.
+* Each plate follows s a little through its driver, which weighs the bit, so the drivers of bits 3
+* to 6 scale with their bit. Bits 0 to 2 keep minimum drivers: long ones left their plates, with
+* the drawn wiring, short of vdd after a clear at ss, -40 C.
 xnq0 q0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate driver, minimum
 xpq0 q0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate driver, minimum
 xc0 q0 s q0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit
