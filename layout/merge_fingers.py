@@ -44,6 +44,27 @@ def subcircuit_ports(lines, name):
     raise ValueError(f"no subcircuit {name} in the schematic")
 
 
+def copied_devices(lines):
+    """(model, finger width, length, copies) of each schematic transistor written with m copies.
+
+    The kit's model bins fail for some nf of 0.42 um fingers, so such devices are written as m
+    copies with mult, and the merged extraction keeps that form for them."""
+    found = set()
+    for _, text in statements(lines):
+        words = text.split()
+        if not words[0].lower().startswith("x"):
+            continue
+        sizes = {}
+        for word in words[1:]:
+            key, equals, text_value = word.partition("=")
+            if equals:
+                sizes[key.lower()] = value(text_value)
+        if sizes.get("m", 1) > 1 and "w" in sizes and "l" in sizes:
+            model = [word for word in words[1:] if "=" not in word][-1]
+            found.add((model, round(sizes["w"], 6), round(sizes["l"], 6), int(sizes["m"])))
+    return found
+
+
 def read_extraction(lines):
     """Transistor fingers and the capacitor lines of a flat Magic netlist."""
     fingers, capacitors = [], []
@@ -77,11 +98,12 @@ def read_extraction(lines):
     return fingers, capacitors
 
 
-def merge(fingers):
+def merge(fingers, copied=frozenset()):
     """One device for each set of parallel fingers of one model, length and width.
 
     Junction areas and perimeters are summed on the net they belong to. Shorted
-    dummies, with all four nodes on one net, are dropped."""
+    dummies, with all four nodes on one net, are dropped. A set that the schematic writes
+    as m copies (copied) keeps that form, with each copy's share of the junctions."""
     groups = {}
     for (drain, gate, source, body), model, sizes in fingers:
         if drain == gate == source == body:
@@ -105,9 +127,14 @@ def merge(fingers):
         else:
             drain_area, source_area = area[drain], area[source]
             drain_perimeter, source_perimeter = perimeter[drain], perimeter[source]
-        devices.append({"nodes": group["nodes"], "model": model, "w": width * group["count"],
-                        "l": length, "nf": group["count"], "ad": drain_area, "as": source_area,
-                        "pd": drain_perimeter, "ps": source_perimeter})
+        device = {"nodes": group["nodes"], "model": model, "w": width * group["count"],
+                  "l": length, "nf": group["count"], "m": 1, "ad": drain_area, "as": source_area,
+                  "pd": drain_perimeter, "ps": source_perimeter}
+        if (model, width, length, group["count"]) in copied:
+            device.update({"w": width, "nf": 1, "m": group["count"]})
+            for key in AREAS:
+                device[key] /= group["count"]
+        devices.append(device)
     return devices
 
 
@@ -128,6 +155,8 @@ def write(devices, capacitors, ports, name):
         sizes = f"w={formatted(device['w'])} l={formatted(device['l'])}"
         if device["nf"] > 1:
             sizes += f" nf={device['nf']}"
+        if device["m"] > 1:
+            sizes += f" m={device['m']} mult={device['m']}"
         sizes += " " + " ".join(f"{key}={formatted(device[key])}" for key in AREAS)
         lines.append(f"X{index} {' '.join(device['nodes'])} {device['model']} {sizes}")
     lines += [" ".join(words) for words in capacitors]
@@ -144,10 +173,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         with open(args.schematic) as handle:
-            ports = subcircuit_ports(handle.readlines(), args.top)
+            schematic = handle.readlines()
+        ports = subcircuit_ports(schematic, args.top)
+        copied = copied_devices(schematic)
         with open(args.fingers) as handle:
             fingers, capacitors = read_extraction(handle.readlines())
-        devices = merge(fingers)
+        devices = merge(fingers, copied)
         text = write(devices, capacitors, ports, args.top)
     except (OSError, ValueError) as error:
         sys.exit(f"merge_fingers: {error}")

@@ -36,7 +36,9 @@ xprst s xg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 $ resets a within 0.3
 xnkick xk vbn xk vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 $ channel charge of the sink, 0.8 of its area
 
 * Capacitor bank. Bit i is one gate capacitor of 2^i fingers, 0.42 by 0.22 um, between s and its
-* plate q. The 0.22 um length gives a 1.15 ps step with the 500 uA sink.
+* plate q. The 0.22 um length gives a 1.15 ps step with the 500 uA sink. The fingers are written
+* as m copies with mult, because the kit's model bins fail for nf of 4 to 16 such fingers, and mult
+* keeps one mismatch draw a bit, scaled by its area.
 * A set bit holds q at vss, so the channel is inverted while s is high. A clear bit holds q at
 * vdd and leaves the channel off. The plates are always driven, so the bank has no history.
 * Each plate follows s a little through its driver, which weighs the bit, so the drivers of bits 3
@@ -47,22 +49,22 @@ xpq0 q0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xc0 q0 s q0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit
 xnq1 q1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate driver, minimum
 xpq1 q1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate driver, minimum
-xc1 q1 s q1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.22 nf=2 $ two units
+xc1 q1 s q1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two units
 xnq2 q2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate driver, minimum
 xpq2 q2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate driver, minimum
-xc2 q2 s q2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.22 nf=4 $ four units
+xc2 q2 s q2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four units
 xnq3 q3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ plate driver, conductance 1/8 of bit 6's
 xpq3 q3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ plate driver, conductance 1/8 of bit 6's
-xc3 q3 s q3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.22 nf=8 $ eight units
+xc3 q3 s q3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ eight units
 xnq4 q4 b4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plate driver, conductance 1/4 of bit 6's
 xpq4 q4 b4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plate driver, conductance 1/4 of bit 6's
-xc4 q4 s q4 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.22 nf=16 $ 16 units
+xc4 q4 s q4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 16 units
 xnq5 q5 b5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 $ plate driver, conductance 1/2 of bit 6's
 xpq5 q5 b5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 $ plate driver, conductance 1/2 of bit 6's
-xc5 q5 s q5 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.22 nf=32 $ 32 units
+xc5 q5 s q5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 32 units
 xnq6 q6 b6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 $ plate driver, 20 ps with the plate's 60 fF
 xpq6 q6 b6 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 $ plate driver, 20 ps with the plate's 60 fF
-xc6 q6 s q6 vss sky130_fd_pr__nfet_01v8 w=26.88 l=0.22 nf=64 $ 64 units
+xc6 q6 s q6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 64 units
 
 * sense
 xnsen a s vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets a only

@@ -104,3 +104,23 @@ def test_empty_extraction_fails(tmp_path):
     fingers.write_text("* nothing\n")
     with pytest.raises(SystemExit, match="no transistors"):
         run(tmp_path, fingers)
+
+
+def test_copies_keep_their_form(tmp_path):
+    lines = run(tmp_path, CASES / "merge_fingers_known.spice", schematic=CASES / "merge_fingers_copies.spice")
+    got = devices(lines)
+    bank = got[("plate", "out", "plate")]
+    assert bank["w"] == pytest.approx(0.42) and bank["m"] == 3 and bank["mult"] == 3 and "nf" not in bank
+    # each copy carries a third of the plate's junctions
+    assert bank["ad"] + bank["as"] == pytest.approx((3 * 0.0651 + 1.2) / 3, rel=1e-4)
+    assert bank["pd"] + bank["ps"] == pytest.approx((3 * 0.73 + 10) / 3, rel=1e-4)
+    # a device the schematic writes with nf keeps nf
+    nmos = got[("out", "in", "vss")]
+    assert nmos["w"] == pytest.approx(2) and nmos["nf"] == 2 and "m" not in nmos
+
+
+def test_copies_of_another_count_are_not_matched(tmp_path):
+    schematic = tmp_path / "four.spice"
+    schematic.write_text((CASES / "merge_fingers_copies.spice").read_text().replace("m=3 mult=3", "m=4 mult=4"))
+    bank = devices(run(tmp_path, CASES / "merge_fingers_known.spice", schematic=schematic))[("plate", "out", "plate")]
+    assert bank["nf"] == 3 and "m" not in bank
