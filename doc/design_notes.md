@@ -82,9 +82,17 @@ value in the first whole CI run. It now reads the split's magnitude against half
 ## Comparators miss or slip a slot at the slow corners
 
 At ss, 85 C channel 2's comparator did not fire in five frames, and at ss, -40 C a comparator fired
-one period after its slot, in the top bench with the per-corner search. The cause has not been
-traced; the fire pulse's timing against the ck rise that clocks the enable flop is the first
-thing to check.
+one period after its slot. Channel 2's enable flop was clocked by ck2 and took a decode of the ck1
+counter through a three-input gate and the slot mux. The ck2 edge comes 0.95 to 1.05 ns after ck1
+with the bench skews, while the decode settles 0.79 ns after ck1 at ss, -40 C, so the mux output
+was still moving when the flop took it. A sequencer-only deck of the old netlist gave that flop
+399 ps of setup even at tt. Each enable flop is now clocked 1 ns after its own phase rises
+(channel 1 on ck2, 2 on ck3, 3 on ck4, 4 on ck1), midway between two fire edges of its
+comparator. Channels 1 and 2 take their slot through a flop on ck4, and the code capture gates of
+channels 2 and 3 take their decode through another ck4 flop, so no flop on ck2 or ck3 takes a
+count decode directly. The same deck put every comparator in the slot it had before. In the top
+runs on the first draft of the new array, the enable was stable 1,435 to 1,572 ps before and
+2,310 to 2,465 ps after the fire edge at the four corners.
 
 ## Bootstrap capacitor too large to be caught
 
@@ -226,19 +234,127 @@ current by half, by different amounts per corner. 5 pF of MIM on each `vbn` hold
 
 In the first whole CI run, all ten mismatch samples at ss, -40 C and one at ss, 85 C gave the
 trim bench no value. The untrimmed tracking start of channel 2 in sample 1 at ss, -40 C came
-2.02 ns after its phase rose, and channel 4's 2.08 ns, after the 2 ns phase had fallen, against
-1.92 ns without mismatch. The track-start delay was sized for the 300 ps margin over the channel
-two slots earlier and left too little below the half period at the slow corner, and the
-5 uA `vbp` legs (2 by 0.5 um) spread it by about 0.1 ns under mismatch. The fix, a shorter
-track-start delay at ss with larger `vbp` legs, is open.
+2.02 ns after its phase rose, after the 2 ns phase had fallen. It came from a node charged by a
+5 uA leg, which followed neither edge and spread by about 0.1 ns under mismatch. Tracking of
+channel j now starts when the `cks` of channel j-2 falls, through two inverters, and ends at j's
+own trimmed edge. The NOR that drives `cks` forms a latch with the other buffer of its pair, set
+and reset once a period, so it takes its state within one period of start-up. The trim bench
+prints the start's margin over channel j-2's sampling edge and its lead over channel j-1's, at
+every code with the bench skews.
 
-## Open misses of the delay array
+## Delay array rebuilt on MOS gate capacitors
 
-In the first whole CI run the mean step was 1.38 ps at ss, -40 C (target at most 1.25) and
-0.68 ps at ff, -40 C, because the vpp unit follows the capacitor corner by +-21% and the off-state
-plate parasitic amplifies it. Under mismatch one tt sample stepped -0.12 ps, one ff sample kept
-only 38.4 ps above mid-code, and the four delays at code 64 lay up to 45.7 ps apart in one tt
-sample, which the +-50 ps range cannot take with the 25 ps bench skews. Its source has not been
-traced. Before the bank change the four buffers drew
-1.47 mW at tt against 0.8 mW planned, and the `.noise` jitter estimate was 0.6 to 0.9 ps rms
-against 0.3 ps; neither has been measured again.
+The kit's vpp capacitor units come out of signoff's flattened extraction as wiring, so the first
+cut's bank could not pass LVS. Each bit is now one nfet_01v8 gate capacitor of 2^i fingers,
+0.42 by 0.22 um, between the starved node s and its plate q. A set bit holds the plate at vss and
+the channel is inverted while s is high. A clear bit holds it at vdd, where the channel stays off.
+Each plate has its own inverter from the code latch's true output, so every plate is always
+driven and the bank has no history and needs no clamp. A buffer holds 39 transistors, against 41
+and 127 vpp units before.
+
+## Code-64 delays spread by the buffer's small gates
+
+The first draft of the new buffer kept the first cut's three-inverter input stage and two-inverter
+output stage. It gave 5.5 ps sigma of the code-64 delay at ss, -40 C in nine seeded quick runs,
+and still 5.7 ps with ideal bias sources, so the mirror was not the main source. Timing each node
+showed 4.0 ps sigma in the input stage of minimum gates and 1 to 2.5 ps in each later stage. One
+inverter now drives the switch, a 16 um sense pfet drives the trimmed edge, and the NOR drives
+`cks` itself. The same runs gave 2.1 ps. The mirror then set the common part: its NMOS reference
+ran in weak inversion at -40 C, because the PMOS diode left its copy 0.22 V. Low-threshold PMOS
+and an NMOS pair at 0.3 V overdrive brought the twelve-run sigma at ss, -40 C from 3.83 to
+3.36 ps.
+
+## Sink acted as a capacitor behind a drain-side switch
+
+With the switch between s and a 48 by 3 um sink, closing it drew up to 1.4 mA from s into the
+sink's channel charge, and the delay came from charge sharing. At tt the step ran from 0.48 ps at
+low codes to 1.88 ps at high ones, with a smallest step of 0.03 ps and 33.6 ps below code 64. The
+switch now sits at the sink's source, so the channel charge comes from vss and vbn and the sink
+stays saturated over the ramp. The steps came out linear, and the sink carries 500 uA for a
+1.15 ps step.
+
+## Sink's kick on vbn settled with an 18 ns time constant
+
+With the source switch, each closing drew about 70 fC from vbn, and a deck started from the
+operating point read the code-64 delay 19 ps low in its first cycle and 9 ps low after 20 ns. A
+second gate on vbn (24 by 1 um), with its channel on its own inverter of the phase, loses its
+channel as the switch closes and returns the same charge. The delay then stays within 1 ps of its
+final value from the first cycle at tt, ss and ff in quick decks. The gate costs about 0.1 mW.
+
+## Bit weights uneven at ss, -40 C
+
+A clear bit's plate follows s a little through its pfet, which weighs the bit. With equal drivers
+the upper bits weighed more, and the step at code 16 at ss, -40 C was 2.29 ps against a 1.30 ps
+mean on the schematic. The drivers of bits 3 to 6 now scale with their bit. Bits 0 to 2 first had
+long drivers (up to 1 um) for the same reason, but on the extracted array their plates, with
+3 to 5 fF of drawn wiring, had not returned to vdd after a clear by the next trimmed edge at
+ss, -40 C, and bit 0 stepped 0.07 to 0.24 ps where it should step 1.2 ps. Minimum drivers on bits
+0 to 2 brought the smallest step there back to 1.00 ps.
+
+## Kit model bins fail for nf of narrow fingers
+
+Written as one instance of nf fingers of 0.42 um, bits 2 to 4 of the bank stop plain ngspice at
+the BSIM parameter check (a negative u0, Dsub or Pclm), at every length from 0.15 to 0.5 um.
+signoff's runs set `ng_nomodcheck`, so they went on with those parameters. The bank capacitors
+are now written as m copies of one finger with `mult`, which keeps the finger's bin and, through
+the kit's mismatch term, one draw a bit scaled by its whole area. Other multi-finger devices of
+the array only print the kit's usual warnings. On the schematic the change moved the largest step
+at ss, -40 C from 1.54 to 1.38 ps and nothing at tt.
+
+## Starved trunks unequal in the first row
+
+The first row put the trunk block above all other tracks, and each trunk riser stopped at its own
+slot, so a riser to a higher slot crossed more tracks and the four trunks carried 252 to 257 fF.
+Every trunk riser now runs through the whole block, and each trunk leaves its slot at its own
+place and runs the same length on metal 4 at the three slot changes. The spread is 0.19 fF.
+
+## Logic nets of 90 to 285 fF in the interleaved row
+
+With every device of the four buffers interleaved, each logic net ran over most of the 1 mm row,
+and the sense output, the switch drive and the bank plates carried 89 to 285 fF. On that
+extraction channels 1 and 2 sampled 1.2 to 1.9 ns after the phase fell and channels 3 and 4 never
+sampled. The row now holds each channel's logic in a cluster beside its own trunk devices (sense,
+reset, switch, sink), and only the bank is interleaved, each capacitor between its plate drivers,
+the channels rotating from bit to bit. Each device straps its fingers to one riser, and tracks
+that do not overlap share a row. Logic nets now carry 3 to 23 fF, matched across the channels
+within 0.4 fF except `cks` (4.6 fF) and `xk` (1.4 fF). The sink's gradients are no longer
+averaged over the channels, and the layout's fixed skew (3.6 to 4.9 ps of `mid_spread_ps` at the
+four corners with no mismatch) is trimmed out with the rest.
+
+## One extracted device a finger
+
+Magic extracts every finger as a device, 768 against the schematic's 176, and a 20 ns transient
+of the extracted array took 34.3 s of analysis against 7.3 s with the fingers merged. The make
+flow extracts capacitance only with Magic (`layout/extract.tcl`) and `layout/merge_fingers.py`
+merges each set of parallel fingers into one device in the schematic's form, with the junctions
+summed on their nets. signoff simulates that netlist through the `extracted` key, after matching
+it to the schematic. Magic's own `ext2spice merge` kept the junctions of one finger only and
+left the kit's `mult` at 1. A first script that began with `extract no all` gave capacitances to
+the substrate up to 75 times too large, so the script keeps Magic's default options.
+
+## Extracted array samples twice as late
+
+Each starved trunk carries 148 fF of drawn wiring between its shields, so the extracted array
+samples about 0.82 ns after the phase falls at tt, against 0.40 ns on the schematic. At
+ss, -40 C the tracking-start chain (two inverters of 0.3 um length into the NOR's 20 fF) then
+took about 0.9 ns, and tracking began after the phase had fallen. The chain now runs at 0.15 um
+with a 1.5 um pull-down into the NOR, and the start comes 271 ps (ff) to 628 ps (ss, -40 C) after
+channel j-2 samples, 162 ps or more before channel j-1 samples.
+
+## Straight-line code prediction missed by 17 ps
+
+On the new array at tt, codes predicted from a straight line through code 64 and the guess left a
+16.8 ps spacing error, because the bank's delay against code is not straight near code 64. The top
+bench now confirms the prediction with a third run at the predicted codes and corrects once, with
+each channel's line through the confirmed point and its nearest earlier point from which the delay
+rises. The confirmation also showed that `equalising_codes` held the mean code at 64 only when
+every channel started from the same code.
+
+## Spacing run erred by 2 ps at a 20 ps step
+
+`make top-accuracy` compared the spacing run at the bench's settings with a fine run (5 ps step,
+reltol 1e-4, no bypass) at tt. At a 20 ps step the spacing errors were 0.64 and 2.64 ps, 2.0 ps
+apart against the 0.5 ps allowed. Run with one setting changed at a time, the step was the main
+cause and device bypass was not. At a 10 ps step and reltol 1e-4 the largest spacing differed from
+the fine run by 0.26 ps, so the confirming and spacing runs take that setting, and the search and
+the decision run keep 20 ps.
