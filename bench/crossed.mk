@@ -9,7 +9,7 @@ crossed: $(CROSSED_LOGS)
 	cat build/crossed/summary.txt
 
 # A run that fails keeps its log under the .failed name, and make stops at it.
-build/crossed/%.log: rtl
+build/crossed/%.log: rtl layout
 	mkdir -p $(@D)
 	bench=$$(echo $* | cut -d_ -f1); corner=$$(echo $* | cut -d_ -f2-); \
 	signoff sim bench/crossed.toml $$bench --corner $$corner --out build/crossed/run_$* > $@.failed 2>&1 && mv $@.failed $@

@@ -62,21 +62,26 @@ Tests alone:
 
     make test
 
-`make` builds the sizing tables under `build/sizing/` and the logic (co-simulation image and
-kit-cell netlist) under `build/rtl/` and `build/logic/`. One bench at one corner runs with
-`signoff sim signoff/mudsit.toml BENCH --corner tt_1v80_27c`.
+`make` builds the sizing tables under `build/sizing/`, the logic (co-simulation image and
+kit-cell netlist) under `build/rtl/` and `build/logic/`, and the drawn delay array with its
+merged extraction under `build/layout/`. One bench at one corner runs with
+`signoff sim signoff/mudsit.toml BENCH --corner tt_1v80_27c`. Three make targets stay outside CI
+and record their results in `doc/design_notes.md`: `make top-accuracy` (the top bench's
+tolerances against a fine run), `make crossed` (each block's shortest bench at the crossed
+corners) and `make layout-picture`.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `netlist/` | one hand-written subcircuit a cell (`mirror`, `dlyarray`, `th`, `comp`, `seq`) and the top `mudsit` |
+| `layout/` | the gdstk script that draws `dlyarray`, its Magic extraction and the finger merge for simulation |
 | `sizing/` | gm/ID and delay table scripts |
 | `bench/` | ngspice decks and the whole-circuit command benches |
 | `rtl/` | `mudsit_cal`, its co-simulation wrapper and synthesis script |
 | `tools/` | measurement code that the benches share |
 | `tests/` | tests of the measurement code and the logic |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`mudsit`, `dlyarray`), the locked limits and the pending list |
 | `doc/` | datasheet, design notes and design review |
 
 ## CPU time
