@@ -16,8 +16,9 @@ from tools import waves  # noqa: E402
 from tools.crossing import crossings  # noqa: E402
 
 # The run starts from the operating point at full supply with reset held. The window opens once
-# the code latches have taken their first codes, about 44 ns in, and the bias has settled.
-START = 56e-9
+# the code latches have taken their first codes, about 44 ns in, and the sampling edges have
+# stopped drifting, which takes 70 ns at ff, -40 C.
+START = 80e-9
 FRAME = 32e-9
 WINDOW = 4 * FRAME  # four frames, so each comparator fires four times
 IREF = 20e-6
