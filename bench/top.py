@@ -38,9 +38,11 @@ SEARCH_CHANGE = 94e-9       # pins move between captures, latched near 106 ns
 SEARCH_SETTLED = 116e-9
 SEARCH_STOP = 138e-9
 SPACING_STOP = 102e-9
-# The confirming and spacing runs take a 5 ps step. At 20 ps their spacings erred by up to 2.4 ps
-# against a fine run at tt, alternating between channels that sample on rising and falling signal.
-SPACING_STEP = 5e-12
+# The confirming and spacing runs take a 10 ps step and reltol 1e-4. At 20 ps and the default
+# tolerance their spacings erred by up to 2.4 ps against a fine run at tt, alternating between
+# channels that sample on the rising and the falling signal.
+SPACING_STEP = 10e-12
+SPACING_RELTOL = 1e-4
 
 # Decision run: the logic from reset with fixed codes through the override, which reach the
 # latches about 190 ns after reset, then a 63, 64 toggle on one channel.
@@ -108,8 +110,9 @@ def corner_crossing(corner):
     return whole.CLOCK_START + 2e-9 + DELAY_GUESS[corner]
 
 
-def pin_run(folder, header, cells, vdd, name, schedule, crossing, stop, fine=False, step=20e-12):
-    text = whole.deck(header, cells, stop, SKEWS_PS, schedule, crossing, [], f"{name}.txt", logic=False, fine=fine, step=step)
+def pin_run(folder, header, cells, vdd, name, schedule, crossing, stop, fine=False, precise=False):
+    settings = {"step": SPACING_STEP, "reltol": SPACING_RELTOL} if precise else {}
+    text = whole.deck(header, cells, stop, SKEWS_PS, schedule, crossing, [], f"{name}.txt", logic=False, fine=fine, **settings)
     cpu = whole.simulate(text, folder, name)
     return waves.read(folder / f"{name}.txt"), cpu
 
@@ -137,7 +140,7 @@ def search(folder, header, cells, vdd, corner, log):
 
     crossing = whole.CLOCK_START + 2e-9 + target
     wave, confirm_cpu = pin_run(folder, header, cells, vdd, "confirm", [(0.0, tuple(predicted))], crossing, SPACING_STOP,
-                                step=SPACING_STEP)
+                                precise=True)
     third = residuals_at(wave, vdd, crossing, predicted)
     error, _ = spacing.spacing_error(third)
     log(f"confirm_error_ps = {error * 1e12:.3f}")
@@ -151,7 +154,7 @@ def spacing_run(folder, header, cells, vdd, codes, target, fine=False, name="spa
     """Codes on the pins from the start, read once the bias has settled. Returns (error, spacings, cpu)."""
     crossing = whole.CLOCK_START + 2e-9 + target
     wave, cpu = pin_run(folder, header, cells, vdd, name, [(0.0, tuple(codes))], crossing, SPACING_STOP, fine=fine,
-                        step=SPACING_STEP)
+                        precise=True)
     error, spacings = spacing.spacing_error(residuals_at(wave, vdd, crossing, codes))
     return error, spacings, cpu
 

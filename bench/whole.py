@@ -55,15 +55,15 @@ def code_sources(schedule):
 
 
 def deck(header, cells, stop, skews_ps, schedule, signal_crossing, saves, output, ramp=False, logic=True, fine=False,
-         step=20e-12):
+         step=20e-12, reltol=1e-3):
     """Text of one whole-circuit transient.
 
     skews_ps: bench skew of each phase. schedule: override codes over time, or with logic=False
     the codes on the code pins themselves, with `late` held at its reset mask.
     signal_crossing: a time at which the signal input crosses zero rising, so held values near
     crossings give instants. saves: extra vectors to write. ramp: power up from zero; otherwise
-    the run starts from the operating point at full supply, with reset held. step: largest
-    timestep. fine: a 5 ps step, a tenth of the default relative tolerance and no device bypass,
+    the run starts from the operating point at full supply, with reset held. step, reltol: largest
+    timestep and relative tolerance. fine: a 5 ps step, a tenth of the default relative tolerance and no device bypass,
     to check the normal settings.
     """
     lines = ["* MUDSIT whole circuit", f'.include "{header}"', f'.include "{cells}"',
@@ -127,7 +127,7 @@ def deck(header, cells, stop, skews_ps, schedule, signal_crossing, saves, output
     if fine:
         lines += [".options klu bypass=0 reltol=1e-4 xtrtol=7", f".tran 5p {stop:.6e} 0 5p"]
     else:
-        lines += [".options klu bypass=1 xtrtol=7", f".tran {step:.3e} {stop:.6e} 0 {step:.3e}"]
+        lines += [f".options klu bypass=1 reltol={reltol:g} xtrtol=7", f".tran {step:.3e} {stop:.6e} 0 {step:.3e}"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
               wrap(f"wrdata {output} " + " ".join(vectors)), ".endc", ".end", ""]
     return "\n".join(lines)
