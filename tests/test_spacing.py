@@ -127,3 +127,15 @@ def test_corrected_codes_refuse_garbled_points():
         spacing.corrected_codes([[(64, 0.0), (64, 1 * PS)]] * 4)
     with pytest.raises(ValueError):
         spacing.corrected_codes([[(64, 0.0), (70, float("nan"))]] * 4)
+
+
+def test_corrected_codes_pass_over_a_flat_step():
+    # channel 1's nearest earlier point (84) lies level with the latest (82); the next one (64) is used
+    flat = [(64, -16 * PS), (84, 2.0 * PS), (82, 2.1 * PS)]
+    others = [[(64, 0.0), (70, 6 * PS)]] * 3
+    _, steps = spacing.corrected_codes([flat] + others)
+    assert steps[0] == pytest.approx(18.1 * PS / 18)
+    reordered = [(84, 2.0 * PS), (64, -16 * PS), (82, 2.1 * PS)]
+    assert spacing.corrected_codes([reordered] + others)[1][0] == pytest.approx(steps[0])
+    with pytest.raises(ValueError):
+        spacing.corrected_codes([[(84, 2.0 * PS), (82, 2.1 * PS)]] + others)

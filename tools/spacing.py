@@ -70,8 +70,9 @@ def glitch_excursion(residuals, codes, low_code=63, high_code=64):
 def corrected_codes(points, mean_code=64):
     """Codes that equalise four channels from each one's measured (code, residual) points, latest last.
 
-    Each channel's line runs through its latest point and the earlier point nearest to it in code,
-    so a curved delay is followed where the codes will land. Returns (codes, steps in seconds per code).
+    Each channel's line runs through its latest point and the earlier point nearest to it in code
+    whose delay rises from it, so a curved delay is followed where the codes will land and a flat
+    step between two close codes is passed over. Returns (codes, steps in seconds per code).
     """
     if len(points) != 4:
         raise ValueError("points for four channels")
@@ -80,10 +81,11 @@ def corrected_codes(points, mean_code=64):
         if len(channel_points) < 2:
             raise ValueError("each channel needs at least two measured points")
         code, residual = channel_points[-1]
-        earlier = [point for point in channel_points[:-1] if point[0] != code]
-        if not earlier:
-            raise ValueError(f"no earlier point at another code than {code}")
-        near_code, near_residual = min(earlier, key=lambda point: abs(point[0] - code))
+        rising = [point for point in channel_points[:-1]
+                  if point[0] != code and (residual - point[1]) / (code - point[0]) > 0]
+        if not rising:
+            raise ValueError(f"no earlier point from which the delay rises to code {code}")
+        near_code, near_residual = min(rising, key=lambda point: abs(point[0] - code))
         latest.append(residual)
         latest_code.append(code)
         other.append(near_residual)
