@@ -19,12 +19,12 @@ from tools.crossing import crossings  # noqa: E402
 SKEWS_PS = (25, -25, 10, -10)
 SEARCH_CODE = 64
 # Rough mean trim step at each corner, so the guessed codes land near the final ones.
-NOMINAL_STEP_PS = {"tt_1v80_27c": 0.77, "ss_1v60_85c": 1.0, "ss_1v60_m40c": 1.36, "ff_1v98_m40c": 1.23}
-# Sampling instant at code 64 after the phase's falling edge: the array's delay at code 64 into
-# 60 fF, plus 40 ps from the cks edge to the sampler's instant. Held values far from a zero
+NOMINAL_STEP_PS = {"tt_1v80_27c": 1.11, "ss_1v60_85c": 1.07, "ss_1v60_m40c": 1.21, "ff_1v98_m40c": 1.12}
+# Sampling instant at code 64 after the phase's falling edge: the extracted array's delay at
+# code 64, plus 40 ps from the cks edge to the sampler's instant. Held values far from a zero
 # crossing bend the instants by a few picoseconds, by different amounts per channel and code, so
 # every run samples near the crossing.
-DELAY_GUESS = {"tt_1v80_27c": 0.436e-9, "ss_1v60_85c": 0.590e-9, "ss_1v60_m40c": 0.647e-9, "ff_1v98_m40c": 0.380e-9}
+DELAY_GUESS = {"tt_1v80_27c": 0.929e-9, "ss_1v60_85c": 1.038e-9, "ss_1v60_m40c": 1.143e-9, "ff_1v98_m40c": 0.855e-9}
 READ_AFTER = 0.6e-9         # held value read this long after the sampling edge
 SEARCH_WINDOW = 0.3e-9      # instant sought this far about the clock edge
 FRAME = 32e-9
