@@ -241,10 +241,9 @@ def accuracy(folder, header, cells, vdd, corner):
     """The spacing run at the searched codes, at the bench's settings and fine, side by side."""
     lines = []
     codes, _, target, _, cpu = search(folder, header, cells, vdd, corner, lines.append)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        fine = pool.submit(spacing_run, folder, header, cells, vdd, codes, target, True, "spacing_fine")
-        normal_error, normal_spacings, normal_cpu = spacing_run(folder, header, cells, vdd, codes, target)
-        fine_error, fine_spacings, fine_cpu = fine.result()
+    # One run at a time, so the check can run beside a top run within three simulations.
+    normal_error, normal_spacings, normal_cpu = spacing_run(folder, header, cells, vdd, codes, target)
+    fine_error, fine_spacings, fine_cpu = spacing_run(folder, header, cells, vdd, codes, target, True, "spacing_fine")
     for line in lines:
         print(line)
     print("spacings_ps = " + " ".join(f"{value * 1e12:.2f}" for value in normal_spacings))
