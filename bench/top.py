@@ -19,12 +19,12 @@ from tools.crossing import crossings  # noqa: E402
 SKEWS_PS = (25, -25, 10, -10)
 SEARCH_CODE = 64
 # Rough mean trim step at each corner, so the guessed codes land near the final ones.
-NOMINAL_STEP_PS = {"tt_1v80_27c": 0.77, "ss_1v60_85c": 1.0, "ss_1v60_m40c": 1.36, "ff_1v98_m40c": 1.23}
-# Sampling instant at code 64 after the phase's falling edge: the array's delay at code 64 into
-# 60 fF, plus 40 ps from the cks edge to the sampler's instant. Held values far from a zero
+NOMINAL_STEP_PS = {"tt_1v80_27c": 1.11, "ss_1v60_85c": 1.07, "ss_1v60_m40c": 1.21, "ff_1v98_m40c": 1.12}
+# Sampling instant at code 64 after the phase's falling edge: the extracted array's delay at
+# code 64, plus 40 ps from the cks edge to the sampler's instant. Held values far from a zero
 # crossing bend the instants by a few picoseconds, by different amounts per channel and code, so
 # every run samples near the crossing.
-DELAY_GUESS = {"tt_1v80_27c": 0.436e-9, "ss_1v60_85c": 0.590e-9, "ss_1v60_m40c": 0.647e-9, "ff_1v98_m40c": 0.380e-9}
+DELAY_GUESS = {"tt_1v80_27c": 0.929e-9, "ss_1v60_85c": 1.038e-9, "ss_1v60_m40c": 1.143e-9, "ff_1v98_m40c": 0.855e-9}
 READ_AFTER = 0.6e-9         # held value read this long after the sampling edge
 SEARCH_WINDOW = 0.3e-9      # instant sought this far about the clock edge
 FRAME = 32e-9
@@ -38,6 +38,11 @@ SEARCH_CHANGE = 94e-9       # pins move between captures, latched near 106 ns
 SEARCH_SETTLED = 116e-9
 SEARCH_STOP = 138e-9
 SPACING_STOP = 102e-9
+# The confirming and spacing runs take a 10 ps step and reltol 1e-4. At 20 ps and the default
+# tolerance their spacings erred by up to 2.4 ps against a fine run at tt, alternating between
+# channels that sample on the rising and the falling signal.
+SPACING_STEP = 10e-12
+SPACING_RELTOL = 1e-4
 
 # Decision run: the logic from reset with fixed codes through the override, which reach the
 # latches about 190 ns after reset, then a 63, 64 toggle on one channel.
@@ -105,8 +110,9 @@ def corner_crossing(corner):
     return whole.CLOCK_START + 2e-9 + DELAY_GUESS[corner]
 
 
-def pin_run(folder, header, cells, vdd, name, schedule, crossing, stop, fine=False):
-    text = whole.deck(header, cells, stop, SKEWS_PS, schedule, crossing, [], f"{name}.txt", logic=False, fine=fine)
+def pin_run(folder, header, cells, vdd, name, schedule, crossing, stop, fine=False, precise=False):
+    settings = {"step": SPACING_STEP, "reltol": SPACING_RELTOL} if precise else {}
+    text = whole.deck(header, cells, stop, SKEWS_PS, schedule, crossing, [], f"{name}.txt", logic=False, fine=fine, **settings)
     cpu = whole.simulate(text, folder, name)
     return waves.read(folder / f"{name}.txt"), cpu
 
@@ -133,7 +139,8 @@ def search(folder, header, cells, vdd, corner, log):
     log(f"search_step_ps = {' '.join(f'{slope * 1e12:.3f}' for slope in slopes)}")
 
     crossing = whole.CLOCK_START + 2e-9 + target
-    wave, confirm_cpu = pin_run(folder, header, cells, vdd, "confirm", [(0.0, tuple(predicted))], crossing, SPACING_STOP)
+    wave, confirm_cpu = pin_run(folder, header, cells, vdd, "confirm", [(0.0, tuple(predicted))], crossing, SPACING_STOP,
+                                precise=True)
     third = residuals_at(wave, vdd, crossing, predicted)
     error, _ = spacing.spacing_error(third)
     log(f"confirm_error_ps = {error * 1e12:.3f}")
@@ -146,7 +153,8 @@ def search(folder, header, cells, vdd, corner, log):
 def spacing_run(folder, header, cells, vdd, codes, target, fine=False, name="spacing"):
     """Codes on the pins from the start, read once the bias has settled. Returns (error, spacings, cpu)."""
     crossing = whole.CLOCK_START + 2e-9 + target
-    wave, cpu = pin_run(folder, header, cells, vdd, name, [(0.0, tuple(codes))], crossing, SPACING_STOP, fine=fine)
+    wave, cpu = pin_run(folder, header, cells, vdd, name, [(0.0, tuple(codes))], crossing, SPACING_STOP, fine=fine,
+                        precise=True)
     error, spacings = spacing.spacing_error(residuals_at(wave, vdd, crossing, codes))
     return error, spacings, cpu
 
@@ -233,10 +241,9 @@ def accuracy(folder, header, cells, vdd, corner):
     """The spacing run at the searched codes, at the bench's settings and fine, side by side."""
     lines = []
     codes, _, target, _, cpu = search(folder, header, cells, vdd, corner, lines.append)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        fine = pool.submit(spacing_run, folder, header, cells, vdd, codes, target, True, "spacing_fine")
-        normal_error, normal_spacings, normal_cpu = spacing_run(folder, header, cells, vdd, codes, target)
-        fine_error, fine_spacings, fine_cpu = fine.result()
+    # One run at a time, so the check can run beside a top run within three simulations.
+    normal_error, normal_spacings, normal_cpu = spacing_run(folder, header, cells, vdd, codes, target)
+    fine_error, fine_spacings, fine_cpu = spacing_run(folder, header, cells, vdd, codes, target, True, "spacing_fine")
     for line in lines:
         print(line)
     print("spacings_ps = " + " ".join(f"{value * 1e12:.2f}" for value in normal_spacings))
