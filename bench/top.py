@@ -124,7 +124,8 @@ def residuals_at(wave, vdd, crossing, codes, after=SETTLED, before=np.inf):
 def search(folder, header, cells, vdd, corner, log):
     """Instants at code 64 and at a guess, a confirming run at the codes they predict, and one correction.
 
-    Returns the corrected codes, the mean residual at the confirmed codes, and the CPU seconds.
+    Returns the corrected codes, the predicted codes, the mean residual at the confirmed codes,
+    the confirming run's waves, the measured points of each channel and the CPU seconds.
     """
     crossing = corner_crossing(corner)
     guess = guess_codes(corner)
@@ -147,7 +148,7 @@ def search(folder, header, cells, vdd, corner, log):
     points = [[(SEARCH_CODE, first[j]), (guess[j], second[j]), (predicted[j], third[j])] for j in range(4)]
     codes, _ = spacing.corrected_codes(points)
     log(f"corrected_codes = {' '.join(map(str, codes))}")
-    return codes, predicted, float(np.mean(third)), wave, cpu + confirm_cpu
+    return codes, predicted, float(np.mean(third)), wave, points, cpu + confirm_cpu
 
 
 def spacing_run(folder, header, cells, vdd, codes, target, fine=False, name="spacing"):
@@ -155,8 +156,9 @@ def spacing_run(folder, header, cells, vdd, codes, target, fine=False, name="spa
     crossing = whole.CLOCK_START + 2e-9 + target
     wave, cpu = pin_run(folder, header, cells, vdd, name, [(0.0, tuple(codes))], crossing, SPACING_STOP, fine=fine,
                         precise=True)
-    error, spacings = spacing.spacing_error(residuals_at(wave, vdd, crossing, codes))
-    return error, spacings, cpu
+    residuals = residuals_at(wave, vdd, crossing, codes)
+    error, spacings = spacing.spacing_error(residuals)
+    return error, spacings, cpu, residuals
 
 
 def decision_run(folder, header, cells, vdd, corner):
@@ -240,10 +242,10 @@ def decision_part(folder, header, cells, vdd, corner):
 def accuracy(folder, header, cells, vdd, corner):
     """The spacing run at the searched codes, at the bench's settings and fine, side by side."""
     lines = []
-    codes, _, target, _, cpu = search(folder, header, cells, vdd, corner, lines.append)
+    codes, _, target, _, _, cpu = search(folder, header, cells, vdd, corner, lines.append)
     # One run at a time, so the check can run beside a top run within three simulations.
-    normal_error, normal_spacings, normal_cpu = spacing_run(folder, header, cells, vdd, codes, target)
-    fine_error, fine_spacings, fine_cpu = spacing_run(folder, header, cells, vdd, codes, target, True, "spacing_fine")
+    normal_error, normal_spacings, normal_cpu, _ = spacing_run(folder, header, cells, vdd, codes, target)
+    fine_error, fine_spacings, fine_cpu, _ = spacing_run(folder, header, cells, vdd, codes, target, True, "spacing_fine")
     for line in lines:
         print(line)
     print("spacings_ps = " + " ".join(f"{value * 1e12:.2f}" for value in normal_spacings))
@@ -269,7 +271,8 @@ def main():
     # The decision run needs no searched codes, so it runs beside the search.
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         decision = pool.submit(decision_part, folder, header, cells, vdd, corner)
-        codes, predicted, target, confirm_wave, cpu_search = search(folder, header, cells, vdd, corner, lines.append)
+        codes, predicted, target, confirm_wave, points, cpu_search = search(folder, header, cells, vdd, corner,
+                                                                              lines.append)
         if codes == predicted:
             # no code moved, so the confirming run is the spacing run
             crossing = whole.CLOCK_START + 2e-9 + target
@@ -277,8 +280,22 @@ def main():
             cpu_spacing = 0.0
             lines.append("spacing_run = confirm")
         else:
-            error, spacings, cpu_spacing = spacing_run(folder, header, cells, vdd, codes, target)
+            error, spacings, cpu_spacing, residuals = spacing_run(folder, header, cells, vdd, codes, target)
             lines.append("spacing_run = spacing")
+            # The bank's delay is not straight over a few codes on every channel, so the codes are
+            # corrected once more from the spacing run's own point, and that run stands if none moves.
+            points = [channel + [(code, residual)] for channel, code, residual in zip(points, codes, residuals)]
+            try:
+                again, _ = spacing.corrected_codes(points)
+            except ValueError as error_text:
+                lines.append(f"second_correction = none, {error_text}")
+                again = codes
+            lines.append(f"second_corrected_codes = {' '.join(map(str, again))}")
+            if again != codes:
+                error, spacings, more_cpu, _ = spacing_run(folder, header, cells, vdd, again, target, name="spacing2")
+                cpu_spacing += more_cpu
+                codes = again
+                lines.append("spacing_run = spacing2")
         errors, checked, blocks, glitch_ps, margins, cpu_decision = decision.result()
 
     for line in lines:
