@@ -11,11 +11,11 @@ of the held replica once every 32 ns, and the calibration logic counts pseudo ze
 ## Block diagram
 
 ```
- ck1..ck4 ─► dlyarray (4 x starved buffer + 7-bit bank) ─► cks1..4 ─┬─► th signal  ◄─ inp/inn ─► holdp/holdn 1..4
-                 ▲ vbp/vbn 1..4      ▲ bank bits (seq latches)       ├─► th replica ◄─ refp/refn ─► 128 fF ─► comp ─┐
- iref ─► mirror ─┘                   │                               └─► seq: comparator clock gates, late and     │
-                                     │                                    code latches, clk_cal = ck1 / 8           │
-                 mudsit_cal (RTL on clk_cal, 31.25 MHz) ─► code[27:0], late[3:0]     ◄─ dec[3:0] ───────────────────┘
+ ck1..ck4 ─► dlyarray (4 x starved buffer + 7-bit MOS bank) ─► cks1..4 ─┬─► th signal  ◄─ inp/inn ─► holdp/holdn 1..4
+                 ▲ vbn 1..4          ▲ bank bits (seq latches)           ├─► th replica ◄─ refp/refn ─► 128 fF ─► comp ─┐
+ iref ─► mirror ─┘   cks(j-2) ─► track start of j (inside dlyarray)      └─► seq: comparator clock gates, late and     │
+                                     │                                        code latches, clk_cal = ck1 / 8           │
+                 mudsit_cal (RTL on clk_cal, 31.25 MHz) ─► code[27:0], late[3:0]         ◄─ dec[3:0] ───────────────────┘
 ```
 
 ## Results

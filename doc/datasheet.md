@@ -10,8 +10,10 @@ once per 32 ns frame, and the calibration logic counts ZCD2 events between adjac
 ## Operation
 
 The phases ck1 to ck4 rise 1 ns apart. The falling edge of ck_j, delayed by the trimmed buffer,
-ends tracking of channel j (the sampling instant). Tracking starts from a separate untrimmed
-delay of the rising edge, at least 300 ps after the latest sampling edge of channel j-2.
+ends tracking of channel j (the sampling instant). Tracking of channel j starts two gate delays
+after the sampling edge of channel j-2, taken from that channel's own `cks`, so the start follows
+every corner, code and skew. On the extracted array it comes 270 ps (ff, -40 C) to 630 ps
+(ss, -40 C) after channel j-2 samples (`signoff sim signoff/mudsit.toml trim --corner C`).
 
 The sequencer divides ck1 by eight. Its count runs 0 to 7 over a 32 ns frame, and clk_cal rises
 when the count goes from 3 to 4, in mid-frame. On that edge the logic samples the four decisions
@@ -25,8 +27,8 @@ Blocks of eight frames share one start channel s, which runs 4, 1, 2, 3 from res
 numbered below s are late, so the four decisions of a frame are on four consecutive samples from
 channel s on. The first frame of a block is not counted.
 
-The bias decoupling charges in about 0.5 us after power-up, and the sampling clocks stay idle
-until then. Reset should be held over that time.
+Each channel's starving bias has a 2 kOhm and 2 pF filter. The power-up time of the bias has not
+been measured yet, so reset should be held for at least 1 us after the supply and iref settle.
 
 ## Ports
 
