@@ -168,8 +168,8 @@ Findings of the review of the first cut
      - serious
      - A stiffer diode with less decoupling, so the bias recovers from the sink switch's kick
        within 20 ns.
-     - ``trim`` bench steps (no slow ripple) and the ``top`` bench reading its first code within
-       its shortened settling prefix.
+     - ``trim`` bench steps at every corner. The ``top`` bench still reads its pin runs from
+       80 ns, because its first runs on the array's first draft drifted for 70 ns at ff.
    * - C3
      - Tracking started from a current-charged node, after the phase had fallen at ss, -40 C, and
        gave a -29.3 dBc image spur at ss, 85 C.
@@ -209,7 +209,8 @@ Findings of the review of the first cut
      - The buffer's jitter estimate was 0.6 to 0.9 ps rms against 0.3 ps.
      - moderate
      - Estimated again from ``.noise`` on the new buffer.
-     - ``make sizing`` jitter tables (``build/sizing/jitter_CORNER.csv``), not yet read again.
+     - ``make sizing-delay`` jitter tables (``build/sizing/jitter_CORNER.csv``), 0.28 to
+       0.30 ps rms at the four corners on the new stage, an estimate from ``.noise``.
 
 Findings of the review of the revised plan
 ------------------------------------------
