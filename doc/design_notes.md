@@ -358,3 +358,44 @@ apart against the 0.5 ps allowed. Run with one setting changed at a time, the st
 cause and device bypass was not. At a 10 ps step and reltol 1e-4 the largest spacing differed from
 the fine run by 0.26 ps, so the confirming and spacing runs take that setting, and the search and
 the decision run keep 20 ps.
+
+## One correction left 3.9 ps at tt on the extracted array
+
+On the extracted array at tt, the search's confirming run missed by 6.2 ps, because channel 4
+moved only 0.46 ps a code between codes 64 and 73 in the whole circuit, and one correction left
+3.89 ps (`signoff sim signoff/mudsit.toml top --corner tt_1v80_27c`, commit 0be24e2). The bench
+now corrects a second time from the spacing run's own point, and takes a second spacing run when
+a code moves. The same command on commit bc2993b gave 1.91 ps at tt, with codes 42, 85, 52, 77
+after the first correction and 42, 86, 53, 75 after the second. The second run costs about
+415 CPU-s a corner.
+
+| Attempt | Search | Spacing error at tt |
+|---|---|---|
+| 1 | two points and a straight line (first cut) | 4.04 ps on the schematic of the first cut |
+| 2 | a confirming third point and one correction | 3.89 ps on the extracted array |
+| 3 | as 2, and a second correction from the spacing run | 1.91 ps on the extracted array |
+
+## Code-64 delay spread under mismatch
+
+In the ten mismatch samples a corner on the extracted array (`signoff sim signoff/mudsit.toml
+trim --corner C --samples 10`), the code-64 delays of the four channels lay within 1.6 to
+15.2 ps of each other. About each sample's mean of the four, a channel's delay varied by
+3.0 ps sigma at ff, -40 C, 3.2 ps at tt, 3.8 ps at ss, 85 C and 4.2 ps at ss, -40 C, which
+includes the layout's fixed skew of about 4 ps peak to peak. Each channel alone varied by 4.3 to
+8.8 ps sigma, most of it common to the four from the shared mirror, which moves every instant
+together and costs no trim range. The ranges stayed at least 64.9 ps in every sample, against the
+40 ps rows and the 50 ps that the worst bench skew needs.
+
+## Crossed corners
+
+`make crossed` ran each block's shortest bench once at six crossings outside the locked corners:
+ss at 1.98 V and -40 C, ff at 1.6 V and 85 C, ss at 1.6 V and -40 C with low resistance and
+capacitance, ff at 1.98 V and -40 C with high resistance and capacitance, sf at 1.6 V and -40 C,
+and fs at 1.6 V and 85 C. Nothing failed. The trim bench gave steps of 0.66 to 1.76 ps and ranges
+of at least 54.6 ps (ff, 1.6 V, 85 C), with tracking starting 300 to 572 ps after channel j-2
+samples. The th bench gave 75.4 to 89.7 dBc of SFDR and image spurs of -51.5 to -59.0 dBc. The
+comparator decided 1 mV past its offset within 1,157 ps. The power bench, which stops unless every
+channel samples once a period and every comparator fires once a frame, ran at four of the six
+crossings and passed its check at each (2.66 to 4.11 mW). It was not run at ff, 1.98 V, -40 C with
+high resistance and capacitance, nor at fs, 1.6 V, 85 C. The crossed runs took the commits from
+25d63a6 (trim, th, comp) to bc2993b (power), whose array and benches they share.
