@@ -20,32 +20,35 @@ of the held replica once every 32 ns, and the calibration logic counts pseudo ze
 
 ## Results
 
-No whole `signoff run` has passed yet, so nothing here is signed off. Unless a row says otherwise,
-the figures come from the first whole CI run, `bash .ci/run` on a clean clone of commit 7752e99
-(`signoff run signoff/mudsit.toml`), on the schematics with estimated wire loads (no layout is
-drawn yet). That run ended in SIGNOFF FAIL, because the pending list did not yet hold the rows it
-found unmet; the list now names each of them, and each part not built. The comparator row and
-the top rows come from single runs named in the table, made after the CI run on this commit's
-comparator and top benches.
+No whole `signoff run` has passed yet, so nothing here is signed off. The figures come from the
+final whole CI run, `bash .ci/run` on a clean clone of commit fc38e49 with an empty HOME, which
+ended in SIGNOFF PASS for `signoff/dlyarray.toml` and SIGNOFF OPEN for `signoff/mudsit.toml`, with
+every failing item on the pending list. The delay array is simulated from its drawn layout,
+extracted with capacitance only and its fingers merged; the mirror, samplers, comparators and
+sequencer are schematics.
 
 | Figure | Limit | Value | Run |
 |---|---|---|---|
-| Trim step, largest | at most 3 ps | 1.01 (tt), 1.17 (ss 85 C), 1.61 (ss -40 C), 0.97 ps (ff) | CI run |
-| Trim step, smallest | at least 0 | 0.72 (tt), 0.97 (ss 85 C), 1.23 (ss -40 C), 0.30 ps (ff) | CI run |
-| Trim range below and above code 64 | at least 40 ps each | 56.1 / 53.2 (tt), 68.2 / 64.6 (ss 85 C), 89.8 / 85.3 (ss -40 C), 43.1 / 42.6 ps (ff) | CI run |
-| Trim under mismatch, 10 samples a corner | as above | tt: 1.40 ps largest, -0.12 ps smallest, ranges 52.8 / 50.3 ps; ss 85 C (9 of 10 runs): 1.63, 0.61, 64.7 / 61.7 ps; ff: 1.20, 0.24, 42.2 / 38.4 ps; ss -40 C: no value (tracking start after the phase falls) | CI run |
-| Track-and-hold SFDR, worst channel, 242 MHz | at least 44 dBc | 75.3 (tt), 66.7 (ss 85 C), 68.3 (ss -40 C), 55.9 dBc (ff) | CI run |
-| Image spur, codes 0, 64, 0, 127, after deskew | none | -53.2 (tt), -29.3 (ss 85 C), -42.0 (ss -40 C), -51.1 dBc (ff) | CI run |
-| Comparator offset sigma, 30 samples | at most 10 mV | 4.08 (tt), 4.18 (ss 85 C), 3.54 (ss -40 C), 4.62 mV (ff) | `signoff sim signoff/mudsit.toml comp --corner C` |
-| Power, logic included | at most 5 mW | 2.84 mW at tt (analog 2.64, logic 0.21) | CI run |
-| Whole-circuit spacing error | at most 5 ps | 4.04 (tt), 0.87 (ss 85 C), 7.01 ps (ss -40 C); ff not finished (15.97 ps with the previous search) | `signoff sim signoff/mudsit.toml top --corner C` |
-| Whole-circuit decision errors, 16 frames over the 4 to 1 and 1 to 2 boundaries | 0 | 0 (tt), 9 (ss 85 C), 16 (ss -40 C); 0 at ff with the previous search | the same runs |
-| Override toggle 63 to 64, glitch | none | 0.05 (tt), 0.25 (ss 85 C), 0.09 ps (ss -40 C) | the same runs |
-| Logic cells on sky130_fd_sc_hd | at most 600 | 524 | `make rtl` in the CI run |
+| Trim step, largest | at most 3 ps | 1.67 (tt), 1.66 (ss 85 C), 1.55 (ss -40 C), 1.71 ps (ff) | CI run, extracted |
+| Trim step, smallest | at least 0 | 0.97 (tt), 0.90 (ss 85 C), 1.00 (ss -40 C), 0.98 ps (ff) | CI run, extracted |
+| Trim range below and above code 64 | at least 40 ps each | 70.8 / 69.3 (tt), 68.2 / 66.0 (ss 85 C), 75.2 / 73.8 (ss -40 C), 71.7 / 70.7 ps (ff) | CI run, extracted |
+| Trim under mismatch, 10 samples a corner | as above | largest step 2.27 ps, smallest 0.40 ps, ranges at least 64.9 ps | CI run, extracted |
+| Tracking start after channel j-2 samples, and before channel j-1 samples | none | 365 / 437 (tt), 537 / 269 (ss 85 C), 628 / 162 (ss -40 C), 271 / 529 ps (ff) | CI run, extracted |
+| Starved-node capacitance spread | at most 1 fF (own row) | 0.19 fF | CI run, `signoff/dlyarray.toml` |
+| Track-and-hold SFDR, worst channel | at least 44 dBc | 80.3 (tt), 78.9 (ss 85 C), 76.6 (ss -40 C), 72.2 dBc (ff) | CI run, extracted array |
+| Image spur, codes 0, 64, 0, 127, after deskew | none | -51.7 (tt), -61.2 (ss 85 C), -53.6 (ss -40 C), -53.0 dBc (ff) | CI run, extracted array |
+| Comparator offset sigma, 30 samples | at most 10 mV | 4.08 (tt), 4.18 (ss 85 C), 3.54 (ss -40 C), 4.62 mV (ff) | CI run, schematic |
+| Power, logic included | at most 5 mW | 3.51 mW at tt (analog 3.31, logic 0.21) | CI run |
+| Whole-circuit spacing error | at most 5 ps | 1.68 (tt), 0.71 (ss 85 C), 0.82 (ss -40 C), 2.37 ps (ff) | CI run |
+| Whole-circuit decision errors, 16 frames over the 4 to 1 and 1 to 2 boundaries | 0 | 0 at every corner | CI run |
+| Override toggle 63 to 64, glitch | at most 3 ps (own row) | 0.28 (tt), 0.19 (ss 85 C), 1.26 (ss -40 C), 0.17 ps (ff) | CI run |
 | Logic outputs unknown after reset | 0 | 0 | CI run |
 
-The planted fault, the bootstrap capacitor at a tenth of its value, failed `th_sfdr` in the CI run
-(`faults` check, 371 s).
+Both planted faults of the built parts were caught in that run: the bootstrap capacitor at a
+tenth of its value failed `th_sfdr`, and channel 2's bit-6 capacitor drawn one finger short failed
+`dlyarray` LVS. The top bench's tolerances were checked against a fine run at tt with
+`make top-accuracy`: 3.889 ps against 3.726 ps, 0.16 ps apart (limit 0.5 ps), on commit 0be24e2.
+`make crossed` found no failure at six crossed corners (`doc/design_notes.md`).
 
 ## Use
 
@@ -86,11 +89,20 @@ corners) and `make layout-picture`.
 
 ## CPU time
 
-The first whole CI run, `bash .ci/run` on a clean clone of commit 7752e99, took 6,817 s of wall
-time and 512.7 user and 2.1 system CPU minutes. Other simulations ran beside it for most of its
-second hour, so its wall time reads long. A trim run took 410 to 760 s of analysis with eight runs
-side by side, a th run 515 to 623 s, a comparator run about 2 s, the power bench 1,035 s and
-the planted fault 371 s for its four th runs. The top bench, which ended early at two corners in
-that run, took 2,769 to 2,857 CPU seconds a corner in the runs named above. The four top runs
-start only when the other benches have drained, so they set the end of a CI run, about 50 minutes
-after the trim runs. `doc/design_notes.md` has the causes of the earlier overrun.
+The final whole CI run, `bash .ci/run` on a clean clone of commit fc38e49, took 2,638 s of wall
+time and 291.1 user and 1.6 system CPU minutes on the 8-core machine. The benches start longest
+first. The CPU seconds below are each bench's own ngspice time as it printed it (`cpu_s`), with
+eight runs side by side.
+
+| Bench | Runs | CPU per run (s) | CPU in all (s) |
+|---|---|---|---|
+| top | 4 | 2,371 to 3,254 | 11,313 |
+| trim | 44 | about 96 | 4,244 |
+| power | 1 | 722 | 722 |
+| th | 4 | about 100 | 399 |
+| th, planted fault | 4 | | 100 s of wall time |
+| comp | 120 | about 2 (not printed) | |
+
+Each top run has two ngspice processes side by side for most of its time, the decision run
+(1,400 to 1,700 CPU-s) beside the search and its spacing runs. The CI time before the array was
+drawn is in `doc/design_notes.md`.
