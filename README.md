@@ -34,7 +34,7 @@ sequencer are schematics.
 | Trim range below and above code 64 | at least 40 ps each | 70.8 / 69.3 (tt), 68.2 / 66.0 (ss 85 C), 75.2 / 73.8 (ss -40 C), 71.7 / 70.7 ps (ff) | CI run, extracted |
 | Trim under mismatch, 10 samples a corner | as above | largest step 2.27 ps, smallest 0.40 ps, ranges at least 64.9 ps | CI run, extracted |
 | Tracking start after channel j-2 samples, and before channel j-1 samples | none | 365 / 437 (tt), 537 / 269 (ss 85 C), 628 / 162 (ss -40 C), 271 / 529 ps (ff) | CI run, extracted |
-| Starved-node capacitance spread | at most 1 fF (own row) | 0.19 fF | CI run, `signoff/dlyarray.toml` |
+| Starved-node capacitance spread | at most 1 fF (own row) | 0.22 fF | CI run, `signoff/dlyarray.toml` |
 | Track-and-hold SFDR, worst channel | at least 44 dBc | 80.3 (tt), 78.9 (ss 85 C), 76.6 (ss -40 C), 72.2 dBc (ff) | CI run, extracted array |
 | Image spur, codes 0, 64, 0, 127, after deskew | none | -51.7 (tt), -61.2 (ss 85 C), -53.6 (ss -40 C), -53.0 dBc (ff) | CI run, extracted array |
 | Comparator offset sigma, 30 samples | at most 10 mV | 4.08 (tt), 4.18 (ss 85 C), 3.54 (ss -40 C), 4.62 mV (ff) | CI run, schematic |

@@ -306,7 +306,7 @@ at ss, -40 C from 1.54 to 1.38 ps and nothing at tt.
 The first row put the trunk block above all other tracks, and each trunk riser stopped at its own
 slot, so a riser to a higher slot crossed more tracks and the four trunks carried 252 to 257 fF.
 Every trunk riser now runs through the whole block, and each trunk leaves its slot at its own
-place and runs the same length on metal 4 at the three slot changes. The spread is 0.19 fF.
+place and runs the same length on metal 4 at the three slot changes. The spread is 0.22 fF in the final CI run.
 
 ## Logic nets of 90 to 285 fF in the interleaved row
 
@@ -366,14 +366,14 @@ moved only 0.46 ps a code between codes 64 and 73 in the whole circuit, and one 
 3.89 ps (`signoff sim signoff/mudsit.toml top --corner tt_1v80_27c`, commit 0be24e2). The bench
 now corrects a second time from the spacing run's own point, and takes a second spacing run when
 a code moves. The same command on commit bc2993b gave 1.91 ps at tt, with codes 42, 85, 52, 77
-after the first correction and 42, 86, 53, 75 after the second. The second run costs about
-415 CPU-s a corner.
+after the first correction and 42, 86, 53, 75 after the second, and the final CI run gave 1.68 ps
+at tt and at most 2.37 ps (ff) at the four corners. The second run costs about 415 CPU-s a corner.
 
 | Attempt | Search | Spacing error at tt |
 |---|---|---|
 | 1 | two points and a straight line (first cut) | 4.04 ps on the schematic of the first cut |
 | 2 | a confirming third point and one correction | 3.89 ps on the extracted array |
-| 3 | as 2, and a second correction from the spacing run | 1.91 ps on the extracted array |
+| 3 | as 2, and a second correction from the spacing run | 1.91 ps on the extracted array, 1.68 ps in the final CI run |
 
 ## Code-64 delay spread under mismatch
 
