@@ -72,9 +72,9 @@ def figures(delay):
 
 def tracking_figures(timing):
     """Tracking length at mid-code, the margin of each tracking start over the sampling edge
-    of the channel two slots earlier, and the lead of that start over the next sampling edge,
+    of the channel two slots earlier, and the time from that start to the next sampling edge,
     of the channel one slot earlier, at the worst pair of codes with opposite bench skews.
-    A start follows the earlier channel's own edge, so the skews move only the lead."""
+    A start follows the earlier channel's own edge, so the skews move only the second figure."""
     channels = sorted(timing)
     if channels != list(range(1, CHANNELS + 1)):
         raise ValueError(f"expected channels 1 to {CHANNELS}, got {channels}")

@@ -89,7 +89,7 @@ def test_tracking_margin_and_lead(gaps):
 def test_tracking_lead_follows_the_late_channel():
     bases = (300 * PS, 300 * PS, 340 * PS, 300 * PS)
     result = trim_post.tracking_figures(timing_table((200 * PS,) * 4, bases=bases))
-    # channel 3 samples 40 ps late, which shortens the lead of channel 1 before channel 4
+    # channel 3 samples 40 ps late, which shortens channel 1's time before channel 4 samples
     assert result["track_lead_ps"] == pytest.approx(1000.0 - 127.0 - 40.0 - 200.0 - 50.0)
 
 

@@ -255,7 +255,8 @@ and 127 vpp units before.
 ## Code-64 delays spread by the buffer's small gates
 
 The first draft of the new buffer kept the first cut's three-inverter input stage and two-inverter
-output stage. It gave 5.5 ps sigma of the code-64 delay at ss, -40 C in nine seeded quick runs,
+output stage. It gave 5.5 ps sigma of the code-64 delay at ss, -40 C in nine seeded quick decks of the buffer
+(scratch decks, not kept in the project),
 and still 5.7 ps with ideal bias sources, so the mirror was not the main source. Timing each node
 showed 4.0 ps sigma in the input stage of minimum gates and 1 to 2.5 ps in each later stage. One
 inverter now drives the switch, a 16 um sense pfet drives the trimmed edge, and the NOR drives
@@ -399,3 +400,39 @@ channel samples once a period and every comparator fires once a frame, ran at fo
 crossings and passed its check at each (2.66 to 4.11 mW). It was not run at ff, 1.98 V, -40 C with
 high resistance and capacitance, nor at fs, 1.6 V, 85 C. The crossed runs took the commits from
 25d63a6 (trim, th, comp) to bc2993b (power), whose array and benches they share.
+
+## Drawn array failed Magic's rules at first
+
+Each device first had one tap contact at its end, and Magic's full rules found 106 places where
+n-diffusion lay more than 15 um from a p-tap contact (LU.2), all in the wide starving sink. Each
+device now has a tap strip below its diffusion with a contact every 2 um. The via stacks at the
+trunk jogs had 0.4 by 0.4 um metal 3 pads, under the 0.24 um2 area rule, and are now 0.5 by
+0.5 um. The end dummies first had 0.21 um fingers, under the 0.42 um transistor width rule, and
+now have two fingers of 0.42 um. These were found by `signoff run signoff/dlyarray.toml`.
+
+## Grounded tracks and shield pitch
+
+The grounded tracks first ran only over the trunks, so the risers of the inner clusters crossed
+them and those of the outer clusters did not, and channels 3 and 4 carried up to 2.8 fF more on
+three logic nets. The grounded tracks now run the whole row. Between shields at 0.8 um pitch each
+trunk carried 170.6 fF, and at 1.2 um pitch 150.5 fF, so the block uses 1.2 um.
+
+## Sampling edges drifted for 70 ns at ff on the array's first draft
+
+On the first draft of the new array, the top bench's `cks` edges at ff, -40 C moved by up to
+400 ps over the first 70 ns after the operating point, against 0.2 ps at tt, and one early held
+value near the signal's peak stopped the search. The bench now reads only the edges inside each
+window, and its pin runs read from 80 ns. The drift was not measured again on the final array.
+
+## Interpolation check at the old 20 ps step
+
+`tests/test_crossing.py` compared a 20 ps largest step against a 1 ps run and read 0.311 ps on
+the new buffer, against its 0.3 ps limit. The trim bench has run at a 15 ps largest step since
+the CI-time change, so the check now uses 15 ps with its limit and tolerances unchanged.
+
+## Array power above its share
+
+A quick deck at tt drew 1.42 mW for the mirror and the four buffers, against 1.3 mW planned. The
+bank's own charge takes 0.53 mW, and the shared diode and the charge-return gate hold most of the
+rest, which trade against the delay spread and the bias settling, so the share stays about
+0.1 mW over. The whole circuit drew 3.51 mW at tt in the final CI run, against 5 mW.
