@@ -4,7 +4,7 @@ BUILD := build
 
 .PHONY: all test sizing clean
 
-all: sizing rtl layout
+all: sizing rtl layout model
 
 include sizing/gmid.mk
 include sizing/delay.mk
@@ -12,10 +12,11 @@ include rtl/rtl.mk
 include layout/layout.mk
 include bench/crossed.mk
 include bench/accuracy.mk
+include model/model.mk
 
 sizing: sizing-gmid sizing-delay
 
-test: rtl
+test: rtl model
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 clean:
