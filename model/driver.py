@@ -49,6 +49,7 @@ class Model:
         dut.tone_hz.value = fixed(draw["tone_mhz"], 1e6, "tone_mhz")
         dut.tone_uv.value = fixed(draw.get("tone_vpp", 0.8), 1e6, "tone_vpp")
         dut.seed.value = int(seed)
+        dut.log_blocks.value = int(bool(draw.get("log_blocks", False)))
         dut.start_draw.value = 1
 
     async def segment(self, frames, clear=False, measure_from=None):

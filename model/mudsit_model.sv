@@ -49,6 +49,7 @@ module mudsit_model;
   int     code_highest [4]       /*verilator public_flat_rw*/;
   int     code_jump [4]          /*verilator public_flat_rw*/;
   logic   done_now               /*verilator public_flat_rw*/;
+  logic   log_blocks             /*verilator public_flat_rw*/ = 1'b0;
 
   // Calibration logic
   logic        clk_cal = 1'b1;
@@ -70,6 +71,8 @@ module mudsit_model;
   real         instant_sum [4];
   real         spread_sum;
   longint      last_seen [4][128];
+  int          block_events [4];
+  int          block_log = 0;
   int          code_previous [4];
 
   // Uniform in (0, 1), xorshift64*
@@ -145,6 +148,7 @@ module mudsit_model;
       instant_sum[j] = 0.0;
       pair_counted[j] = 0;
       pair_events[j] = 0;
+      block_events[j] = 0;
       code_lowest[j] = 127;
       code_highest[j] = 0;
       code_jump[j] = 0;
@@ -195,11 +199,35 @@ module mudsit_model;
     frame++;
   endtask
 
+  // Code changes, written with the block events
+  logic [27:0] code_logged = '0;
+  int          code_log = 0;
+
+  task automatic log_codes();
+    if (log_blocks && code !== code_logged) begin
+      if (code_log == 0) code_log = $fopen("code_changes.txt", "w");
+      $fwrite(code_log, "%0d %0d %0d %0d %0d %0d\n", frame, code[6:0], code[13:7], code[20:14],
+              code[27:21], cal.settling);
+      code_logged = code;
+    end
+  endtask
+
   // ZCD2 pairs that the logic counted at the last edge
+  // With log_blocks set, the events of each pair are written out for every 4096 frames of the
+  // logic's own frame count, for the count statistics.
   task automatic count_pairs();
     for (int p = 0; p < 4; p++) begin
       if (cal.frame_counted[p]) pair_counted[p]++;
-      if (cal.frame_event[p]) pair_events[p]++;
+      if (cal.frame_event[p]) begin
+        pair_events[p]++;
+        block_events[p]++;
+      end
+    end
+    if (log_blocks && cal.frame[11:0] == 12'd0) begin
+      if (block_log == 0) block_log = $fopen("block_events.txt", "w");
+      $fwrite(block_log, "%0d %0d %0d %0d %0d\n", frame, block_events[0], block_events[1],
+              block_events[2], block_events[3]);
+      for (int p = 0; p < 4; p++) block_events[p] = 0;
     end
   endtask
 
@@ -220,6 +248,8 @@ module mudsit_model;
     skew_rms_as = measured_frames == 0 ? -1
                 : longint'(1.0e6 * $sqrt(spread_sum / real'(measured_frames)));
     done_now = cal_done;
+    if (block_log != 0) $fflush(block_log);
+    if (code_log != 0) $fflush(code_log);
   endtask
 
   // Frame loop
@@ -234,6 +264,7 @@ module mudsit_model;
       #32;
       if (edge_pending) begin
         count_pairs();
+        log_codes();
         edge_pending = 1'b0;
       end
       if (busy && !running) begin

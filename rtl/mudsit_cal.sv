@@ -1,17 +1,22 @@
-// MUDSIT calibration logic: frame schedule, ZCD2 counting and the code register.
+// MUDSIT calibration logic: frame schedule, ZCD2 counting and the code search.
 //
 // Every clk_cal edge takes the comparator decisions of one 32 ns frame. Frames come in blocks of
 // eight with a fixed start channel s (4, 1, 2, 3 in turn), and the late mask tells seq which
-// channels fire one channel period later. For each adjacent pair the logic counts ZCD2 events over
-// a window of frames and holds the last window's counts. The codes stay at mid-scale until the code
-// search is added, unless the override supplies them through a synchroniser that drops a bus
-// caught mid-change.
+// channels fire one channel period later. Each channel counts the ZCD2 events of the pair into it
+// less those of the pair out of it, and a count beyond the threshold at its window end moves its
+// code one LSB toward the centre between its neighbours. A common step then holds the mean code or
+// moves all four away from an end. The override reaches the codes through a synchroniser that
+// drops a bus caught mid-change, and the search resumes from the codes it leaves.
 
 `timescale 1ns / 1ps
 `default_nettype none
 
 module mudsit_cal #(
-  parameter int WINDOW = 4096
+  parameter int WINDOW = 32768,
+  parameter int START_WINDOW = WINDOW / 8,
+  parameter int THRESHOLD_BIT = 4,
+  parameter int START_THRESHOLD_BIT = 3,
+  parameter int DIFFERENCE_BITS = 6
 ) (
   input  wire logic        clk_cal,
   input  wire logic        rst_n,
@@ -26,9 +31,15 @@ module mudsit_cal #(
   localparam int COUNT_BITS = $clog2(WINDOW);
   localparam logic [27:0] CODE_MID = {4{7'd64}};
 
-  // A window must end on a rotation boundary, or the pairs get unequal numbers of frames
-  if (WINDOW % 32 != 0 || WINDOW < 64) begin : window_check
-    $error("WINDOW must be a multiple of 32 and at least 64");
+  localparam int START_BITS = $clog2(START_WINDOW);
+
+  // A window must span whole 32-frame rotations, or its pairs get unequal numbers of frames
+  if (WINDOW != 2 ** COUNT_BITS || START_WINDOW != 2 ** START_BITS || START_WINDOW < 32
+      || START_WINDOW > WINDOW) begin : window_check
+    $error("WINDOW and START_WINDOW must be powers of two, 32 <= START_WINDOW <= WINDOW");
+  end
+  if (THRESHOLD_BIT > DIFFERENCE_BITS - 2 || START_THRESHOLD_BIT > DIFFERENCE_BITS - 2) begin : threshold_check
+    $error("thresholds must not exceed the level at which the difference counters hold");
   end
 
   // Reset synchroniser
@@ -42,15 +53,14 @@ module mudsit_cal #(
   assign reset_n = reset_sync[1];
 
   // Frame schedule
-  // frame indexes, within the window, the frame whose decisions the next edge takes. Its low
-  // three bits are the place in the block, and bits 4:3 select s = 4, 1, 2, 3.
+  // frame indexes the frame whose decisions the next edge takes. Its low three bits are the place
+  // in the block, and bits 4:3 select s = 4, 1, 2, 3.
   logic [COUNT_BITS-1:0] frame, frame_next;
-  logic                  window_end;
+  logic                  settling;
   logic [2:0]            place;
   logic [1:0]            rotation, rotation_next;
 
-  assign window_end    = (frame == COUNT_BITS'(WINDOW - 1));
-  assign frame_next    = window_end ? '0 : frame + 1'b1;
+  assign frame_next    = frame + 1'b1;
   assign place         = frame[2:0];
   assign rotation      = frame[4:3];
   assign rotation_next = frame_next[4:3];
@@ -110,32 +120,6 @@ module mudsit_cal #(
     end
   end
 
-  // Window counts
-  // Until the code search reads window_count it is kept by attribute, so that it holds its place
-  // in the netlist and the power run. It has no reset, maps to enable flops, and stays unknown
-  // until the first window ends.
-  logic [3:0][COUNT_BITS-1:0] event_count;
-  /* verilator lint_off UNUSEDSIGNAL */
-  (* keep *) logic [3:0][COUNT_BITS-1:0] window_count;
-  /* verilator lint_on UNUSEDSIGNAL */
-
-  always_ff @(posedge clk_cal or negedge reset_n) begin
-    if (!reset_n) begin
-      event_count <= '0;
-    end else begin
-      for (int p = 0; p < 4; p++) begin
-        if (window_end) event_count[p] <= '0;
-        else            event_count[p] <= event_count[p] + COUNT_BITS'(pair_event[p]);
-      end
-    end
-  end
-
-  always_ff @(posedge clk_cal) begin
-    for (int p = 0; p < 4; p++) begin
-      if (window_end) window_count[p] <= event_count[p] + COUNT_BITS'(pair_event[p]);
-    end
-  end
-
   // Override synchronisers
   // A code bus caught mid-change reaches code only if two consecutive synchronised samples agree.
   // The agreement of the two stages is registered, so one edge later it says whether the second
@@ -161,30 +145,146 @@ module mudsit_cal #(
   end
   assign override = override_sync[1];
 
-  // Codes
-  // With no search yet a code is either mid-scale or an override value, so none can wrap.
-  logic [27:0] code_next;
+  // Search phases
+  // The window of channel c ends at the frame whose low bits are all ones except for c in bits
+  // 1:0, so the four own steps come one a frame. A window that spans whole 32-frame rotations gives
+  // its two pairs equal numbers of counted frames wherever it starts. The common step follows in
+  // the next four frames, one channel a frame, with its decision taken in the first. One shared
+  // counter therefore moves every code, and no edge moves more than one code by one LSB.
+  logic [1:0] channel;
+  logic       group_end, own_step, common_phase;
 
-  assign code_next = !override  ? CODE_MID
-                   : code_stable ? code_sync[1]
-                   : code;
+  assign channel   = frame[1:0];
+  assign group_end = settling ? (&frame[START_BITS-1:2]) : (&frame[COUNT_BITS-1:2]);
+  assign own_step  = group_end && !override;
 
-  // Settled flag
-  // quiet counts window ends without code movement and stops at eight. An override toggle, and
-  // any change of the override bus while it is selected, counts as movement.
-  logic       code_moved;
-  logic [3:0] quiet;
+  always_ff @(posedge clk_cal or negedge reset_n) begin
+    if (!reset_n)                       common_phase <= 1'b0;
+    else if (own_step && channel == 2'd3) common_phase <= 1'b1;
+    else if (channel == 2'd3)           common_phase <= 1'b0;
+  end
 
-  assign code_moved = (override != override_previous) || (override && !code_stable);
+  // Difference counters
+  // Channel c counts up on an event of the pair into it and down on the pair out of it, so a
+  // channel that samples late ends its window with a positive difference. A counter holds once its
+  // two top bits differ (at 2^(DIFFERENCE_BITS-2) either way), and an override keeps it at zero.
+  // Each bit toggles when every lower bit is one on an up count or zero on a down count.
+  localparam int TOP = DIFFERENCE_BITS - 1;
+  logic [3:0][DIFFERENCE_BITS-1:0] difference, difference_next;
+  logic [3:0]                      late_channel, early_channel;
+
+  for (genvar c = 0; c < 4; c++) begin : counters
+    localparam int INTO = (c + 3) % 4;
+    logic                       hold, up, down, positive_beyond, negative_beyond;
+    logic [DIFFERENCE_BITS-1:0] toggle;
+    assign hold = difference[c][TOP] ^ difference[c][TOP-1];
+    assign up   = pair_event[INTO] && !pair_event[c] && !hold;
+    assign down = pair_event[c] && !pair_event[INTO] && !hold;
+    assign toggle[0] = up || down;
+    for (genvar i = 1; i < DIFFERENCE_BITS; i++) begin : bits
+      assign toggle[i] = (up && (&difference[c][i-1:0])) || (down && !(|difference[c][i-1:0]));
+    end
+    assign difference_next[c] = difference[c] ^ toggle;
+
+    // Thresholds are powers of two, so each is a test of the high bits. A negative difference
+    // lies within the threshold while they are all ones.
+    assign positive_beyond = settling ? |difference_next[c][TOP-1:START_THRESHOLD_BIT]
+                                      : |difference_next[c][TOP-1:THRESHOLD_BIT];
+    assign negative_beyond = !(settling ? &difference_next[c][TOP-1:START_THRESHOLD_BIT]
+                                        : &difference_next[c][TOP-1:THRESHOLD_BIT]);
+    assign late_channel[c]  = !difference_next[c][TOP] && positive_beyond;
+    assign early_channel[c] = difference_next[c][TOP] && negative_beyond;
+
+    always_ff @(posedge clk_cal or negedge reset_n) begin
+      if (!reset_n)                                         difference[c] <= '0;
+      else if (override || (group_end && channel == 2'(c))) difference[c] <= '0;
+      else                                                  difference[c] <= difference_next[c];
+    end
+  end
+
+  // Ends of the range
+  logic [3:0] at_zero, at_top;
+
+  for (genvar c = 0; c < 4; c++) begin : ends
+    assign at_zero[c] = (code[7*c +: 7] == 7'd0);
+    assign at_top[c]  = (code[7*c +: 7] == 7'd127);
+  end
+
+  // Common step
+  // All four codes move away from an end that one of them sits at, or else against drift, the
+  // change of their sum since reset, the override or the last time a code sat at an end. Holding
+  // drift within two keeps the mean within half an LSB of 64, or of the mean that the override or
+  // the end left, so releasing the override moves no code.
+  logic signed [3:0] drift;
+  logic              raise_now, lower_now, raise_held, lower_held;
+
+  assign raise_now = (|at_zero) ? !(|at_top) : (!(|at_top) && drift < -4'sd2);
+  assign lower_now = (|at_top) ? !(|at_zero) : (!(|at_zero) && drift > 4'sd2);
 
   always_ff @(posedge clk_cal or negedge reset_n) begin
     if (!reset_n) begin
-      code  <= CODE_MID;
-      quiet <= 4'd0;
+      raise_held <= 1'b0;
+      lower_held <= 1'b0;
+    end else if (channel == 2'd0) begin
+      raise_held <= raise_now;
+      lower_held <= lower_now;
+    end
+  end
+
+  // Shared step
+  // A late channel steps its code down, and a code at an end never steps further out.
+  logic       up, down;
+  logic [6:0] value, toggle, stepped;
+
+  assign value = code[7*channel +: 7];
+  assign up    = (own_step && early_channel[channel] && value != 7'd127)
+              || (common_phase && !override && (channel == 2'd0 ? raise_now : raise_held));
+  assign down  = (own_step && late_channel[channel] && value != 7'd0)
+              || (common_phase && !override && (channel == 2'd0 ? lower_now : lower_held));
+  assign toggle[0] = up || down;
+  for (genvar i = 1; i < 7; i++) begin : code_bits
+    assign toggle[i] = (up && (&value[i-1:0])) || (down && !(|value[i-1:0]));
+  end
+  assign stepped = value ^ toggle;
+
+  always_ff @(posedge clk_cal or negedge reset_n) begin
+    if (!reset_n)                                drift <= '0;
+    else if (override || (|at_zero) || (|at_top)) drift <= '0;
+    else if (up)                                 drift <= drift + 4'sd1;
+    else if (down)                               drift <= drift - 4'sd1;
+  end
+
+  // Codes
+  logic [27:0] code_next;
+
+  for (genvar c = 0; c < 4; c++) begin : code_select
+    assign code_next[7*c +: 7] = (override && code_stable) ? code_sync[1][7*c +: 7]
+                               : (channel == 2'(c))        ? stepped
+                               : code[7*c +: 7];
+  end
+
+  // Window length and settled flag
+  // Start windows run after reset and after an override, until one of them moves no code. quiet counts windows without code movement and stops at eight. An override toggle, and
+  // any change of the override bus while it is selected, counts as movement.
+  logic       moved, window_moved, override_moved;
+  logic [3:0] quiet;
+
+  assign moved          = own_step && (up || down);
+  assign override_moved = (override != override_previous) || (override && !code_stable);
+
+  always_ff @(posedge clk_cal or negedge reset_n) begin
+    if (!reset_n) begin
+      code         <= CODE_MID;
+      quiet        <= 4'd0;
+      settling     <= 1'b1;
+      window_moved <= 1'b0;
     end else begin
       code <= code_next;
-      if (code_moved)                   quiet <= 4'd0;
-      else if (window_end && !quiet[3]) quiet <= quiet + 1'b1;
+      if (own_step) window_moved <= (channel != 2'd3) && (window_moved || moved);
+      if (override)                          settling <= 1'b1;
+      else if (own_step && channel == 2'd3 && !moved && !window_moved) settling <= 1'b0;
+      if (override_moved || up || down)      quiet <= 4'd0;
+      else if (group_end && channel == 2'd3 && !quiet[3]) quiet <= quiet + 1'b1;
     end
   end
   assign cal_done = quiet[3];

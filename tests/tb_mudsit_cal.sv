@@ -87,19 +87,29 @@ module tb_mudsit_cal;
     end
   end
 
-  // Held counts after each window
+  // Event counts of each pair over windows of WINDOW traced frames
   int window_number = 0;
+  int window_frames = 0;
+  int counts [4] = '{0, 0, 0, 0};
 
   always @(posedge clk_cal) begin
-    if (dut.reset_n === 1'b1 && dut.window_end === 1'b1) begin
+    if (dut.reset_n === 1'b1) begin
       #1;
-      $display("window %0d %0d %0d %0d %0d", window_number, dut.window_count[0],
-               dut.window_count[1], dut.window_count[2], dut.window_count[3]);
-      window_number++;
-      if (window_number == windows) begin
-        if (trace != 0) $fclose(trace);
-        $display("windows_done = %0d", window_number);
-        $finish;
+      for (int p = 0; p < 4; p++) counts[p] += dut.frame_event[p];
+      window_frames++;
+      if (window_frames == WINDOW) begin
+        $display("window %0d %0d %0d %0d %0d", window_number, counts[0], counts[1], counts[2],
+                 counts[3]);
+        counts = '{0, 0, 0, 0};
+        window_frames = 0;
+        window_number++;
+        if (window_number == windows) begin
+          // The trace line of this frame is completed in the same step
+          #1;
+          if (trace != 0) $fclose(trace);
+          $display("windows_done = %0d", window_number);
+          $finish;
+        end
       end
     end
   end

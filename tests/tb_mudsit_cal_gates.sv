@@ -1,5 +1,5 @@
-// mudsit_cal against its synthesised kit-cell netlist on one stimulus. The netlist is renamed
-// mudsit_cal_gates and given a 48-bit window_counts wire that gathers its kept count bits.
+// mudsit_cal against its synthesised kit-cell netlist on one stimulus, with the netlist renamed
+// mudsit_cal_gates
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -33,21 +33,21 @@ module tb_mudsit_cal_gates;
   int frames = 0;
   int mismatches = 0;
   int done_frames = 0;
-  int windows = 0;
+  int code_moves = 0;
+  logic [27:0] code_previous;
 
   always @(negedge clk_cal) begin
     frames++;
-    if ({code_rtl, late_rtl, done_rtl, rtl.window_count}
-        !== {code_gates, late_gates, done_gates, gates.window_counts}) begin
+    if ({code_rtl, late_rtl, done_rtl} !== {code_gates, late_gates, done_gates}) begin
       mismatches++;
       if (mismatches <= 5) begin
-        $display("mismatch at %0t: rtl %h %b %b %h, gates %h %b %b %h", $realtime, code_rtl,
-                 late_rtl, done_rtl, rtl.window_count, code_gates, late_gates, done_gates,
-                 gates.window_counts);
+        $display("mismatch at %0t: rtl %h %b %b, gates %h %b %b", $realtime, code_rtl, late_rtl,
+                 done_rtl, code_gates, late_gates, done_gates);
       end
     end
     if (done_gates === 1'b1) done_frames++;
-    if (rtl.window_end === 1'b1) windows++;
+    if (code_rtl !== code_previous) code_moves++;
+    code_previous = code_rtl;
     #8 dec = 4'($urandom);
     if (frames > QUIET_FRAMES && $urandom_range(199) == 0) cal_ovr = !cal_ovr;
     if (frames > QUIET_FRAMES && $urandom_range(49) == 0) code_ovr = 28'({$urandom, $urandom});
@@ -60,7 +60,7 @@ module tb_mudsit_cal_gates;
     $display("frames = %0d", frames);
     $display("mismatches = %0d", mismatches);
     $display("done_frames = %0d", done_frames);
-    $display("windows = %0d", windows);
+    $display("code_moves = %0d", code_moves);
     $finish;
   end
 

@@ -1,10 +1,10 @@
-// mudsit_cal reset, override synchroniser and settled flag
+// mudsit_cal reset, override synchroniser and settled flag, with decisions that move no code
 
 `timescale 1ns / 1ps
 `default_nettype none
 
 module tb_mudsit_cal_reset;
-  parameter int WINDOW = 64;
+  parameter int WINDOW = 256;
   localparam logic [27:0] CODE_MID = {4{7'd64}};
 
   logic        clk_cal = 1'b0;
@@ -45,9 +45,10 @@ module tb_mudsit_cal_reset;
     end
   end
 
-  // Decisions change 8 ns into each frame
+  // Decisions settle 8 ns into each frame. Without sign changes every counted pair has an event,
+  // so the difference counters stay at zero and no code moves by itself.
   always @(negedge clk_cal) begin
-    #8 if (cal_ovr !== 1'bx) dec = 4'($urandom);
+    #8 if (cal_ovr !== 1'bx) dec = 4'b0000;
   end
 
   // Every value that channel 2 shows while its override is toggled
@@ -77,9 +78,10 @@ module tb_mudsit_cal_reset;
     #1;
   endtask
 
+  // Ends of windows, each at the own step of channel 4
   task automatic window_ends(input int count);
     repeat (count) begin
-      do @(posedge clk_cal); while (dut.window_end !== 1'b1);
+      do @(posedge clk_cal); while (!(dut.group_end === 1'b1 && dut.channel === 2'd3));
     end
     #1;
   endtask
@@ -115,7 +117,7 @@ module tb_mudsit_cal_reset;
     check(cal_done === 1'b0, "cal_done low after seven windows");
     window_ends(1);
     check(cal_done === 1'b1, "cal_done high after eight windows");
-    check(^dut.window_count !== 1'bx, "window counts known");
+    check(^dut.difference !== 1'bx, "difference counters known");
 
     // Override takes a stable bus after the synchroniser
     cal_ovr = 1'b1;
@@ -153,10 +155,10 @@ module tb_mudsit_cal_reset;
     window_ends(1);
     check(cal_done === 1'b1, "cal_done after eight windows of override");
 
-    // Back to mid-scale
+    // Released, the search resumes from the override's codes
     cal_ovr = 1'b0;
     edges(3);
-    check(code === CODE_MID && cal_done === 1'b0, "override released");
+    check(code === codes(63, 63, 100, 0) && cal_done === 1'b0, "override released");
 
     // Asynchronous reset between edges, with no clock edge needed
     @(posedge clk_cal);

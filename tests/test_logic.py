@@ -533,9 +533,7 @@ def test_gates_match_rtl(tmp_path):
     subprocess.run(["yosys", "-q", "-c", str(ROOT / "rtl" / "synth.tcl")], cwd=ROOT, check=True,
                    capture_output=True, text=True, timeout=300, env=environment)
     text = (tmp_path / "mudsit_cal.v").read_text()
-    count_bits = ", ".join(f"\\window_count[{bit}] " for bit in reversed(range(48)))
     text = text.replace("module mudsit_cal(", "module mudsit_cal_gates(")
-    text = text.replace("endmodule", f"wire [47:0] window_counts = {{{count_bits}}};\nendmodule")
     gates = tmp_path / "gates.v"
     gates.write_text(text)
     models = KIT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
@@ -545,10 +543,11 @@ def test_gates_match_rtl(tmp_path):
                     str(models / "sky130_fd_sc_hd.v")],
                    check=True, capture_output=True, text=True, timeout=120)
     figures = parse_figures(run_image(image, []),
-                            ["frames", "mismatches", "done_frames", "windows"])
-    assert figures["frames"] == 50000 and figures["windows"] == 12
+                            ["frames", "mismatches", "done_frames", "code_moves"])
+    assert figures["frames"] == 50000
     assert figures["mismatches"] == 0
-    assert figures["done_frames"] > 0
+    # The random decisions must move the codes, or the search went untested
+    assert figures["code_moves"] > 10
 
 
 def test_netlist_follows_kit_pin_order(tmp_path):
