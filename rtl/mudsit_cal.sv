@@ -14,9 +14,8 @@
 module mudsit_cal #(
   parameter int WINDOW = 32768,
   parameter int START_WINDOW = WINDOW / 8,
-  parameter int THRESHOLD_BIT = 4,
   parameter int START_THRESHOLD_BIT = 3,
-  parameter int DIFFERENCE_BITS = 6
+  parameter int DIFFERENCE_BITS = 7
 ) (
   input  wire logic        clk_cal,
   input  wire logic        rst_n,
@@ -33,13 +32,14 @@ module mudsit_cal #(
 
   localparam int START_BITS = $clog2(START_WINDOW);
 
+  if (START_THRESHOLD_BIT > DIFFERENCE_BITS - 2) begin : threshold_check
+    $error("the start threshold must not exceed the level at which the counters hold");
+  end
+
   // A window must span whole 32-frame rotations, or its pairs get unequal numbers of frames
   if (WINDOW != 2 ** COUNT_BITS || START_WINDOW != 2 ** START_BITS || START_WINDOW < 32
       || START_WINDOW > WINDOW) begin : window_check
     $error("WINDOW and START_WINDOW must be powers of two, 32 <= START_WINDOW <= WINDOW");
-  end
-  if (THRESHOLD_BIT > DIFFERENCE_BITS - 2 || START_THRESHOLD_BIT > DIFFERENCE_BITS - 2) begin : threshold_check
-    $error("thresholds must not exceed the level at which the difference counters hold");
   end
 
   // Reset synchroniser
@@ -146,59 +146,71 @@ module mudsit_cal #(
   assign override = override_sync[1];
 
   // Search phases
-  // The window of channel c ends at the frame whose low bits are all ones except for c in bits
-  // 1:0, so the four own steps come one a frame. A window that spans whole 32-frame rotations gives
-  // its two pairs equal numbers of counted frames wherever it starts. The common step follows in
-  // the next four frames, one channel a frame, with its decision taken in the first. One shared
-  // counter therefore moves every code, and no edge moves more than one code by one LSB.
-  logic [1:0] channel;
-  logic       group_end, own_step, common_phase;
+  // Channels 1 and 3 take their own steps at one window end and channels 2 and 4 at the next, so
+  // that no channel steps on a count that its neighbours' steps have made stale. Stepping all four
+  // at once overshot in the mode where neighbours move apart, whose count difference changes twice
+  // as fast, and left every code toggling. Two difference counters therefore serve the four
+  // channels, one for channel 1 or 2 and one for channel 3 or 4, and their windows end in the two
+  // frames before the low bits of frame roll over. The common step follows in the next four
+  // frames, one channel a frame, with its decision taken in the first. One shared counter moves
+  // every code, so no edge moves more than one code by one LSB.
+  logic       group_end, own_step, common_phase, last_own;
+  logic [1:0] turn, own_channel, channel;
 
-  assign channel   = frame[1:0];
-  assign group_end = settling ? (&frame[START_BITS-1:2]) : (&frame[COUNT_BITS-1:2]);
-  assign own_step  = group_end && !override;
+  assign group_end   = settling ? (&frame[START_BITS-1:1]) : (&frame[COUNT_BITS-1:1]);
+  assign own_step    = group_end && !override;
+  assign last_own    = group_end && frame[0];
+  assign own_channel = frame[0] ? {1'b1, turn[1]} : {1'b0, turn[0]};
+  assign channel     = group_end ? own_channel : frame[1:0];
 
   always_ff @(posedge clk_cal or negedge reset_n) begin
-    if (!reset_n)                       common_phase <= 1'b0;
-    else if (own_step && channel == 2'd3) common_phase <= 1'b1;
-    else if (channel == 2'd3)           common_phase <= 1'b0;
+    if (!reset_n) begin
+      common_phase <= 1'b0;
+      turn         <= 2'b00;
+    end else begin
+      if (own_step && frame[0])    common_phase <= 1'b1;
+      else if (frame[1:0] == 2'd3) common_phase <= 1'b0;
+      if (group_end && frame[0])       turn[1] <= !turn[1];
+      else if (group_end)              turn[0] <= !turn[0];
+    end
   end
 
   // Difference counters
-  // Channel c counts up on an event of the pair into it and down on the pair out of it, so a
-  // channel that samples late ends its window with a positive difference. A counter holds once its
-  // two top bits differ (at 2^(DIFFERENCE_BITS-2) either way), and an override keeps it at zero.
-  // Each bit toggles when every lower bit is one on an up count or zero on a down count.
+  // The counter of channel c counts up on an event of the pair into c and down on the pair out of
+  // it, so a channel that samples late ends its window with a positive difference. A counter holds
+  // once its two top bits differ, at 2^(DIFFERENCE_BITS-2) either way, and an override keeps it at
+  // zero. Each bit toggles when every lower bit is one on an up count or zero on a down count.
+  // The threshold of a long window is the holding level, that of a start window 2^START_THRESHOLD_BIT,
+  // a test of the high bits (a negative count lies within it while they are all ones).
   localparam int TOP = DIFFERENCE_BITS - 1;
-  logic [3:0][DIFFERENCE_BITS-1:0] difference, difference_next;
-  logic [3:0]                      late_channel, early_channel;
+  logic [1:0][DIFFERENCE_BITS-1:0] difference, difference_next;
+  logic [1:0]                      beyond, counted_up, counted_down;
 
-  for (genvar c = 0; c < 4; c++) begin : counters
-    localparam int INTO = (c + 3) % 4;
-    logic                       hold, up, down, positive_beyond, negative_beyond;
+  // Counter 0 serves channel 1 or 2, counter 1 channel 3 or 4; pair p runs from p+1 to p+2
+  assign counted_up[0]   = turn[0] ? pair_event[0] && !pair_event[1] : pair_event[3] && !pair_event[0];
+  assign counted_down[0] = turn[0] ? pair_event[1] && !pair_event[0] : pair_event[0] && !pair_event[3];
+  assign counted_up[1]   = turn[1] ? pair_event[2] && !pair_event[3] : pair_event[1] && !pair_event[2];
+  assign counted_down[1] = turn[1] ? pair_event[3] && !pair_event[2] : pair_event[2] && !pair_event[1];
+
+  for (genvar k = 0; k < 2; k++) begin : counters
+    logic                       hold, up, down;
     logic [DIFFERENCE_BITS-1:0] toggle;
-    assign hold = difference[c][TOP] ^ difference[c][TOP-1];
-    assign up   = pair_event[INTO] && !pair_event[c] && !hold;
-    assign down = pair_event[c] && !pair_event[INTO] && !hold;
+    assign hold = difference[k][TOP] ^ difference[k][TOP-1];
+    assign up   = counted_up[k] && !hold;
+    assign down = counted_down[k] && !hold;
     assign toggle[0] = up || down;
     for (genvar i = 1; i < DIFFERENCE_BITS; i++) begin : bits
-      assign toggle[i] = (up && (&difference[c][i-1:0])) || (down && !(|difference[c][i-1:0]));
+      assign toggle[i] = (up && (&difference[k][i-1:0])) || (down && !(|difference[k][i-1:0]));
     end
-    assign difference_next[c] = difference[c] ^ toggle;
-
-    // Thresholds are powers of two, so each is a test of the high bits. A negative difference
-    // lies within the threshold while they are all ones.
-    assign positive_beyond = settling ? |difference_next[c][TOP-1:START_THRESHOLD_BIT]
-                                      : |difference_next[c][TOP-1:THRESHOLD_BIT];
-    assign negative_beyond = !(settling ? &difference_next[c][TOP-1:START_THRESHOLD_BIT]
-                                        : &difference_next[c][TOP-1:THRESHOLD_BIT]);
-    assign late_channel[c]  = !difference_next[c][TOP] && positive_beyond;
-    assign early_channel[c] = difference_next[c][TOP] && negative_beyond;
+    assign difference_next[k] = difference[k] ^ toggle;
+    assign beyond[k] = !settling ? difference_next[k][TOP] ^ difference_next[k][TOP-1]
+                     : difference_next[k][TOP] ? !(&difference_next[k][TOP-1:START_THRESHOLD_BIT])
+                     : |difference_next[k][TOP-1:START_THRESHOLD_BIT];
 
     always_ff @(posedge clk_cal or negedge reset_n) begin
-      if (!reset_n)                                         difference[c] <= '0;
-      else if (override || (group_end && channel == 2'(c))) difference[c] <= '0;
-      else                                                  difference[c] <= difference_next[c];
+      if (!reset_n)                                      difference[k] <= '0;
+      else if (override || (group_end && frame[0] == 1'(k))) difference[k] <= '0;
+      else                                               difference[k] <= difference_next[k];
     end
   end
 
@@ -232,14 +244,17 @@ module mudsit_cal #(
   end
 
   // Shared step
-  // A late channel steps its code down, and a code at an end never steps further out.
-  logic       up, down;
+  // A late channel steps its code down when its count lies beyond the threshold at the window
+  // end, and a code at an end never steps further out.
+  logic       up, down, ending_beyond, ending_late;
   logic [6:0] value, toggle, stepped;
 
-  assign value = code[7*channel +: 7];
-  assign up    = (own_step && early_channel[channel] && value != 7'd127)
+  assign value         = code[7*channel +: 7];
+  assign ending_beyond = frame[0] ? beyond[1] : beyond[0];
+  assign ending_late   = frame[0] ? !difference_next[1][TOP] : !difference_next[0][TOP];
+  assign up    = (own_step && ending_beyond && !ending_late && value != 7'd127)
               || (common_phase && !override && (channel == 2'd0 ? raise_now : raise_held));
-  assign down  = (own_step && late_channel[channel] && value != 7'd0)
+  assign down  = (own_step && ending_beyond && ending_late && value != 7'd0)
               || (common_phase && !override && (channel == 2'd0 ? lower_now : lower_held));
   assign toggle[0] = up || down;
   for (genvar i = 1; i < 7; i++) begin : code_bits
@@ -264,27 +279,27 @@ module mudsit_cal #(
   end
 
   // Window length and settled flag
-  // Start windows run after reset and after an override, until one of them moves no code. quiet counts windows without code movement and stops at eight. An override toggle, and
-  // any change of the override bus while it is selected, counts as movement.
-  logic       moved, window_moved, override_moved;
+  // quiet counts windows without code movement and stops at eight. An override toggle, and any
+  // change of the override bus while it is selected, counts as movement. Start windows run after
+  // reset and after an override, until two windows (one turn of each channel) pass without
+  // movement. A later step keeps the long windows, because the start threshold lies within the
+  // count noise of a settled loop.
+  logic       override_moved;
   logic [3:0] quiet;
 
-  assign moved          = own_step && (up || down);
   assign override_moved = (override != override_previous) || (override && !code_stable);
 
   always_ff @(posedge clk_cal or negedge reset_n) begin
     if (!reset_n) begin
-      code         <= CODE_MID;
-      quiet        <= 4'd0;
-      settling     <= 1'b1;
-      window_moved <= 1'b0;
+      code     <= CODE_MID;
+      quiet    <= 4'd0;
+      settling <= 1'b1;
     end else begin
       code <= code_next;
-      if (own_step) window_moved <= (channel != 2'd3) && (window_moved || moved);
-      if (override)                          settling <= 1'b1;
-      else if (own_step && channel == 2'd3 && !moved && !window_moved) settling <= 1'b0;
-      if (override_moved || up || down)      quiet <= 4'd0;
-      else if (group_end && channel == 2'd3 && !quiet[3]) quiet <= quiet + 1'b1;
+      if (override_moved)     settling <= 1'b1;
+      else if (quiet[1])      settling <= 1'b0;
+      if (override_moved || up || down)                   quiet <= 4'd0;
+      else if (last_own && !quiet[3])                     quiet <= quiet + 1'b1;
     end
   end
   assign cal_done = quiet[3];

@@ -78,10 +78,10 @@ module tb_mudsit_cal_reset;
     #1;
   endtask
 
-  // Ends of windows, each at the own step of channel 4
+  // Ends of windows, each at the second own step
   task automatic window_ends(input int count);
     repeat (count) begin
-      do @(posedge clk_cal); while (!(dut.group_end === 1'b1 && dut.channel === 2'd3));
+      do @(posedge clk_cal); while (dut.last_own !== 1'b1);
     end
     #1;
   endtask
