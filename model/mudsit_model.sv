@@ -55,7 +55,7 @@ module mudsit_model;
   logic        clk_cal = 1'b1;
   logic [3:0]  dec = 4'b0000;
   logic [27:0] code;
-  logic [3:0]  late;
+  logic [3:0]  late             /*verilator public_flat_rw*/;
   logic        cal_done;
 
   mudsit_cal cal (
