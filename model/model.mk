@@ -23,3 +23,8 @@ $(MODEL_DIR)/mudsit_model: $(MODEL_SOURCES) model/model.mk
 # Tone sweep outside CI, printed for the design notes
 model-tone: model
 	$(PYTHON) model/tone_sweep.py
+
+# Count statistics outside CI, printed for the design notes
+.PHONY: model-counts
+model-counts: model
+	$(PYTHON) model/count_statistics.py

@@ -213,7 +213,7 @@ module mudsit_model;
   endtask
 
   // ZCD2 pairs that the logic counted at the last edge
-  // With log_blocks set, the events of each pair are written out for every 4096 frames of the
+  // With log_blocks set, the events of each pair are written out for every 512 frames of the
   // logic's own frame count, for the count statistics.
   task automatic count_pairs();
     for (int p = 0; p < 4; p++) begin
@@ -223,7 +223,7 @@ module mudsit_model;
         block_events[p]++;
       end
     end
-    if (log_blocks && cal.frame[11:0] == 12'd0) begin
+    if (log_blocks && cal.frame[8:0] == 9'd0) begin
       if (block_log == 0) block_log = $fopen("block_events.txt", "w");
       $fwrite(block_log, "%0d %0d %0d %0d %0d\n", frame, block_events[0], block_events[1],
               block_events[2], block_events[3]);

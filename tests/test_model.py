@@ -131,3 +131,43 @@ def test_frames_per_second(tmp_path):
     print(f"model: {rate / 1e3:.0f} thousand frames per second, 2^21 frames in {result['cpu_s']:.2f} CPU-s")
     assert result["cpu_s"] < 20
     assert result["skew_rms_ps"] < 3.0 and result["settled_frame"] is not None
+
+
+# Count statistics
+
+import importlib.util  # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("count_statistics", ROOT / "model" / "count_statistics.py")
+count_statistics = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(count_statistics)
+
+
+def test_window_differences_known_answer():
+    """Pair 4->1 one event ahead each block: channel 1 reads +8 a 4096-frame window, channel 4 -8."""
+    blocks = np.zeros((32, 4), dtype=int) + 100
+    blocks[:, 3] += 1
+    final, running = count_statistics.window_differences(blocks, 4096)
+    assert final.shape == (4, 4)
+    assert np.all(final[:, 0] == 8) and np.all(final[:, 3] == -8)
+    assert np.all(final[:, 1:3] == 0)
+    assert np.all(running == 0)
+    # A burst of five in the middle of the second window shows in its running distance only
+    blocks[11, 3] += 5
+    blocks[12, 3] -= 5
+    final, running = count_statistics.window_differences(blocks, 4096)
+    assert np.all(final[:, 0] == 8) and running[1, 0] == 5 and running[0, 0] == 0
+
+
+def test_window_differences_refuse_bad_input(tmp_path):
+    with pytest.raises(ValueError):
+        count_statistics.window_differences(np.zeros((16, 3)), 4096)
+    with pytest.raises(ValueError):
+        count_statistics.window_differences(np.zeros((16, 4)), 1000)
+    with pytest.raises(ValueError):
+        count_statistics.window_differences(np.zeros((4, 4)), 4096)
+    garbled = tmp_path / "blocks.txt"
+    garbled.write_text("0 1 2 3\n")
+    with pytest.raises(ValueError):
+        count_statistics.read_blocks(garbled)
+    with pytest.raises(OSError):
+        count_statistics.read_blocks(tmp_path / "missing.txt")
