@@ -12,10 +12,10 @@
 `default_nettype none
 
 module mudsit_cal #(
-  parameter int WINDOW = 32768,
-  parameter int START_WINDOW = WINDOW / 8,
+  parameter int WINDOW = 65536,
+  parameter int START_WINDOW = WINDOW / 16,
   parameter int START_THRESHOLD_BIT = 3,
-  parameter int DIFFERENCE_BITS = 7
+  parameter int DIFFERENCE_BITS = 8
 ) (
   input  wire logic        clk_cal,
   input  wire logic        rst_n,
@@ -296,8 +296,8 @@ module mudsit_cal #(
       settling <= 1'b1;
     end else begin
       code <= code_next;
-      if (override_moved)     settling <= 1'b1;
-      else if (quiet[1])      settling <= 1'b0;
+      if (override_moved || (own_step && (up || down))) settling <= 1'b1;
+      else if (quiet[1])                                settling <= 1'b0;
       if (override_moved || up || down)                   quiet <= 4'd0;
       else if (last_own && !quiet[3])                     quiet <= quiet + 1'b1;
     end

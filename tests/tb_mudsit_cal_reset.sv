@@ -4,7 +4,7 @@
 `default_nettype none
 
 module tb_mudsit_cal_reset;
-  parameter int WINDOW = 256;
+  parameter int WINDOW = 512;
   localparam logic [27:0] CODE_MID = {4{7'd64}};
 
   logic        clk_cal = 1'b0;
