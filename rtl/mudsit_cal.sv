@@ -28,9 +28,8 @@ module mudsit_cal #(
 );
 
   localparam int COUNT_BITS = $clog2(WINDOW);
-  localparam logic [27:0] CODE_MID = {4{7'd64}};
-
   localparam int START_BITS = $clog2(START_WINDOW);
+  localparam logic [27:0] CODE_MID = {4{7'd64}};
 
   if (START_THRESHOLD_BIT > DIFFERENCE_BITS - 2) begin : threshold_check
     $error("the start threshold must not exceed the level at which the counters hold");
@@ -170,8 +169,8 @@ module mudsit_cal #(
     end else begin
       if (own_step && frame[0])    common_phase <= 1'b1;
       else if (frame[1:0] == 2'd3) common_phase <= 1'b0;
-      if (group_end && frame[0])       turn[1] <= !turn[1];
-      else if (group_end)              turn[0] <= !turn[0];
+      if (group_end && frame[0])   turn[1] <= !turn[1];
+      else if (group_end)          turn[0] <= !turn[0];
     end
   end
 
@@ -180,17 +179,21 @@ module mudsit_cal #(
   // it, so a channel that samples late ends its window with a positive difference. A counter holds
   // once its two top bits differ, at 2^(DIFFERENCE_BITS-2) either way, and an override keeps it at
   // zero. Each bit toggles when every lower bit is one on an up count or zero on a down count.
-  // The threshold of a long window is the holding level, that of a start window 2^START_THRESHOLD_BIT,
-  // a test of the high bits (a negative count lies within it while they are all ones).
+  // A long window's threshold is the holding level. A start window's is 2^START_THRESHOLD_BIT, a
+  // test of the high bits, within which a negative count lies while they are all ones.
   localparam int TOP = DIFFERENCE_BITS - 1;
   logic [1:0][DIFFERENCE_BITS-1:0] difference, difference_next;
   logic [1:0]                      beyond, counted_up, counted_down;
 
   // Counter 0 serves channel 1 or 2, counter 1 channel 3 or 4; pair p runs from p+1 to p+2
-  assign counted_up[0]   = turn[0] ? pair_event[0] && !pair_event[1] : pair_event[3] && !pair_event[0];
-  assign counted_down[0] = turn[0] ? pair_event[1] && !pair_event[0] : pair_event[0] && !pair_event[3];
-  assign counted_up[1]   = turn[1] ? pair_event[2] && !pair_event[3] : pair_event[1] && !pair_event[2];
-  assign counted_down[1] = turn[1] ? pair_event[3] && !pair_event[2] : pair_event[2] && !pair_event[1];
+  assign counted_up[0]   = turn[0] ? pair_event[0] && !pair_event[1]
+                                   : pair_event[3] && !pair_event[0];
+  assign counted_down[0] = turn[0] ? pair_event[1] && !pair_event[0]
+                                   : pair_event[0] && !pair_event[3];
+  assign counted_up[1]   = turn[1] ? pair_event[2] && !pair_event[3]
+                                   : pair_event[1] && !pair_event[2];
+  assign counted_down[1] = turn[1] ? pair_event[3] && !pair_event[2]
+                                   : pair_event[2] && !pair_event[1];
 
   for (genvar k = 0; k < 2; k++) begin : counters
     logic                       hold, up, down;
@@ -208,9 +211,9 @@ module mudsit_cal #(
                      : |difference_next[k][TOP-1:START_THRESHOLD_BIT];
 
     always_ff @(posedge clk_cal or negedge reset_n) begin
-      if (!reset_n)                                      difference[k] <= '0;
+      if (!reset_n)                                          difference[k] <= '0;
       else if (override || (group_end && frame[0] == 1'(k))) difference[k] <= '0;
-      else                                               difference[k] <= difference_next[k];
+      else                                                   difference[k] <= difference_next[k];
     end
   end
 
@@ -281,9 +284,8 @@ module mudsit_cal #(
   // Window length and settled flag
   // quiet counts windows without code movement and stops at eight. An override toggle, and any
   // change of the override bus while it is selected, counts as movement. Start windows run after
-  // reset and after an override, until two windows (one turn of each channel) pass without
-  // movement. A later step keeps the long windows, because the start threshold lies within the
-  // count noise of a settled loop.
+  // reset, an override or an own step, until two windows (a turn of every channel) pass without
+  // movement. One quiet window is not enough, because it judges only two of the channels.
   logic       override_moved;
   logic [3:0] quiet;
 
@@ -298,8 +300,8 @@ module mudsit_cal #(
       code <= code_next;
       if (override_moved || (own_step && (up || down))) settling <= 1'b1;
       else if (quiet[1])                                settling <= 1'b0;
-      if (override_moved || up || down)                   quiet <= 4'd0;
-      else if (last_own && !quiet[3])                     quiet <= quiet + 1'b1;
+      if (override_moved || up || down)                 quiet <= 4'd0;
+      else if (last_own && !quiet[3])                   quiet <= quiet + 1'b1;
     end
   end
   assign cal_done = quiet[3];
