@@ -131,7 +131,11 @@ module mudsit_model;
     return 0.5e-6 * real'(tone_uv) * value;
   endfunction
 
+  real tone_per_ps;
+
   task automatic begin_draw();
+    for (int j = 0; j < 4; j++) cached_code[j] = -1;
+    tone_per_ps = real'(tone_hz) * 1.0e-12;
     random_state = 64'h9E3779B97F4A7C15 ^ (64'(unsigned'(seed)) * 64'hBF58476D1CE4E5B9);
     if (random_state == 0) random_state = 64'd1;
     spare_valid = 1'b0;
@@ -158,8 +162,12 @@ module mudsit_model;
   endtask
 
   // One frame: decisions for the next clk_cal edge, and the signal instants it measures
+  // Instants of the current codes, worked out again only when a code changes
+  int  cached_code [4];
+  real instant [4];
+  real replica_instant [4];
+
   task automatic model_frame();
-    real instant [4];
     real mean, cycles, value;
     int  c;
     logic [3:0] decision;
@@ -167,14 +175,19 @@ module mudsit_model;
     mean = 0.0;
     for (int j = 0; j < 4; j++) begin
       c = channel_code(j);
-      instant[j] = 1.0e-3 * real'(skew_fs[j]) + bank_delay(j, c);
+      if (c != cached_code[j]) begin
+        instant[j] = 1.0e-3 * real'(skew_fs[j]) + bank_delay(j, c);
+        replica_instant[j] = 1000.0 * j + instant[j] + replica_offset(j, c);
+        cached_code[j] = c;
+      end
       mean += 0.25 * instant[j];
 
       // Replica instant within the frame, in ps
-      cycles = phase + real'(tone_hz) * 1.0e-12
-               * (1000.0 * j + (late[j] ? 4000.0 : 0.0) + instant[j] + replica_offset(j, c));
+      cycles = phase + tone_per_ps * (replica_instant[j] + (late[j] ? 4000.0 : 0.0));
       value = tone(cycles - $floor(cycles)) + 1.0e-6 * real'(offset_uv[j]);
-      if (noise_uv != 0) value += 1.0e-6 * real'(noise_uv) * gaussian();
+      // Noise can turn a decision only near the threshold, so it is drawn only within 8 sigma
+      if (noise_uv != 0 && value < 8.0e-6 * real'(noise_uv) && value > -8.0e-6 * real'(noise_uv))
+        value += 1.0e-6 * real'(noise_uv) * gaussian();
       decision[j] = value > 0.0;
 
       last_seen[j][c] = frame;
