@@ -49,6 +49,7 @@ class Model:
         dut.tone_hz.value = fixed(draw["tone_mhz"], 1e6, "tone_mhz")
         dut.tone_uv.value = fixed(draw.get("tone_vpp", 0.8), 1e6, "tone_vpp")
         dut.seed.value = int(seed)
+        dut.phase_ppb.value = -1 if draw.get("phase") is None else fixed(draw["phase"] % 1.0, 1e9, "phase")
         dut.log_blocks.value = int(bool(draw.get("log_blocks", False)))
         dut.start_draw.value = 1
 
@@ -139,6 +140,22 @@ async def draws(dut):
         result = model.results(work["frames"])
         result["cpu_s"] = time.process_time() - started
         results.append(result)
+    write_results(work["output"], results)
+
+
+@cocotb.test()
+async def events(dut):
+    """Pair events of each draw over its frames from the logic's first counted frame."""
+    path, work = job()
+    model = Model(dut)
+    await Timer(1, "ns")
+    results = []
+    for index, draw in enumerate(work["draws"]):
+        await model.start(draw, work["seed"] + index)
+        # The logic counts from the third edge after reset release
+        await model.segment(2, clear=True)
+        await model.segment(work["frames"], clear=True, measure_from=0)
+        results.append(model.results(work["frames"]))
     write_results(work["output"], results)
 
 

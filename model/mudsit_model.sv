@@ -13,7 +13,7 @@ module mudsit_model;
   localparam real PI = 3.14159265358979323846;
   localparam int  HARMONICS = 8;
 
-  // Draw, in fs, uV, Hz and parts per 1e9
+  // Draw, in fs, uV, Hz and parts per 1e9; a negative phase_ppb leaves the tone's phase to the seed
   int skew_fs [4]                /*verilator public_flat_rw*/;
   int d0_fs [4]                  /*verilator public_flat_rw*/;
   int weight_fs [28]             /*verilator public_flat_rw*/;
@@ -24,6 +24,7 @@ module mudsit_model;
   int tone_hz                    /*verilator public_flat_rw*/;
   int tone_uv                    /*verilator public_flat_rw*/;
   int seed                       /*verilator public_flat_rw*/;
+  int phase_ppb                  /*verilator public_flat_rw*/ = -1;
 
   // Run control
   logic        rst_n             /*verilator public_flat_rw*/ = 1'b0;
@@ -140,6 +141,7 @@ module mudsit_model;
     if (random_state == 0) random_state = 64'd1;
     spare_valid = 1'b0;
     phase = uniform();
+    if (phase_ppb >= 0) phase = 1.0e-9 * real'(phase_ppb);
     phase_step = real'(tone_hz) * 32.0e-9;
     phase_step = phase_step - $floor(phase_step);
   endtask

@@ -47,6 +47,8 @@ def check_draw(draw):
     for order, level in (draw.get("harmonics_dbc") or {}).items():
         if not 2 <= int(order) <= 7 or not math.isfinite(level):
             raise ValueError(f"harmonic {order} at {level} dBc: orders 2 to 7, finite levels")
+    if "phase" in draw and not (isinstance(draw["phase"], (int, float)) and math.isfinite(draw["phase"])):
+        raise ValueError("phase must be a finite number of cycles")
     codes = draw.get("override_codes")
     if codes is not None and (len(codes) != 4 or any(not 0 <= int(code) <= 127 for code in codes)):
         raise ValueError("override_codes must be four codes 0 to 127")

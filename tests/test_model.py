@@ -171,3 +171,30 @@ def test_window_differences_refuse_bad_input(tmp_path):
         count_statistics.read_blocks(garbled)
     with pytest.raises(OSError):
         count_statistics.read_blocks(tmp_path / "missing.txt")
+
+
+# Frame and late-mask alignment against the replica of the schedule
+
+_logic_spec = importlib.util.spec_from_file_location("logic_replica", ROOT / "tests" / "test_logic.py")
+logic_replica = importlib.util.module_from_spec(_logic_spec)
+_logic_spec.loader.exec_module(logic_replica)
+
+
+@pytest.mark.parametrize("skews", [[0.0, 0.0, 0.0, 0.0], [0.0, 5.0, 0.0, 0.0], [5.0, 0.0, 0.0, -20.0]])
+def test_pair_events_match_the_schedule_replica(tmp_path, skews):
+    """The model's decisions reach the logic in the frames and slots that the schedule gives.
+
+    Six frames pass from the start of a draw to the logic's first counted frame (four in reset and
+    two through its reset synchroniser), so the replica starts six tone steps later.
+    """
+    frames, phase, tone_hz = 8192, 0.3125, 230.0325e6
+    test = draw(skew_ps=skews, weight_ps=[[0.0] * 7] * 4, override_codes=[64] * 4, phase=phase)
+    work = {"draws": [test], "frames": frames, "seed": 1}
+    result = simulate.session("events", work, tmp_path)[0]
+
+    step = (tone_hz * 32e-9) % 1.0
+    start, late = logic_replica.schedule(frames)
+    dec = logic_replica.decisions(np.arange(frames), late, (phase + 6 * step) % 1.0, skews)
+    counted, events = logic_replica.zcd2_events(dec, start)
+    assert result["pair_counted"] == counted.sum(axis=0).tolist()
+    assert result["pair_events"] == events.sum(axis=0).tolist()
