@@ -123,9 +123,10 @@ module mudsit_model;
   endfunction
 
   // Differential tone with its harmonics at a phase given in cycles
-  function automatic real tone(real cycles);
+  // Harmonics of the tone at a phase given in cycles
+  function automatic real harmonics(real cycles);
     real angle = 2.0 * PI * cycles;
-    real value = $sin(angle);
+    real value = 0.0;
     for (int order = 2; order < HARMONICS; order++) begin
       if (harmonic_ppb[order] != 0) value += 1.0e-9 * real'(harmonic_ppb[order]) * $sin(order * angle);
     end
@@ -133,8 +134,15 @@ module mudsit_model;
   endfunction
 
   real tone_per_ps;
+  real amplitude;
+  real near_threshold;
 
   task automatic begin_draw();
+    amplitude = 0.5e-6 * real'(tone_uv);
+    near_threshold = 8.0e-6 * real'(noise_uv);
+    for (int order = 2; order < HARMONICS; order++) begin
+      near_threshold += amplitude * 1.0e-9 * real'(harmonic_ppb[order] < 0 ? -harmonic_ppb[order] : harmonic_ppb[order]);
+    end
     for (int j = 0; j < 4; j++) cached_code[j] = -1;
     tone_per_ps = real'(tone_hz) * 1.0e-12;
     random_state = 64'h9E3779B97F4A7C15 ^ (64'(unsigned'(seed)) * 64'hBF58476D1CE4E5B9);
@@ -186,10 +194,15 @@ module mudsit_model;
 
       // Replica instant within the frame, in ps
       cycles = phase + tone_per_ps * (replica_instant[j] + (late[j] ? 4000.0 : 0.0));
-      value = tone(cycles - $floor(cycles)) + 1.0e-6 * real'(offset_uv[j]);
-      // Noise can turn a decision only near the threshold, so it is drawn only within 8 sigma
-      if (noise_uv != 0 && value < 8.0e-6 * real'(noise_uv) && value > -8.0e-6 * real'(noise_uv))
-        value += 1.0e-6 * real'(noise_uv) * gaussian();
+      cycles = cycles - $floor(cycles);
+      value = amplitude * $sin(2.0 * PI * cycles) + 1.0e-6 * real'(offset_uv[j]);
+
+      // Harmonics and noise can turn a decision only near the threshold, so they are worked out
+      // only within their largest sum, with the noise taken to 8 sigma.
+      if (value < near_threshold && value > -near_threshold) begin
+        value += harmonics(cycles);
+        if (noise_uv != 0) value += 1.0e-6 * real'(noise_uv) * gaussian();
+      end
       decision[j] = value > 0.0;
 
       last_seen[j][c] = frame;
@@ -268,20 +281,20 @@ module mudsit_model;
   endtask
 
   // Frame loop
-  // One time slot a frame, with the clk_cal edge made by a zero-delay toggle. The logic's outputs
-  // of an edge are read at the next slot, after its nonblocking updates.
+  // Up to FRAMES_PER_SLOT frames share a time slot, each clk_cal edge made by a zero-delay toggle,
+  // because every time slot costs Verilator more than a frame's arithmetic. edges counts the edges
+  // by a nonblocking update, so waiting for it to change waits until the logic's outputs of the
+  // edge have settled. Segments end on a slot boundary, where the driver takes over.
+  localparam int FRAMES_PER_SLOT = 16;
   longint remaining;
   logic   running = 1'b0;
-  logic   edge_pending = 1'b0;
+  int     edges = 0;
+
+  always @(posedge clk_cal) edges <= edges + 1;
 
   initial begin
     forever begin
       #32;
-      if (edge_pending) begin
-        count_pairs();
-        log_codes();
-        edge_pending = 1'b0;
-      end
       if (busy && !running) begin
         if (start_draw) begin
           begin_draw();
@@ -294,16 +307,19 @@ module mudsit_model;
         remaining = run_frames;
         running = 1'b1;
       end
+      for (int slot_frame = 0; slot_frame < FRAMES_PER_SLOT && running && remaining > 0; slot_frame++) begin
+        model_frame();
+        clk_cal = 1'b0;
+        #0 clk_cal = 1'b1;
+        @(edges);
+        count_pairs();
+        log_codes();
+        remaining--;
+      end
       if (running && remaining <= 0) begin
         finish_segment();
         running = 1'b0;
         busy = 1'b0;
-      end else if (running) begin
-        model_frame();
-        clk_cal = 1'b0;
-        #0 clk_cal = 1'b1;
-        edge_pending = 1'b1;
-        remaining--;
       end
     end
   end
