@@ -12,6 +12,8 @@ include rtl/rtl.mk
 include layout/layout.mk
 include bench/crossed.mk
 include bench/accuracy.mk
+include bench/powerup.mk
+include bench/jitter.mk
 
 sizing: sizing-gmid sizing-delay
 
