@@ -4,7 +4,8 @@ JITTER_LOGS := $(foreach corner,$(JITTER_CORNERS),build/jitter/$(corner).log)
 
 .PHONY: jitter
 jitter: $(JITTER_LOGS)
-	grep -H -E '^(jitter|delay|noise)[a-z_0-9]* = ' $(JITTER_LOGS) > build/jitter/summary.txt
+	echo "Estimates from .noise at each stage's switching point, not a periodic noise analysis:" > build/jitter/summary.txt
+	grep -h -E '^jitter [a-z0-9_]+: ' $(JITTER_LOGS) >> build/jitter/summary.txt
 	cat build/jitter/summary.txt
 
 # The estimate reads the buffer's own nodes, so it runs on the schematic array.

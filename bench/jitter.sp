@@ -54,6 +54,12 @@ xdly vdd 0 ck1 ck2 ck3 ck4 vbn1 vbn2 vbn3 vbn4
 + b4_0 b4_1 b4_2 b4_3 b4_4 b4_5 b4_6
 + cks1 cks2 cks3 cks4 dlyarray
 
+* The starved node ramps down at the sink's current while the phase is low. This current source
+* stands in for the node capacitance's displacement current, so the node can be held anywhere
+* along that ramp with the sink biased as in the ramp, the switch fully on and the reset off. It
+* carries no current in the edge run. An ideal source adds no noise.
+iramp vdd xdly.xbuf1.s dc 0 ac 0
+
 * channel 1's load, as in the trim deck
 xla1 cks1 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 xlb1 cks1 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
@@ -75,33 +81,52 @@ let half = supply / 2
 tran 2p 36n 0 5p
 wrdata edges.dat v(ck1) v(xdly.xbuf1.xg) v(xdly.xbuf1.s) v(xdly.xbuf1.a) v(cks1)
 
-* Held phase voltages at which each stage's output is at half the supply
+* Input stage: the phase held where xg is at half the supply
 dc vck1 0 $&supply 0.2m
 meas dc hold_xg when v(xdly.xbuf1.xg)=$&half cross=1
+
+* Later stages: the phase low and the ramp current holding s, a and cks1 at half the supply
+alter vck1 dc = 0
+dc iramp 0 2m 0.2u
 meas dc hold_s when v(xdly.xbuf1.s)=$&half cross=1
 meas dc hold_a when v(xdly.xbuf1.a)=$&half cross=1
 meas dc hold_cks when v(cks1)=$&half cross=1
 
 * Output noise of each stage at its own operating point, with every device's share. Each noise
-* run adds a density plot and an integrated plot, so the densities are noise1, 3, 5 and 7.
+* run adds a density plot and then an integrated plot, so the densities are the previous plot.
+setplot dc1
+alter iramp dc = 0
 alter vck1 dc = $&hold_xg
 noise v(xdly.xbuf1.xg) vck1 dec 20 1e6 1e12 1
-setplot noise1
+setplot previous
 wrdata noise_xg.dat all
-setplot dc1
-alter vck1 dc = $&hold_s
+
+alter vck1 dc = 0
+setplot dc2
+alter iramp dc = $&hold_s
 noise v(xdly.xbuf1.s) vck1 dec 20 1e6 1e12 1
-setplot noise3
+setplot previous
 wrdata noise_s.dat all
-setplot dc1
-alter vck1 dc = $&hold_a
+
+* The starved node's impedance at the same point, to refer its noise back to a current
+alter @vck1[acmag] = 0
+alter @iramp[acmag] = 1
+ac dec 20 1e6 1e12
+let impedance = mag(v(xdly.xbuf1.s))
+wrdata impedance_s.dat impedance
+alter @iramp[acmag] = 0
+alter @vck1[acmag] = 1
+
+setplot dc2
+alter iramp dc = $&hold_a
 noise v(xdly.xbuf1.a) vck1 dec 20 1e6 1e12 1
-setplot noise5
+setplot previous
 wrdata noise_a.dat all
-setplot dc1
-alter vck1 dc = $&hold_cks
+
+setplot dc2
+alter iramp dc = $&hold_cks
 noise v(cks1) vck1 dec 20 1e6 1e12 1
-setplot noise7
+setplot previous
 wrdata noise_cks.dat all
 rusage time
 .endc

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Delay buffer jitter, an estimate from .noise: each stage's output noise at its own switching
-point, integrated over the band its edge sees and divided by the edge's slope, summed rms."""
+point, integrated over the band its edge sees and divided by the edge's slope, summed rms. The
+starved stage's noise is referred back to a current and integrated over its ramp instead."""
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -31,6 +33,8 @@ TOP_HZ = 1e12
 EDGES = (("ck", "v(ck1)", "fall"), ("xg", "v(xdly.xbuf1.xg)", "rise"), ("s", "v(xdly.xbuf1.s)", "fall"),
          ("a", "v(xdly.xbuf1.a)", "rise"), ("cks", "v(cks1)", "fall"))
 PERIOD = 4e-9
+RAMPED = "s"
+HOLD = re.compile(r"^hold_(\w+)\s*=\s*(\S+)", re.MULTILINE)
 
 
 def band_start(stage_delay):
@@ -110,6 +114,41 @@ def integrated_rms(frequency, power, start, stop=TOP_HZ):
     return float(np.sqrt(np.trapezoid(np.exp(log_power), grid)))
 
 
+def ramp_charge_rms(frequency, current_power, ramp):
+    """rms charge that a current noise density puts on a node while it ramps for `ramp` seconds,
+    the density weighted by the ramp's window, ramp^2 sinc^2(f ramp)."""
+    frequency = np.asarray(frequency, dtype=float)
+    current_power = np.asarray(current_power, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != current_power.shape or frequency.size < 2:
+        raise ValueError("current noise needs matching frequency and power vectors")
+    if np.any(np.diff(frequency) <= 0) or np.any(current_power < 0) or not np.all(np.isfinite(current_power)):
+        raise ValueError("current noise is not a rising frequency grid with finite power")
+    if not (ramp > 0 and math.isfinite(ramp)):
+        raise ValueError(f"ramp time {ramp} is not a positive time")
+    if frequency[-1] * ramp < 100:
+        raise ValueError("the noise run stops before the ramp's window has fallen off")
+    grid = np.geomspace(frequency[0], frequency[-1], 20000)
+    log_power = np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(current_power, 1e-80)))
+    window = ramp ** 2 * np.sinc(grid * ramp) ** 2
+    return float(np.sqrt(np.trapezoid(np.exp(log_power) * window, grid)))
+
+
+def current_power(frequency, power, impedance_frequency, impedance):
+    """Noise voltage density at a node referred back to a current through the node's impedance."""
+    impedance_frequency = np.asarray(impedance_frequency, dtype=float)
+    impedance = np.asarray(impedance, dtype=float)
+    if impedance.shape != impedance_frequency.shape or impedance.size < 2 or np.any(impedance <= 0):
+        raise ValueError("node impedance must be positive at every frequency")
+    if frequency[0] < impedance_frequency[0] or frequency[-1] > impedance_frequency[-1] * (1 + 1e-9):
+        raise ValueError("node impedance does not cover the noise run's frequencies")
+    magnitude = np.exp(np.interp(np.log(frequency), np.log(impedance_frequency), np.log(impedance)))
+    return np.asarray(power) / magnitude ** 2
+
+
+def held_currents(text):
+    return {name: float(value) for name, value in HOLD.findall(text)}
+
+
 def stage_jitter(noise_rms, slope):
     if not (math.isfinite(slope) and slope != 0):
         raise ValueError(f"edge slope {slope} is not a finite, nonzero rate")
@@ -146,6 +185,7 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD") or sys.exit("SIGNOFF_VDD is not set"))
     try:
         times, slopes = edge_times(waves.read(folder / "edges.dat"), vdd)
+        held = held_currents((folder / "run.log").read_text())
         previous = EDGES[0][0]
         total = 0.0
         results = {}
@@ -153,11 +193,18 @@ def main():
             delay = times[stage] - times[previous]
             table = waves.read(folder / f"noise_{stage}.dat")
             frequency, power = stage_density(table, stage)
-            rms = integrated_rms(frequency, power, band_start(delay))
-            jitter = stage_jitter(rms, slopes[stage])
             results[f"delay_{stage}_ps"] = delay * 1e12
-            results[f"slope_{stage}_v_per_ns"] = slopes[stage] * 1e-9
-            results[f"noise_{stage}_mv"] = rms * 1e3
+            if stage == RAMPED:
+                if RAMPED not in held or not held[RAMPED] > 0:
+                    raise ValueError("run.log gives no ramp current for the starved node")
+                impedance = waves.read(folder / f"impedance_{stage}.dat")
+                current = current_power(frequency, power, impedance.time, impedance["impedance"])
+                jitter = ramp_charge_rms(frequency, current, delay) / held[RAMPED]
+                results["ramp_current_ua"] = held[RAMPED] * 1e6
+            else:
+                rms = integrated_rms(frequency, power, band_start(delay))
+                jitter = stage_jitter(rms, slopes[stage])
+                results[f"noise_{stage}_mv"] = rms * 1e3
             results[f"jitter_{stage}_ps"] = jitter * 1e12
             total += jitter ** 2
             previous = stage

@@ -4,7 +4,7 @@ POWERUP_LOGS := $(foreach corner,$(POWERUP_CORNERS),build/powerup/$(corner).log)
 
 .PHONY: powerup
 powerup: $(POWERUP_LOGS)
-	grep -H -E '^(settle|delay)[a-z_0-9]* = ' $(POWERUP_LOGS) > build/powerup/summary.txt
+	grep -h -E '^powerup [a-z0-9_]+: ' $(POWERUP_LOGS) > build/powerup/summary.txt
 	cat build/powerup/summary.txt
 
 # A run that fails keeps its log under the .failed name, and make stops at it.

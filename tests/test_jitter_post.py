@@ -188,3 +188,35 @@ def test_garbled_noise_file_fails(tmp_path):
     done = run_post(tmp_path)
     assert done.returncode != 0
     assert "jitter" in done.stderr
+
+
+@pytest.mark.parametrize("ramp", [300 * PS, 600 * PS])
+def test_white_current_on_a_ramp_gives_s_t_over_2(ramp):
+    current = np.full(FREQUENCY.size, 1e-22)
+    charge = jitter_post.ramp_charge_rms(FREQUENCY, current, ramp)
+    assert charge == pytest.approx(math.sqrt(1e-22 * ramp / 2), rel=2e-3)
+
+
+def test_ramp_window_needs_the_high_frequencies():
+    frequency = np.geomspace(1e6, 1e10, 81)
+    with pytest.raises(ValueError):
+        jitter_post.ramp_charge_rms(frequency, np.ones(frequency.size), 300 * PS)
+
+
+def test_voltage_referred_back_to_a_current():
+    power = np.full(FREQUENCY.size, 1e-12)
+    impedance = np.full(FREQUENCY.size, 1e3)
+    current = jitter_post.current_power(FREQUENCY, power, FREQUENCY, impedance)
+    assert current == pytest.approx(np.full(FREQUENCY.size, 1e-18))
+
+
+def test_impedance_must_cover_the_run():
+    with pytest.raises(ValueError):
+        jitter_post.current_power(FREQUENCY, np.ones(FREQUENCY.size), FREQUENCY[:50], np.ones(50))
+    with pytest.raises(ValueError):
+        jitter_post.current_power(FREQUENCY, np.ones(FREQUENCY.size), FREQUENCY, np.zeros(FREQUENCY.size))
+
+
+def test_held_currents_read_from_the_log():
+    text = "hold_xg             =  8.544627e-01\nhold_s              =  5.012e-04\nother = 3\n"
+    assert jitter_post.held_currents(text) == {"xg": pytest.approx(0.8544627), "s": pytest.approx(5.012e-4)}
