@@ -18,6 +18,11 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# Registers that synthesis keeps for their keep attribute would go in the floorplan's dead-logic
+# removal, with the logic that feeds them, so they are held there.
+export PRE_FLOORPLAN_TCL = $(FLOW_DESIGN_DIR)/keep_registers.tcl
+export POST_FLOORPLAN_TCL = $(FLOW_DESIGN_DIR)/release_registers.tcl
+
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.55
 
