@@ -81,13 +81,14 @@ let half = supply / 2
 tran 2p 36n 0 5p
 wrdata edges.dat v(ck1) v(xdly.xbuf1.xg) v(xdly.xbuf1.s) v(xdly.xbuf1.a) v(cks1)
 
-* Input stage: the phase held where xg is at half the supply
-dc vck1 0 $&supply 0.2m
+* Input stage: the phase held where xg is at half the supply. Every point of these sweeps needs
+* gmin stepping at ff, -40 C, so the steps are 1 mV and 1 uA, read between points.
+dc vck1 0 $&supply 1m
 meas dc hold_xg when v(xdly.xbuf1.xg)=$&half cross=1
 
 * Later stages: the phase low and the ramp current holding s, a and cks1 at half the supply
 alter vck1 dc = 0
-dc iramp 0 2m 0.2u
+dc iramp 0 2m 1u
 meas dc hold_s when v(xdly.xbuf1.s)=$&half cross=1
 meas dc hold_a when v(xdly.xbuf1.a)=$&half cross=1
 meas dc hold_cks when v(cks1)=$&half cross=1
