@@ -13,6 +13,8 @@ include layout/layout.mk
 include bench/crossed.mk
 include bench/accuracy.mk
 include model/model.mk
+include bench/powerup.mk
+include bench/jitter.mk
 
 sizing: sizing-gmid sizing-delay
 
