@@ -5,7 +5,7 @@ CROSSED_LOGS := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CO
 
 .PHONY: crossed
 crossed: $(CROSSED_LOGS)
-	grep -H -E '^[a-z_0-9]+ = ' $(CROSSED_LOGS) > build/crossed/summary.txt || true
+	grep -H -E '^[a-z_0-9]+ [a-z0-9_]+: [a-z_0-9]+=' $(CROSSED_LOGS) > build/crossed/summary.txt
 	cat build/crossed/summary.txt
 
 # A run that fails keeps its log under the .failed name, and make stops at it.
