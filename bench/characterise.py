@@ -1,0 +1,466 @@
+"""Block characterisation at the bench's corner for the real-number model: delays, bit weights, replica and comparator offsets."""
+
+import concurrent.futures
+import importlib.util
+import math
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "bench")]
+
+import whole  # noqa: E402
+from tools import instants, waves  # noqa: E402
+from tools.crossing import crossings, first_after  # noqa: E402
+
+PERIOD = 4e-9
+SLOT = 1e-9
+CHANNELS = 4
+BITS = 7
+FIRST_RISE = 1e-9           # ck1 starts rising
+EDGE = 50e-12
+HIGH = 1.95e-9              # pulse width, so each phase is high for 2 ns at half swing
+BIT_MOVE = 0.5e-9           # code bits move this long after the channel's phase rises
+EIGHT_CODES = (0, 1, 2, 4, 8, 16, 32, 64)
+RHO_CODES = (0, 64, 127)
+START_CYCLE = 10            # first measured cycle, as in the trim deck
+
+# Steep input for the instants: 500 MHz at 0.8 Vpp differential is 1.26 mV/ps at each zero
+# crossing. Each block of cycles shifts the wave so that a crossing lands on the expected
+# instant, because held values far from a crossing bend the instants by a few picoseconds.
+SIGNAL_HZ = 500e6
+AMPLITUDE = 0.4             # differential peak
+COMMON_MODE = 0.8
+APERTURE_GUESS = 40e-12     # sampler's instant after its cks crossing
+READ_AFTER = 0.6e-9         # held value read this long after the sampling edge
+SEARCH_WINDOW = 0.3e-9
+SHIFT_RAMP = 0.1e-9
+
+# Instants and delays in the sampler deck are read at a 10 ps step and reltol 1e-4, the top
+# bench's spacing settings, which agreed with a fine run within 0.3 ps.
+SAMPLER_STEP = 10e-12
+SAMPLER_RELTOL = 1e-4
+SETTLE_CYCLES = 8
+BLOCK_CYCLES = 4            # the first cycle of each block is not read
+MAX_PARALLEL = 4
+
+
+class Corner:
+    """The bench's corner as signoff sets it."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+        missing = [name for name in names if not environ.get(name)]
+        if missing:
+            raise SystemExit(f"{', '.join(missing)} not set: run this bench through signoff")
+        self.header = environ["SIGNOFF_HEADER"]
+        self.netlist = environ["SIGNOFF_NETLIST"]
+        self.folder = pathlib.Path(environ["SIGNOFF_DIR"])
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.name = environ["SIGNOFF_CORNER"]
+
+
+def model_api():
+    """The model's Python API. It is loaded from its file, because bench/model.py shares the name model."""
+    path = ROOT / "model" / "simulate.py"
+    if not path.exists():
+        raise SystemExit(f"{path} is missing")
+    spec = importlib.util.spec_from_file_location("model_simulate", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# deck pieces
+
+def preamble(title, corner, seed=None):
+    lines = [title, f'.include "{corner.header}"']
+    if seed is not None:
+        lines.append(".param mc_mm_switch=1")
+    return lines + [f'.include "{corner.netlist}"', ""]
+
+
+def supply_lines():
+    return ["* supply and reference current, 20 uA from a source of 10 MOhm",
+            "vsup vdd 0 {vdd}", "iref vdd irefs 20u", "rirefo vdd irefs 10meg", "rirefs irefs iref 1k", ""]
+
+
+def phase_start(channel, skew_ps=0.0):
+    return FIRST_RISE + (channel - 1) * SLOT + skew_ps * 1e-12
+
+
+def phase_lines(skews_ps):
+    lines = ["* phases, 50 ps edges through 50 Ohm"]
+    for j, skew in enumerate(skews_ps, start=1):
+        lines.append(f"vck{j} ckg{j} 0 pulse(0 {{vdd}} {phase_start(j, skew):.6e} 50p 50p {HIGH:.4e} {PERIOD:.0e})")
+        lines.append(f"rck{j} ckg{j} ck{j} 50")
+    return lines + [""]
+
+
+def bit_lines(schedule, skews_ps):
+    """Bank bits from a schedule of (cycle, codes) steps, each bit moving 0.5 ns after its phase rises.
+
+    The codes of the first step hold from time zero.
+    """
+    lines = ["* bank bits through 1 kOhm, as the code latches drive them"]
+    for j in range(1, CHANNELS + 1):
+        for bit in range(BITS):
+            level = (schedule[0][1][j - 1] >> bit) & 1
+            points = [(0.0, level)]
+            for cycle, codes in schedule[1:]:
+                new = (codes[j - 1] >> bit) & 1
+                if new != level:
+                    moment = phase_start(j, skews_ps[j - 1]) + cycle * PERIOD + BIT_MOVE
+                    points += [(moment, level), (moment + 100e-12, new)]
+                    level = new
+            if len(points) == 1:
+                lines.append(f"vb{j}_{bit} bg{j}_{bit} 0 {'{vdd}' if level else 0}")
+            else:
+                wave = " ".join(f"{time:.6e} {'{vdd}' if value else 0}" for time, value in points)
+                lines.append(whole.wrap(f"vb{j}_{bit} bg{j}_{bit} 0 pwl({wave})"))
+            lines.append(f"rb{j}_{bit} bg{j}_{bit} b{j}_{bit} 1k")
+    return lines + [""]
+
+
+def array_lines():
+    bits = [f"b{j}_{bit}" for j in range(1, CHANNELS + 1) for bit in range(BITS)]
+    return ["xmirror vdd 0 iref vbn1 vbn2 vbn3 vbn4 mirror",
+            whole.wrap("xdly vdd 0 ck1 ck2 ck3 ck4 vbn1 vbn2 vbn3 vbn4 " + " ".join(bits) + " cks1 cks2 cks3 cks4 dlyarray"),
+            ""]
+
+
+def gate_load_lines(channel):
+    """The sequencer's clock-gate input on cks, as in the trim deck."""
+    j = channel
+    return [f"xln{j} 0 cks{j} 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88",
+            f"xlp{j} vdd cks{j} vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+            f"cw{j} cks{j} 0 5f"]
+
+
+def control(seed, tran, output, vectors):
+    nodes = sorted({part for vector in vectors for part in vector[2:-1].split(",")})
+    return [".options klu" + (f" seed={seed}" if seed is not None else ""), ".control", "set num_threads=1",
+            "set wr_singlescale", "set wr_vecnames", whole.wrap("save " + " ".join(f"v({node})" for node in nodes)),
+            tran, whole.wrap(f"wrdata {output} " + " ".join(vectors)), "rusage time", ".endc", ".end", ""]
+
+
+# delay deck
+
+def delay_schedule(codes):
+    """One code a cycle from START_CYCLE on, every channel alike; the first code also holds before."""
+    return [(0, (codes[0],) * CHANNELS)] + [(START_CYCLE + index, (code,) * CHANNELS)
+                                            for index, code in enumerate(codes) if index > 0]
+
+
+def delay_deck(corner, codes, seed=None, output="delay.dat"):
+    """Trim-deck text with the given codes, one a cycle on all four channels, cks loaded as in the trim deck."""
+    schedule = delay_schedule(codes)
+    stop = (START_CYCLE + len(codes)) * PERIOD + FIRST_RISE + 3 * SLOT + 2.5e-9
+    lines = preamble("MUDSIT delay deck: cks delay at each code, four channels in one transient", corner, seed)
+    lines += supply_lines() + phase_lines((0,) * CHANNELS) + bit_lines(schedule, (0,) * CHANNELS) + array_lines()
+    lines += ["* each cks drives two sampler switch inputs (about 30 fF each) and one clock-gate input"]
+    for j in range(1, CHANNELS + 1):
+        lines += [f"xla{j} cks{j} 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7",
+                  f"xlb{j} cks{j} 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7"] + gate_load_lines(j)
+    vectors = [f"v(ck{j})" for j in range(1, 5)] + [f"v(cks{j})" for j in range(1, 5)]
+    # The trim deck's settings, which kept its steps within 0.1 ps of a fine run.
+    lines += [""] + control(seed, f"tran 5p {stop:.6e} 0 15p", output, vectors)
+    return "\n".join(lines)
+
+
+def cycle_delays(table, vdd, cycles, skews_ps=(0,) * CHANNELS):
+    """Delay from each phase's falling edge to its cks falling edge, channels x cycles, in seconds."""
+    result = np.zeros((CHANNELS, len(cycles)))
+    for j in range(1, CHANNELS + 1):
+        falls = crossings(table.time, table[f"v(ck{j})"], vdd / 2, "fall", hysteresis=0.1 * vdd)
+        samples = crossings(table.time, table[f"v(cks{j})"], vdd / 2, "fall", hysteresis=0.1 * vdd)
+        for index, cycle in enumerate(cycles):
+            nominal = phase_start(j, skews_ps[j - 1]) + cycle * PERIOD + EDGE / 2 + HIGH + EDGE
+            fall = first_after(falls, nominal - 0.3e-9, nominal + 0.3e-9)
+            result[j - 1, index] = first_after(samples, fall, fall + 2e-9) - fall
+    return result
+
+
+def code_delays(table, vdd, codes):
+    """Delays of a delay deck, channels x codes, in seconds."""
+    cycles = [START_CYCLE + index for index in range(len(codes))]
+    return cycle_delays(table, vdd, cycles)
+
+
+def weights_from_eight(delays):
+    """d0 and the seven bit weights of each channel from delays at codes 0, 1, 2, 4, ..., 64 (channels x 8)."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 2 or delays.shape[1] != len(EIGHT_CODES) or not np.all(np.isfinite(delays)):
+        raise ValueError(f"expected channels x {len(EIGHT_CODES)} finite delays, got shape {delays.shape}")
+    return delays[:, 0].copy(), delays[:, 1:] - delays[:, :1]
+
+
+def superposed(d0, weights):
+    """Delay of every code from d0 and bit weights, channels x 128."""
+    d0, weights = np.asarray(d0, dtype=float), np.asarray(weights, dtype=float)
+    codes = np.arange(128)
+    bits = (codes[:, None] >> np.arange(BITS)[None, :]) & 1
+    return d0[:, None] + weights @ bits.T
+
+
+# sampler deck: array, signal and replica samplers with their loads
+
+def crossing_shift(expected_instant):
+    """Shift of the 500 MHz wave that puts one of its zero crossings at the expected instant."""
+    return float(np.mod(expected_instant, 0.5 / SIGNAL_HZ))
+
+
+def shift_points(blocks):
+    """PWL points of the wave's shift from blocks of (first cycle, shift); each step ramps just after ck1 rises."""
+    points = [(0.0, blocks[0][1])]
+    for cycle, shift in blocks[1:]:
+        moment = FIRST_RISE + cycle * PERIOD + 0.2e-9
+        points += [(moment, points[-1][1]), (moment + SHIFT_RAMP, shift)]
+    # ngspice carries the last segment's slope on past the last point, so one more point holds the shift.
+    return points + [(1.0, points[-1][1])]
+
+
+def input_wave(points, time):
+    """The differential input at the given time, for the shift points of a sampler deck."""
+    times = [point[0] for point in points]
+    shift = np.interp(time, times, [point[1] for point in points])
+    return AMPLITUDE * np.sin(2 * math.pi * SIGNAL_HZ * (np.asarray(time) - shift))
+
+
+def source_lines(name, positive, negative, points):
+    pairs = ", ".join(f"{time:.6e}, {shift:.6e}" for time, shift in points)
+    phase = f"2*pi*{SIGNAL_HZ:.6e}*(time - pwl(time, {pairs}))"
+    half = AMPLITUDE / 2
+    return [whole.wrap(f"b{name}p {name}drivep 0 V = {COMMON_MODE} + {half}*sin({phase})"),
+            whole.wrap(f"b{name}n {name}driven 0 V = {COMMON_MODE} - {half}*sin({phase})"),
+            f"r{name}p {name}drivep {positive} 50", f"r{name}n {name}driven {negative} 50"]
+
+
+def sampler_deck(corner, schedule, shift_blocks, stop, skews_ps=(0,) * CHANNELS, seed=None, output="sampler.dat"):
+    """Array with its four signal and four replica track-and-holds, each hold node loaded with 128 fF.
+
+    The replica also drives its comparator, held in reset. Both inputs take the same steep wave
+    through 50 Ohm a side.
+    """
+    points = shift_points(shift_blocks)
+    lines = preamble("MUDSIT sampler deck: signal and replica sampling instants", corner, seed)
+    lines += supply_lines() + phase_lines(skews_ps) + bit_lines(schedule, skews_ps) + array_lines()
+    lines += ["* signal and replica inputs, the same wave"] + source_lines("sig", "inp", "inn", points)
+    lines += source_lines("ref", "refp", "refn", points) + [""]
+    lines += ["* samplers, 128 fF sub-ADC load a side, comparators in reset on the replicas", "vcclk cclk 0 0"]
+    for j in range(1, CHANNELS + 1):
+        lines += [f"xsig{j} vdd 0 cks{j} inp inn holdp{j} holdn{j} th",
+                  f"xholdp{j} holdp{j} 0 sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8",
+                  f"xholdn{j} holdn{j} 0 sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8",
+                  f"xrep{j} vdd 0 cks{j} refp refn repp{j} repn{j} th",
+                  f"xrepp{j} repp{j} 0 sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8",
+                  f"xrepn{j} repn{j} 0 sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8",
+                  f"xcomp{j} vdd 0 cclk repp{j} repn{j} decp{j} decn{j} comp"] + gate_load_lines(j)
+    vectors = [f"v(ck{j})" for j in range(1, 5)] + [f"v(cks{j})" for j in range(1, 5)]
+    vectors += [f"v(holdp{j},holdn{j})" for j in range(1, 5)] + [f"v(repp{j},repn{j})" for j in range(1, 5)]
+    lines += ["", f".options bypass=1 reltol={SAMPLER_RELTOL:g}"]
+    lines += control(seed, f"tran {SAMPLER_STEP:.3e} {stop:.6e} 0 {SAMPLER_STEP:.3e}", output, vectors)
+    return "\n".join(lines)
+
+
+def held_instants(table, vdd, channel, vector, points, edges):
+    """Instants of one sampler from its held values after each sampling edge."""
+    held = table.at(vector, np.asarray(edges) + READ_AFTER)
+    found = []
+    for value, edge in zip(held, edges):
+        def wave(t, edge=edge):
+            return input_wave(points, t)
+        # The shift is constant near each instant, so the slope is the sine's.
+        found.append(instants.instant(float(value), wave, float(edge), window=SEARCH_WINDOW))
+    return np.array(found)
+
+
+def block_instants(table, vdd, points, cycles, skews_ps=(0,) * CHANNELS):
+    """Per channel and cycle: phase fall, cks fall, signal instant and replica instant (4 arrays, channels x cycles)."""
+    falls = np.zeros((CHANNELS, len(cycles)))
+    edges = np.zeros_like(falls)
+    signal = np.zeros_like(falls)
+    replica = np.zeros_like(falls)
+    delays = cycle_delays(table, vdd, cycles, skews_ps)
+    for j in range(1, CHANNELS + 1):
+        phase = crossings(table.time, table[f"v(ck{j})"], vdd / 2, "fall", hysteresis=0.1 * vdd)
+        for index, cycle in enumerate(cycles):
+            nominal = phase_start(j, skews_ps[j - 1]) + cycle * PERIOD + EDGE / 2 + HIGH + EDGE
+            falls[j - 1, index] = first_after(phase, nominal - 0.3e-9, nominal + 0.3e-9)
+        edges[j - 1] = falls[j - 1] + delays[j - 1]
+        signal[j - 1] = held_instants(table, vdd, j, f"v(holdp{j},holdn{j})", points, edges[j - 1])
+        replica[j - 1] = held_instants(table, vdd, j, f"v(repp{j},repn{j})", points, edges[j - 1])
+    return falls, edges, signal, replica
+
+
+def rho_plan(expected_delay):
+    """Schedule, shift blocks, measured cycles of each code and stop time of the replica-offset deck.
+
+    expected_delay(code) gives the mean cks delay at a code, to place the wave's crossings.
+    """
+    schedule, blocks, measured = [(0, (RHO_CODES[0],) * CHANNELS)], [], {}
+    for index, code in enumerate(RHO_CODES):
+        first = SETTLE_CYCLES + index * BLOCK_CYCLES
+        if index:
+            schedule.append((first, (code,) * CHANNELS))
+        instant = phase_start(1) + EDGE / 2 + HIGH + EDGE + expected_delay(code) + APERTURE_GUESS
+        blocks.append((0 if index == 0 else first, crossing_shift(instant)))
+        measured[code] = list(range(first + 1, first + BLOCK_CYCLES))
+    last = SETTLE_CYCLES + len(RHO_CODES) * BLOCK_CYCLES
+    stop = FIRST_RISE + last * PERIOD + 3 * SLOT + 2.5e-9
+    return schedule, blocks, measured, stop
+
+
+def rho_figures(signal_delay, replica_delay, edge_delay):
+    """Median per channel and code of signal delay, replica minus signal and signal minus cks.
+
+    Each argument is {code: channels x cycles} in seconds. Returns three arrays, channels x codes.
+    """
+    codes = sorted(signal_delay)
+    if sorted(replica_delay) != codes or sorted(edge_delay) != codes or not codes:
+        raise ValueError("signal, replica and edge delays must cover the same codes")
+    signal = np.array([np.median(np.asarray(signal_delay[code], dtype=float), axis=1) for code in codes]).T
+    rho = np.array([np.median(np.asarray(replica_delay[code]) - np.asarray(signal_delay[code]), axis=1)
+                    for code in codes]).T
+    aperture = np.array([np.median(np.asarray(signal_delay[code]) - np.asarray(edge_delay[code]), axis=1)
+                         for code in codes]).T
+    for name, value in (("signal", signal), ("rho", rho), ("aperture", aperture)):
+        if not np.all(np.isfinite(value)):
+            raise ValueError(f"a {name} figure is not a finite number")
+    return signal, rho, aperture
+
+
+# comparator offsets
+
+def comparator_deck(corner, seed=None):
+    """Four comparators, each with its own offset search by halving, in one run."""
+    lines = preamble("MUDSIT comparator offsets: four searches in one run", corner, seed)
+    lines += ["vsup vdd 0 {vdd}", ".param vcm=0.8", "vclk clksrc 0 pulse(0 {vdd} 1n 50p 50p 2n 4n)",
+              "rclk clksrc clk 50"]
+    for j in range(1, CHANNELS + 1):
+        lines += [f".param vd{j}=0",
+                  f"vp{j} srcp{j} 0 {{vcm + vd{j}/2}}", f"vn{j} srcn{j} 0 {{vcm - vd{j}/2}}",
+                  f"rp{j} srcp{j} inp{j} 100", f"rn{j} srcn{j} inn{j} 100",
+                  f"xholdp{j} inp{j} 0 sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8",
+                  f"xholdn{j} inn{j} 0 sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8",
+                  f"cloadp{j} outp{j} 0 5f", f"cloadn{j} outn{j} 0 5f",
+                  f"xcomp{j} vdd 0 clk inp{j} inn{j} outp{j} outn{j} comp"]
+    lines += [".options klu" + (f" seed={seed}" if seed is not None else ""), ".control", "set num_threads=1"]
+    for j in range(1, CHANNELS + 1):
+        lines += [f"let lo{j} = -0.05", f"let hi{j} = 0.05"]
+    # twelve halvings of +-50 mV leave 25 uV
+    lines += ["let step = 0", "while step < 12"]
+    for j in range(1, CHANNELS + 1):
+        lines += [f"  let mid{j} = (lo{j} + hi{j}) / 2", f"  alterparam vd{j} = $&mid{j}"]
+    lines += ["  reset", "  tran 5p 3n", "  meas tran supply find v(vdd) at=2.8n"]
+    for j in range(1, CHANNELS + 1):
+        lines += [f"  meas tran decision{j} find v(outp{j}) at=2.8n",
+                  f"  if decision{j} > supply / 2", f"    let hi{j} = mid{j}", "  else", f"    let lo{j} = mid{j}", "  end"]
+    lines += ["  let step = step + 1", "end"]
+    for j in range(1, CHANNELS + 1):
+        lines += [f"let offset{j} = 1000 * (lo{j} + hi{j}) / 2", f'echo "offset_mv {j} = $&offset{j}"']
+    lines += ["rusage time", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def comparator_offsets(log_text):
+    """Offsets in mV of comparators 1 to 4 from a comparator deck's log."""
+    found = dict(re.findall(r"^offset_mv (\d) = (\S+)\s*$", log_text, flags=re.M))
+    if sorted(found) != ["1", "2", "3", "4"]:
+        raise ValueError(f"comparator log gives offsets for {sorted(found)}, not 1 to 4")
+    values = [float(found[str(j)]) for j in range(1, CHANNELS + 1)]
+    if not all(math.isfinite(value) for value in values) or any(abs(value) >= 49.9 for value in values):
+        raise ValueError(f"comparator offsets {values} mV are not finite or lie at the search's end")
+    return values
+
+
+# characterisation runs
+
+def run(text, folder, name):
+    folder.mkdir(parents=True, exist_ok=True)
+    return whole.simulate(text, folder, name)
+
+
+def characterise_delays(corner, codes, folder, seed=None, name="delay"):
+    """Delays of a delay deck at the given codes, channels x codes in seconds, and the CPU seconds."""
+    cpu = run(delay_deck(corner, codes, seed, f"{name}.dat"), folder, name)
+    return code_delays(waves.read(folder / f"{name}.dat"), corner.vdd, codes), cpu
+
+
+def characterise_samplers(corner, expected_delay, folder, seed=None, name="rho"):
+    """Signal delay, rho and aperture at codes 0, 64 and 127 (channels x 3, seconds) and the CPU seconds."""
+    schedule, blocks, measured, stop = rho_plan(expected_delay)
+    cpu = run(sampler_deck(corner, schedule, blocks, stop, seed=seed, output=f"{name}.dat"), folder, name)
+    table = waves.read(folder / f"{name}.dat")
+    points = shift_points(blocks)
+    signal, replica, edges = {}, {}, {}
+    for code, cycles in measured.items():
+        falls, cks, found, copy = block_instants(table, corner.vdd, points, cycles)
+        signal[code], replica[code], edges[code] = found - falls, copy - falls, cks - falls
+    return rho_figures(signal, replica, edges), cpu
+
+
+def characterise_comparators(corner, folder, seed=None, name="comp"):
+    cpu = run(comparator_deck(corner, seed), folder, name)
+    return comparator_offsets((folder / f"{name}.log").read_text(errors="replace")), cpu
+
+
+class Parameters:
+    """One characterised set of four channels, in picoseconds and millivolts, as the model takes them."""
+
+    def __init__(self, d0_ps, weight_ps, rho_ps, offset_mv, delay_d0_ps=None, aperture_ps=None):
+        self.d0_ps = [float(value) for value in d0_ps]
+        self.weight_ps = [[float(value) for value in row] for row in weight_ps]
+        self.rho_ps = [[float(value) for value in row] for row in rho_ps]
+        self.offset_mv = [float(value) for value in offset_mv]
+        self.delay_d0_ps = None if delay_d0_ps is None else [float(value) for value in delay_d0_ps]
+        self.aperture_ps = None if aperture_ps is None else [[float(value) for value in row] for row in aperture_ps]
+        shapes = ((self.d0_ps, (4,)), (self.weight_ps, (4, 7)), (self.rho_ps, (4, 3)), (self.offset_mv, (4,)))
+        for value, shape in shapes:
+            array = np.asarray(value, dtype=float)
+            if array.shape != shape or not np.all(np.isfinite(array)):
+                raise ValueError(f"a parameter has shape {array.shape}, not {shape}, or is not finite")
+
+    def draw(self, skew_ps, noise_mv, tone_mhz, **extra):
+        draw = {"skew_ps": [float(value) for value in skew_ps], "d0_ps": self.d0_ps, "weight_ps": self.weight_ps,
+                "rho_ps": self.rho_ps, "offset_mv": self.offset_mv, "noise_mv": float(noise_mv),
+                "tone_mhz": float(tone_mhz), "tone_vpp": 0.8}
+        draw.update(extra)
+        return draw
+
+
+def characterise(corner, folder, seed=None, log=print):
+    """The whole characterisation of one sample: delays at eight codes, samplers at three codes, comparators.
+
+    d0 is the signal sampling instant after the phase's falling edge at code 0, from the sampler
+    deck, and the bit weights come from the eight-code delay deck. Returns (Parameters, CPU seconds).
+    """
+    folder = pathlib.Path(folder)
+    tag = "" if seed is None else f"_{seed}"
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        comparators = pool.submit(characterise_comparators, corner, folder, seed, f"comp{tag}")
+        delays, cpu_delay = characterise_delays(corner, EIGHT_CODES, folder, seed, f"delay{tag}")
+        d0, weights = weights_from_eight(delays)
+        mean_d0, mean_weights = d0.mean(), weights.mean(axis=0)
+
+        def expected(code):
+            return mean_d0 + float(np.dot(mean_weights, [(code >> bit) & 1 for bit in range(BITS)]))
+
+        (signal, rho, aperture), cpu_sampler = characterise_samplers(corner, expected, folder, seed, f"rho{tag}")
+        offsets, cpu_comp = comparators.result()
+    # The sampler's instant after its cks edge moves by about 1 ps from code 0 to 127, nearly in
+    # proportion to the code, so that slope goes into the weights of the signal instant.
+    slope = (aperture[:, -1] - aperture[:, 0]) / (RHO_CODES[-1] - RHO_CODES[0])
+    signal_weights = weights + slope[:, None] * (2 ** np.arange(BITS))[None, :]
+    parameters = Parameters(signal[:, 0] * 1e12, signal_weights * 1e12, rho * 1e12, offsets, d0 * 1e12,
+                            aperture * 1e12)
+    parameters.delay_weight_ps = (weights * 1e12).tolist()
+    cpu = cpu_delay + cpu_sampler + cpu_comp
+    log(f"characterised{tag}: d0_ps {' '.join(f'{v:.2f}' for v in parameters.d0_ps)}, "
+        f"cpu_s {cpu_delay:.1f} delay, {cpu_sampler:.1f} samplers, {cpu_comp:.1f} comparators")
+    return parameters, cpu
