@@ -44,7 +44,7 @@ def spacing_plan(parameters, codes, skews_ps):
     edge = ch.phase_start(1) + ch.EDGE / 2 + ch.HIGH + ch.EDGE
     blocks = [(0, ch.crossing_shift(edge + expected_instant(parameters, codes, skews_ps)))]
     cycles = list(range(ch.SETTLE_CYCLES, ch.SETTLE_CYCLES + MEASURED_CYCLES))
-    stop = ch.FIRST_RISE + cycles[-1] * ch.PERIOD + 3 * ch.SLOT + 2.5e-9
+    stop = ch.FIRST_RISE + (cycles[-1] + 1) * ch.PERIOD + 3 * ch.SLOT + 2.5e-9
     return schedule, blocks, cycles, stop
 
 

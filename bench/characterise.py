@@ -27,7 +27,16 @@ HIGH = 1.95e-9              # pulse width, so each phase is high for 2 ns at hal
 BIT_MOVE = 0.5e-9           # code bits move this long after the channel's phase rises
 EIGHT_CODES = (0, 1, 2, 4, 8, 16, 32, 64)
 RHO_CODES = (0, 64, 127)
-START_CYCLE = 10            # first measured cycle, as in the trim deck
+# The shared diode's node settles over about 30 ns after the operating point, so a delay at
+# cycle 10 reads 1.2 ps low at tt and one at cycle 40 within 0.02 ps. The delay decks read from
+# cycle 40, so that the eight-code and 128-code decks see the same bias.
+START_CYCLE = 40
+# The bias of every channel follows the bank charge of all four over the last 30 ns or so, so a
+# code read for one cycle after another code is read at the wrong bias. Even channels run each
+# code's complement, which holds the four channels' bank charge near its calibrated mean, and
+# each code of the eight-code deck is held for EIGHT_HOLD cycles.
+COMPLEMENTED = (False, True, False, True)
+EIGHT_HOLD = 3
 
 # Steep input for the instants: 500 MHz at 0.8 Vpp differential is 1.26 mV/ps at each zero
 # crossing. Each block of cycles shifts the wave so that a crossing lands on the expected
@@ -151,16 +160,26 @@ def control(seed, tran, output, vectors):
 
 # delay deck
 
-def delay_schedule(codes):
-    """One code a cycle from START_CYCLE on, every channel alike; the first code also holds before."""
-    return [(0, (codes[0],) * CHANNELS)] + [(START_CYCLE + index, (code,) * CHANNELS)
-                                            for index, code in enumerate(codes) if index > 0]
+def channel_code(code, channel):
+    """The code a channel takes when the deck runs the given code: even channels run its complement."""
+    return 127 - code if COMPLEMENTED[channel - 1] else code
 
 
-def delay_deck(corner, codes, seed=None, output="delay.dat"):
-    """Trim-deck text with the given codes, one a cycle on all four channels, cks loaded as in the trim deck."""
-    schedule = delay_schedule(codes)
-    stop = (START_CYCLE + len(codes)) * PERIOD + FIRST_RISE + 3 * SLOT + 2.5e-9
+def delay_schedule(codes, hold=1):
+    """Each code held for hold cycles from START_CYCLE on; the first code also holds before.
+
+    Returns the schedule and the cycle read for each code, the last of its hold.
+    """
+    schedule = [(0, tuple(channel_code(codes[0], j) for j in range(1, CHANNELS + 1)))]
+    for index, code in enumerate(codes[1:], start=1):
+        schedule.append((START_CYCLE + index * hold, tuple(channel_code(code, j) for j in range(1, CHANNELS + 1))))
+    return schedule, [START_CYCLE + index * hold + hold - 1 for index in range(len(codes))]
+
+
+def delay_deck(corner, codes, hold=1, seed=None, output="delay.dat"):
+    """Trim-deck text with the given codes, each held for hold cycles, cks loaded as in the trim deck."""
+    schedule, cycles = delay_schedule(codes, hold)
+    stop = (cycles[-1] + 1) * PERIOD + FIRST_RISE + 3 * SLOT + 2.5e-9
     lines = preamble("MUDSIT delay deck: cks delay at each code, four channels in one transient", corner, seed)
     lines += supply_lines() + phase_lines((0,) * CHANNELS) + bit_lines(schedule, (0,) * CHANNELS) + array_lines()
     lines += ["* each cks drives two sampler switch inputs (about 30 fF each) and one clock-gate input"]
@@ -186,18 +205,41 @@ def cycle_delays(table, vdd, cycles, skews_ps=(0,) * CHANNELS):
     return result
 
 
-def code_delays(table, vdd, codes):
-    """Delays of a delay deck, channels x codes, in seconds."""
-    cycles = [START_CYCLE + index for index in range(len(codes))]
-    return cycle_delays(table, vdd, cycles)
+def code_delays(table, vdd, codes, hold=1):
+    """Delays of a delay deck, channels x codes in the order of codes, in seconds.
+
+    Even channels ran the complement of each code, so their row is ordered by the deck's code,
+    not their own.
+    """
+    return cycle_delays(table, vdd, delay_schedule(codes, hold)[1])
+
+
+def by_own_code(delays):
+    """A 128-code deck's delays reordered so that column k is each channel's own code k."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != (CHANNELS, 128):
+        raise ValueError(f"expected {CHANNELS} x 128 delays, got shape {delays.shape}")
+    return np.array([row[::-1] if COMPLEMENTED[j] else row for j, row in enumerate(delays)])
 
 
 def weights_from_eight(delays):
-    """d0 and the seven bit weights of each channel from delays at codes 0, 1, 2, 4, ..., 64 (channels x 8)."""
+    """d0 and the seven bit weights of each channel from an eight-code deck (channels x 8).
+
+    Odd channels ran codes 0, 1, 2, 4, ..., 64 and even ones 127, 126, 125, 123, ..., 63, so bit i
+    weighs delay(2^i) - delay(0) on the first and delay(127) - delay(127 - 2^i) on the second.
+    """
     delays = np.asarray(delays, dtype=float)
-    if delays.ndim != 2 or delays.shape[1] != len(EIGHT_CODES) or not np.all(np.isfinite(delays)):
-        raise ValueError(f"expected channels x {len(EIGHT_CODES)} finite delays, got shape {delays.shape}")
-    return delays[:, 0].copy(), delays[:, 1:] - delays[:, :1]
+    if delays.shape != (CHANNELS, len(EIGHT_CODES)) or not np.all(np.isfinite(delays)):
+        raise ValueError(f"expected {CHANNELS} x {len(EIGHT_CODES)} finite delays, got shape {delays.shape}")
+    d0, weights = np.zeros(CHANNELS), np.zeros((CHANNELS, BITS))
+    for j in range(CHANNELS):
+        if COMPLEMENTED[j]:
+            weights[j] = delays[j, 0] - delays[j, 1:]
+            d0[j] = delays[j, 0] - weights[j].sum()
+        else:
+            weights[j] = delays[j, 1:] - delays[j, 0]
+            d0[j] = delays[j, 0]
+    return d0, weights
 
 
 def superposed(d0, weights):
@@ -386,10 +428,10 @@ def run(text, folder, name):
     return whole.simulate(text, folder, name)
 
 
-def characterise_delays(corner, codes, folder, seed=None, name="delay"):
+def characterise_delays(corner, codes, folder, seed=None, name="delay", hold=1):
     """Delays of a delay deck at the given codes, channels x codes in seconds, and the CPU seconds."""
-    cpu = run(delay_deck(corner, codes, seed, f"{name}.dat"), folder, name)
-    return code_delays(waves.read(folder / f"{name}.dat"), corner.vdd, codes), cpu
+    cpu = run(delay_deck(corner, codes, hold, seed, f"{name}.dat"), folder, name)
+    return code_delays(waves.read(folder / f"{name}.dat"), corner.vdd, codes, hold), cpu
 
 
 def characterise_samplers(corner, expected_delay, folder, seed=None, name="rho"):
@@ -444,7 +486,7 @@ def characterise(corner, folder, seed=None, log=print):
     tag = "" if seed is None else f"_{seed}"
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         comparators = pool.submit(characterise_comparators, corner, folder, seed, f"comp{tag}")
-        delays, cpu_delay = characterise_delays(corner, EIGHT_CODES, folder, seed, f"delay{tag}")
+        delays, cpu_delay = characterise_delays(corner, EIGHT_CODES, folder, seed, f"delay{tag}", EIGHT_HOLD)
         d0, weights = weights_from_eight(delays)
         mean_d0, mean_weights = d0.mean(), weights.mean(axis=0)
 
@@ -457,7 +499,10 @@ def characterise(corner, folder, seed=None, log=print):
     # proportion to the code, so that slope goes into the weights of the signal instant.
     slope = (aperture[:, -1] - aperture[:, 0]) / (RHO_CODES[-1] - RHO_CODES[0])
     signal_weights = weights + slope[:, None] * (2 ** np.arange(BITS))[None, :]
-    parameters = Parameters(signal[:, 0] * 1e12, signal_weights * 1e12, rho * 1e12, offsets, d0 * 1e12,
+    # The sampler deck runs one code on all four channels, so only its code-64 block sees the
+    # bias of the calibrated mean code, and d0 comes from there.
+    signal_d0 = signal[:, RHO_CODES.index(64)] - signal_weights[:, 6]
+    parameters = Parameters(signal_d0 * 1e12, signal_weights * 1e12, rho * 1e12, offsets, d0 * 1e12,
                             aperture * 1e12)
     parameters.delay_weight_ps = (weights * 1e12).tolist()
     cpu = cpu_delay + cpu_sampler + cpu_comp

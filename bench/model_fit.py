@@ -46,8 +46,9 @@ def main():
     folder = corner.folder
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         truth_run = pool.submit(ch.characterise_delays, corner, ALL_CODES, folder, None, "truth")
-        eight, cpu_eight = ch.characterise_delays(corner, ch.EIGHT_CODES, folder, None, "eight")
+        eight, cpu_eight = ch.characterise_delays(corner, ch.EIGHT_CODES, folder, None, "eight", ch.EIGHT_HOLD)
         truth, cpu_truth = truth_run.result()
+    truth = ch.by_own_code(truth)
     d0, weights = ch.weights_from_eight(eight)
     table = model_table(d0 * 1e12, weights * 1e12, folder)
     error, channel, code = worst_error(table, truth * 1e12)
