@@ -53,8 +53,8 @@ SHIFT_RAMP = 0.1e-9
 # bench's spacing settings, which agreed with a fine run within 0.3 ps.
 SAMPLER_STEP = 10e-12
 SAMPLER_RELTOL = 1e-4
-SETTLE_CYCLES = 8
-BLOCK_CYCLES = 4            # the first cycle of each block is not read
+SETTLE_CYCLES = 6
+BLOCK_CYCLES = 3            # the first cycle of each block is not read
 MAX_PARALLEL = 4
 
 
