@@ -3,6 +3,7 @@
 
 import concurrent.futures
 import pathlib
+import resource
 import sys
 import time
 
@@ -94,6 +95,8 @@ def main():
             print(f"set {index} spacings_ps = " + " ".join(f"{value * 1e12:.2f}" for value in spacings))
             print(f"set {index} spacing_error_ps = {error * 1e12:.3f}")
     print(f"wall_s = {time.monotonic() - started:.0f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_children_s = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"spacing_error_ps = {worst * 1e12:.4f}")
 

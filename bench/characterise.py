@@ -88,10 +88,15 @@ def model_api():
 # deck pieces
 
 def preamble(title, corner, seed=None):
-    lines = [title, f'.include "{corner.header}"']
-    if seed is not None:
-        lines.append(".param mc_mm_switch=1")
-    return lines + [f'.include "{corner.netlist}"', ""]
+    """Title, corner header and cells; a seeded deck draws mismatch with its own seed.
+
+    ngspice keeps the first seed option it reads, and the header carries one, so a deck's own seed
+    goes before the header.
+    """
+    if seed is None:
+        return [title, f'.include "{corner.header}"', f'.include "{corner.netlist}"', ""]
+    return [title, f".option seed={seed}", f'.include "{corner.header}"', ".param mc_mm_switch=1",
+            f'.include "{corner.netlist}"', ""]
 
 
 def supply_lines():
@@ -153,7 +158,7 @@ def gate_load_lines(channel):
 
 def control(seed, tran, output, vectors):
     nodes = sorted({part for vector in vectors for part in vector[2:-1].split(",")})
-    return [".options klu" + (f" seed={seed}" if seed is not None else ""), ".control", "set num_threads=1",
+    return [".options klu", ".control", "set num_threads=1",
             "set wr_singlescale", "set wr_vecnames", whole.wrap("save " + " ".join(f"v({node})" for node in nodes)),
             tran, whole.wrap(f"wrdata {output} " + " ".join(vectors)), "rusage time", ".endc", ".end", ""]
 
@@ -283,11 +288,13 @@ def source_lines(name, positive, negative, points):
             f"r{name}p {name}drivep {positive} 50", f"r{name}n {name}driven {negative} 50"]
 
 
-def sampler_deck(corner, schedule, shift_blocks, stop, skews_ps=(0,) * CHANNELS, seed=None, output="sampler.dat"):
+def sampler_deck(corner, schedule, shift_blocks, stop, skews_ps=(0,) * CHANNELS, seed=None, output="sampler.dat",
+                 fine=False):
     """Array with its four signal and four replica track-and-holds, each hold node loaded with 128 fF.
 
     The replica also drives its comparator, held in reset. Both inputs take the same steep wave
-    through 50 Ohm a side.
+    through 50 Ohm a side. fine: a 2 ps step, reltol 1e-5 and no device bypass, to check the
+    normal settings.
     """
     points = shift_points(shift_blocks)
     lines = preamble("MUDSIT sampler deck: signal and replica sampling instants", corner, seed)
@@ -305,8 +312,9 @@ def sampler_deck(corner, schedule, shift_blocks, stop, skews_ps=(0,) * CHANNELS,
                   f"xcomp{j} vdd 0 cclk repp{j} repn{j} decp{j} decn{j} comp"] + gate_load_lines(j)
     vectors = [f"v(ck{j})" for j in range(1, 5)] + [f"v(cks{j})" for j in range(1, 5)]
     vectors += [f"v(holdp{j},holdn{j})" for j in range(1, 5)] + [f"v(repp{j},repn{j})" for j in range(1, 5)]
-    lines += ["", f".options bypass=1 reltol={SAMPLER_RELTOL:g}"]
-    lines += control(seed, f"tran {SAMPLER_STEP:.3e} {stop:.6e} 0 {SAMPLER_STEP:.3e}", output, vectors)
+    step, options = (2e-12, "bypass=0 reltol=1e-5") if fine else (SAMPLER_STEP, f"bypass=1 reltol={SAMPLER_RELTOL:g}")
+    lines += ["", f".options {options}"]
+    lines += control(seed, f"tran {step:.3e} {stop:.6e} 0 {step:.3e}", output, vectors)
     return "\n".join(lines)
 
 
@@ -392,7 +400,7 @@ def comparator_deck(corner, seed=None):
                   f"xholdn{j} inn{j} 0 sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8",
                   f"cloadp{j} outp{j} 0 5f", f"cloadn{j} outn{j} 0 5f",
                   f"xcomp{j} vdd 0 clk inp{j} inn{j} outp{j} outn{j} comp"]
-    lines += [".options klu" + (f" seed={seed}" if seed is not None else ""), ".control", "set num_threads=1"]
+    lines += [".options klu", ".control", "set num_threads=1"]
     for j in range(1, CHANNELS + 1):
         lines += [f"let lo{j} = -0.05", f"let hi{j} = 0.05"]
     # twelve halvings of +-50 mV leave 25 uV
@@ -434,10 +442,10 @@ def characterise_delays(corner, codes, folder, seed=None, name="delay", hold=1):
     return code_delays(waves.read(folder / f"{name}.dat"), corner.vdd, codes, hold), cpu
 
 
-def characterise_samplers(corner, expected_delay, folder, seed=None, name="rho"):
+def characterise_samplers(corner, expected_delay, folder, seed=None, name="rho", fine=False):
     """Signal delay, rho and aperture at codes 0, 64 and 127 (channels x 3, seconds) and the CPU seconds."""
     schedule, blocks, measured, stop = rho_plan(expected_delay)
-    cpu = run(sampler_deck(corner, schedule, blocks, stop, seed=seed, output=f"{name}.dat"), folder, name)
+    cpu = run(sampler_deck(corner, schedule, blocks, stop, seed=seed, output=f"{name}.dat", fine=fine), folder, name)
     table = waves.read(folder / f"{name}.dat")
     points = shift_points(blocks)
     signal, replica, edges = {}, {}, {}

@@ -3,6 +3,7 @@
 
 import concurrent.futures
 import pathlib
+import resource
 import sys
 import time
 
@@ -18,6 +19,7 @@ DRAWS = 200
 RANK = 198                  # the 198th smallest of 200 must meet the row
 DRAW_SEED = 20261
 MODEL_SEED = 1
+CHUNKS = 4
 FRAMES = 2 ** 21
 MEASURE_FRAMES = 2 ** 20
 SKEW_PS = 25.0
@@ -83,41 +85,52 @@ def worst_index(values):
     return int(np.argmax(values))
 
 
+def simulate_draws(draws, folder):
+    """All draws on the model, in CHUNKS sessions side by side, each with its own fixed seed."""
+    simulate = ch.model_api()
+    size = -(-len(draws) // CHUNKS)
+    chunks = [draws[start:start + size] for start in range(0, len(draws), size)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(chunks)) as pool:
+        futures = [pool.submit(simulate.run, chunk, frames=FRAMES, measure_frames=MEASURE_FRAMES,
+                               workdir=folder / f"model{index}", seed=MODEL_SEED + index)
+                   for index, chunk in enumerate(chunks)]
+        results = [result for future in futures for result in future.result()]
+    if len(results) != len(draws):
+        raise SystemExit(f"the model returned {len(results)} results for {len(draws)} draws")
+    return results
+
+
 def main():
     started = time.monotonic()
     corner = ch.Corner()
     folder = corner.folder
     cpu = 0.0
     samples = {}
-    # Two samples at a time, each with up to two ngspice runs.
+    # Two samples at a time, each with up to two ngspice runs. No plain corner run is made: the
+    # draws take each channel's d0 about its own sample's mean, and the seeded runs hold the rest.
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        nominal = pool.submit(ch.characterise, corner, folder / "nominal", None)
         runs = {seed: pool.submit(ch.characterise, corner, folder / f"seed{seed}", seed) for seed in SEEDS}
-        parameters, run_cpu = nominal.result()
-        cpu += run_cpu
         for seed, future in runs.items():
             samples[seed], run_cpu = future.result()
             cpu += run_cpu
     cpu_characterise = cpu
 
     entries = pool_entries(samples)
-    draws, sources = make_draws(entries, float(np.mean(parameters.d0_ps)))
-    simulate = ch.model_api()
+    centre = float(np.mean([np.mean(parameters.d0_ps) for parameters in samples.values()]))
+    draws, sources = make_draws(entries, centre)
     model_started = time.monotonic()
-    results = simulate.run(draws, frames=FRAMES, measure_frames=MEASURE_FRAMES, workdir=folder / "model",
-                           seed=MODEL_SEED)
+    results = simulate_draws(draws, folder)
     model_wall = time.monotonic() - model_started
-    if len(results) != len(draws):
-        raise SystemExit(f"the model returned {len(results)} results for {len(draws)} draws")
 
     skews = [result["skew_rms_ps"] for result in results]
     spurs = [result["spur_dbc"] for result in results]
     unsettled = sum(result["settled_frame"] is None or result["settled_frame"] > FRAMES - MEASURE_FRAMES
                     for result in results)
     worst = worst_index(skews)
-    print("nominal d0_ps = " + " ".join(f"{value:.2f}" for value in parameters.d0_ps))
-    print("nominal rho_ps = " + "  ".join(" ".join(f"{value:.2f}" for value in row) for row in parameters.rho_ps))
-    print("nominal offset_mv = " + " ".join(f"{value:.2f}" for value in parameters.offset_mv))
+    for seed, parameters in samples.items():
+        print(f"seed {seed}: d0 {' '.join(f'{v:.2f}' for v in parameters.d0_ps)} ps, rho at code 64 "
+              f"{' '.join(f'{row[1]:.2f}' for row in parameters.rho_ps)} ps, "
+              f"offsets {' '.join(f'{v:.2f}' for v in parameters.offset_mv)} mV")
     d0_spread = [entry["d0_ps"] for entry in entries]
     print(f"pool = {len(entries)} channels from seeds {' '.join(map(str, SEEDS))}")
     print(f"pool d0 sigma about sample mean ps = {np.std(d0_spread, ddof=1):.3f}")
@@ -134,6 +147,8 @@ def main():
     print(f"cpu_characterise_s = {cpu_characterise:.1f}")
     print(f"model_wall_s = {model_wall:.0f}")
     print(f"wall_s = {time.monotonic() - started:.0f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_children_s = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"skew_rms_max_ps = {max(skews):.4f}")
     print(f"skew_rms_198_ps = {ranked(skews):.4f}")
     print(f"spur_198_dbc = {ranked(spurs):.3f}")

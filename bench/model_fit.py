@@ -3,6 +3,7 @@
 
 import concurrent.futures
 import pathlib
+import resource
 import sys
 import time
 
@@ -63,6 +64,8 @@ def main():
     print(f"cpu_eight_s = {cpu_eight:.1f}")
     print(f"cpu_truth_s = {cpu_truth:.1f}")
     print(f"wall_s = {time.monotonic() - started:.0f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_children_s = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"cpu_s = {cpu_eight + cpu_truth:.1f}")
     print(f"delay_error_ps = {error:.4f}")
 

@@ -191,6 +191,9 @@ def test_decks_carry_seed_and_mismatch_switch():
     plain = ch.delay_deck(corner, ch.EIGHT_CODES)
     seeded = ch.delay_deck(corner, ch.EIGHT_CODES, seed=7)
     assert "mc_mm_switch" not in plain and "seed=" not in plain
-    assert ".param mc_mm_switch=1" in seeded and "seed=7" in seeded
-    assert seeded.index('.include "h.spice"') < seeded.index("mc_mm_switch") < seeded.index('.include "c.spice"')
+    # the seed comes before the header's own, the switch after the header's
+    assert seeded.index(".option seed=7") < seeded.index('.include "h.spice"') < seeded.index("mc_mm_switch=1")
+    assert seeded.index("mc_mm_switch=1") < seeded.index('.include "c.spice"')
+    comparators = ch.comparator_deck(corner, seed=9)
+    assert comparators.index(".option seed=9") < comparators.index('.include "h.spice"')
     assert "set num_threads=1" in plain
