@@ -1,4 +1,4 @@
-"""Block characterisation at the bench's corner for the real-number model: delays, bit weights, replica and comparator offsets."""
+"""Block characterisation at the bench's corner for the real-number model."""
 
 import concurrent.futures
 import importlib.util
@@ -49,13 +49,13 @@ READ_AFTER = 0.6e-9         # held value read this long after the sampling edge
 SEARCH_WINDOW = 0.3e-9
 SHIFT_RAMP = 0.1e-9
 
-# Instants and delays in the sampler deck are read at a 10 ps step and reltol 1e-4, the top
-# bench's spacing settings, which agreed with a fine run within 0.3 ps.
+# The sampler deck runs at the top bench's spacing settings. Against a 2 ps, reltol 1e-5 run at
+# tt its replica offsets agreed within 0.04 ps and its signal instants within 0.45 ps between
+# channels.
 SAMPLER_STEP = 10e-12
 SAMPLER_RELTOL = 1e-4
 SETTLE_CYCLES = 6
 BLOCK_CYCLES = 3            # the first cycle of each block is not read
-MAX_PARALLEL = 4
 
 
 class Corner:
@@ -156,7 +156,7 @@ def gate_load_lines(channel):
             f"cw{j} cks{j} 0 5f"]
 
 
-def control(seed, tran, output, vectors):
+def control(tran, output, vectors):
     nodes = sorted({part for vector in vectors for part in vector[2:-1].split(",")})
     return [".options klu", ".control", "set num_threads=1",
             "set wr_singlescale", "set wr_vecnames", whole.wrap("save " + " ".join(f"v({node})" for node in nodes)),
@@ -193,7 +193,7 @@ def delay_deck(corner, codes, hold=1, seed=None, output="delay.dat"):
                   f"xlb{j} cks{j} 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7"] + gate_load_lines(j)
     vectors = [f"v(ck{j})" for j in range(1, 5)] + [f"v(cks{j})" for j in range(1, 5)]
     # The trim deck's settings, which kept its steps within 0.1 ps of a fine run.
-    lines += [""] + control(seed, f"tran 5p {stop:.6e} 0 15p", output, vectors)
+    lines += [""] + control(f"tran 5p {stop:.6e} 0 15p", output, vectors)
     return "\n".join(lines)
 
 
@@ -314,7 +314,7 @@ def sampler_deck(corner, schedule, shift_blocks, stop, skews_ps=(0,) * CHANNELS,
     vectors += [f"v(holdp{j},holdn{j})" for j in range(1, 5)] + [f"v(repp{j},repn{j})" for j in range(1, 5)]
     step, options = (2e-12, "bypass=0 reltol=1e-5") if fine else (SAMPLER_STEP, f"bypass=1 reltol={SAMPLER_RELTOL:g}")
     lines += ["", f".options {options}"]
-    lines += control(seed, f"tran {step:.3e} {stop:.6e} 0 {step:.3e}", output, vectors)
+    lines += control(f"tran {step:.3e} {stop:.6e} 0 {step:.3e}", output, vectors)
     return "\n".join(lines)
 
 
