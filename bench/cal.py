@@ -75,7 +75,7 @@ def main():
     print("step_mean_ps = " + " ".join(f"{sum(row) / 127:.3f}" for row in parameters.weight_ps))
     print("rho_ps = " + "  ".join(" ".join(f"{value:.2f}" for value in row) for row in parameters.rho_ps))
 
-    # The search from 25 ps settles within 2^20 frames, so 2^21 frames settle with room to spare.
+    # 2^21 frames, as each model bench draw runs, since the search must settle within the first 2^20.
     results, _ = model_codes(parameters, corner.folder, 2 ** 21)
     worst = 0.0
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
