@@ -1,17 +1,21 @@
-// MUDSIT calibration logic: frame schedule, ZCD2 counting and the code register.
+// MUDSIT calibration logic: frame schedule, ZCD2 counting and the code search.
 //
 // Every clk_cal edge takes the comparator decisions of one 32 ns frame. Frames come in blocks of
 // eight with a fixed start channel s (4, 1, 2, 3 in turn), and the late mask tells seq which
-// channels fire one channel period later. For each adjacent pair the logic counts ZCD2 events over
-// a window of frames and holds the last window's counts. The codes stay at mid-scale until the code
-// search is added, unless the override supplies them through a synchroniser that drops a bus
-// caught mid-change.
+// channels fire one channel period later. Each channel counts the ZCD2 events of the pair into it
+// less those of the pair out of it, and a count beyond the threshold at its window end moves its
+// code one LSB toward the centre between its neighbours. A common step then holds the mean code or
+// moves all four away from an end. The override reaches the codes through a synchroniser that
+// drops a bus caught mid-change, and the search resumes from the codes it leaves.
 
 `timescale 1ns / 1ps
 `default_nettype none
 
 module mudsit_cal #(
-  parameter int WINDOW = 4096
+  parameter int WINDOW = 65536,
+  parameter int START_WINDOW = WINDOW / 16,
+  parameter int START_THRESHOLD_BIT = 3,
+  parameter int DIFFERENCE_BITS = 8
 ) (
   input  wire logic        clk_cal,
   input  wire logic        rst_n,
@@ -24,11 +28,17 @@ module mudsit_cal #(
 );
 
   localparam int COUNT_BITS = $clog2(WINDOW);
+  localparam int START_BITS = $clog2(START_WINDOW);
   localparam logic [27:0] CODE_MID = {4{7'd64}};
 
-  // A window must end on a rotation boundary, or the pairs get unequal numbers of frames
-  if (WINDOW % 32 != 0 || WINDOW < 64) begin : window_check
-    $error("WINDOW must be a multiple of 32 and at least 64");
+  if (START_THRESHOLD_BIT > DIFFERENCE_BITS - 2) begin : threshold_check
+    $error("the start threshold must not exceed the level at which the counters hold");
+  end
+
+  // A window must span whole 32-frame rotations, or its pairs get unequal numbers of frames
+  if (WINDOW != 2 ** COUNT_BITS || START_WINDOW != 2 ** START_BITS || START_WINDOW < 32
+      || START_WINDOW > WINDOW) begin : window_check
+    $error("WINDOW and START_WINDOW must be powers of two, 32 <= START_WINDOW <= WINDOW");
   end
 
   // Reset synchroniser
@@ -42,15 +52,14 @@ module mudsit_cal #(
   assign reset_n = reset_sync[1];
 
   // Frame schedule
-  // frame indexes, within the window, the frame whose decisions the next edge takes. Its low
-  // three bits are the place in the block, and bits 4:3 select s = 4, 1, 2, 3.
+  // frame indexes the frame whose decisions the next edge takes. Its low three bits are the place
+  // in the block, and bits 4:3 select s = 4, 1, 2, 3.
   logic [COUNT_BITS-1:0] frame, frame_next;
-  logic                  window_end;
+  logic                  settling;
   logic [2:0]            place;
   logic [1:0]            rotation, rotation_next;
 
-  assign window_end    = (frame == COUNT_BITS'(WINDOW - 1));
-  assign frame_next    = window_end ? '0 : frame + 1'b1;
+  assign frame_next    = frame + 1'b1;
   assign place         = frame[2:0];
   assign rotation      = frame[4:3];
   assign rotation_next = frame_next[4:3];
@@ -110,32 +119,6 @@ module mudsit_cal #(
     end
   end
 
-  // Window counts
-  // Until the code search reads window_count it is kept by attribute, so that it holds its place
-  // in the netlist and the power run. It has no reset, maps to enable flops, and stays unknown
-  // until the first window ends.
-  logic [3:0][COUNT_BITS-1:0] event_count;
-  /* verilator lint_off UNUSEDSIGNAL */
-  (* keep *) logic [3:0][COUNT_BITS-1:0] window_count;
-  /* verilator lint_on UNUSEDSIGNAL */
-
-  always_ff @(posedge clk_cal or negedge reset_n) begin
-    if (!reset_n) begin
-      event_count <= '0;
-    end else begin
-      for (int p = 0; p < 4; p++) begin
-        if (window_end) event_count[p] <= '0;
-        else            event_count[p] <= event_count[p] + COUNT_BITS'(pair_event[p]);
-      end
-    end
-  end
-
-  always_ff @(posedge clk_cal) begin
-    for (int p = 0; p < 4; p++) begin
-      if (window_end) window_count[p] <= event_count[p] + COUNT_BITS'(pair_event[p]);
-    end
-  end
-
   // Override synchronisers
   // A code bus caught mid-change reaches code only if two consecutive synchronised samples agree.
   // The agreement of the two stages is registered, so one edge later it says whether the second
@@ -161,30 +144,164 @@ module mudsit_cal #(
   end
   assign override = override_sync[1];
 
-  // Codes
-  // With no search yet a code is either mid-scale or an override value, so none can wrap.
-  logic [27:0] code_next;
+  // Search phases
+  // Channels 1 and 3 take their own steps at one window end and channels 2 and 4 at the next, so
+  // that no channel steps on a count that its neighbours' steps have made stale. Stepping all four
+  // at once overshot in the mode where neighbours move apart, whose count difference changes twice
+  // as fast, and left every code toggling. Two difference counters therefore serve the four
+  // channels, one for channel 1 or 2 and one for channel 3 or 4, and their windows end in the two
+  // frames before the low bits of frame roll over. The common step follows in the next four
+  // frames, one channel a frame, with its decision taken in the first. One shared counter moves
+  // every code, so no edge moves more than one code by one LSB.
+  logic       group_end, own_step, common_phase, last_own;
+  logic [1:0] turn, own_channel, channel;
 
-  assign code_next = !override  ? CODE_MID
-                   : code_stable ? code_sync[1]
-                   : code;
-
-  // Settled flag
-  // quiet counts window ends without code movement and stops at eight. An override toggle, and
-  // any change of the override bus while it is selected, counts as movement.
-  logic       code_moved;
-  logic [3:0] quiet;
-
-  assign code_moved = (override != override_previous) || (override && !code_stable);
+  assign group_end   = settling ? (&frame[START_BITS-1:1]) : (&frame[COUNT_BITS-1:1]);
+  assign own_step    = group_end && !override;
+  assign last_own    = group_end && frame[0];
+  assign own_channel = frame[0] ? {1'b1, turn[1]} : {1'b0, turn[0]};
+  assign channel     = group_end ? own_channel : frame[1:0];
 
   always_ff @(posedge clk_cal or negedge reset_n) begin
     if (!reset_n) begin
-      code  <= CODE_MID;
-      quiet <= 4'd0;
+      common_phase <= 1'b0;
+      turn         <= 2'b00;
+    end else begin
+      if (own_step && frame[0])    common_phase <= 1'b1;
+      else if (frame[1:0] == 2'd3) common_phase <= 1'b0;
+      if (group_end && frame[0])   turn[1] <= !turn[1];
+      else if (group_end)          turn[0] <= !turn[0];
+    end
+  end
+
+  // Difference counters
+  // The counter of channel c counts up on an event of the pair into c and down on the pair out of
+  // it, so a channel that samples late ends its window with a positive difference. A counter holds
+  // once its two top bits differ, at 2^(DIFFERENCE_BITS-2) either way, and an override keeps it at
+  // zero. Each bit toggles when every lower bit is one on an up count or zero on a down count.
+  // A long window's threshold is the holding level. A start window's is 2^START_THRESHOLD_BIT, a
+  // test of the high bits, within which a negative count lies while they are all ones.
+  localparam int TOP = DIFFERENCE_BITS - 1;
+  logic [1:0][DIFFERENCE_BITS-1:0] difference, difference_next;
+  logic [1:0]                      beyond, counted_up, counted_down;
+
+  // Counter 0 serves channel 1 or 2, counter 1 channel 3 or 4; pair p runs from p+1 to p+2
+  assign counted_up[0]   = turn[0] ? pair_event[0] && !pair_event[1]
+                                   : pair_event[3] && !pair_event[0];
+  assign counted_down[0] = turn[0] ? pair_event[1] && !pair_event[0]
+                                   : pair_event[0] && !pair_event[3];
+  assign counted_up[1]   = turn[1] ? pair_event[2] && !pair_event[3]
+                                   : pair_event[1] && !pair_event[2];
+  assign counted_down[1] = turn[1] ? pair_event[3] && !pair_event[2]
+                                   : pair_event[2] && !pair_event[1];
+
+  for (genvar k = 0; k < 2; k++) begin : counters
+    logic                       hold, up, down;
+    logic [DIFFERENCE_BITS-1:0] toggle;
+    assign hold = difference[k][TOP] ^ difference[k][TOP-1];
+    assign up   = counted_up[k] && !hold;
+    assign down = counted_down[k] && !hold;
+    assign toggle[0] = up || down;
+    for (genvar i = 1; i < DIFFERENCE_BITS; i++) begin : bits
+      assign toggle[i] = (up && (&difference[k][i-1:0])) || (down && !(|difference[k][i-1:0]));
+    end
+    assign difference_next[k] = difference[k] ^ toggle;
+    assign beyond[k] = !settling ? difference_next[k][TOP] ^ difference_next[k][TOP-1]
+                     : difference_next[k][TOP] ? !(&difference_next[k][TOP-1:START_THRESHOLD_BIT])
+                     : |difference_next[k][TOP-1:START_THRESHOLD_BIT];
+
+    always_ff @(posedge clk_cal or negedge reset_n) begin
+      if (!reset_n)                                          difference[k] <= '0;
+      else if (override || (group_end && frame[0] == 1'(k))) difference[k] <= '0;
+      else                                                   difference[k] <= difference_next[k];
+    end
+  end
+
+  // Ends of the range
+  logic [3:0] at_zero, at_top;
+
+  for (genvar c = 0; c < 4; c++) begin : ends
+    assign at_zero[c] = (code[7*c +: 7] == 7'd0);
+    assign at_top[c]  = (code[7*c +: 7] == 7'd127);
+  end
+
+  // Common step
+  // All four codes move away from an end that one of them sits at, or else against drift, the
+  // change of their sum since reset, the override or the last time a code sat at an end. Holding
+  // drift within two keeps the mean within half an LSB of 64, or of the mean that the override or
+  // the end left, so releasing the override moves no code.
+  logic signed [3:0] drift;
+  logic              raise_now, lower_now, raise_held, lower_held;
+
+  assign raise_now = (|at_zero) ? !(|at_top) : (!(|at_top) && drift < -4'sd2);
+  assign lower_now = (|at_top) ? !(|at_zero) : (!(|at_zero) && drift > 4'sd2);
+
+  always_ff @(posedge clk_cal or negedge reset_n) begin
+    if (!reset_n) begin
+      raise_held <= 1'b0;
+      lower_held <= 1'b0;
+    end else if (channel == 2'd0) begin
+      raise_held <= raise_now;
+      lower_held <= lower_now;
+    end
+  end
+
+  // Shared step
+  // A late channel steps its code down when its count lies beyond the threshold at the window
+  // end, and a code at an end never steps further out.
+  logic       up, down, ending_beyond, ending_late;
+  logic [6:0] value, toggle, stepped;
+
+  assign value         = code[7*channel +: 7];
+  assign ending_beyond = frame[0] ? beyond[1] : beyond[0];
+  assign ending_late   = frame[0] ? !difference_next[1][TOP] : !difference_next[0][TOP];
+  assign up    = (own_step && ending_beyond && !ending_late && value != 7'd127)
+              || (common_phase && !override && (channel == 2'd0 ? raise_now : raise_held));
+  assign down  = (own_step && ending_beyond && ending_late && value != 7'd0)
+              || (common_phase && !override && (channel == 2'd0 ? lower_now : lower_held));
+  assign toggle[0] = up || down;
+  for (genvar i = 1; i < 7; i++) begin : code_bits
+    assign toggle[i] = (up && (&value[i-1:0])) || (down && !(|value[i-1:0]));
+  end
+  assign stepped = value ^ toggle;
+
+  always_ff @(posedge clk_cal or negedge reset_n) begin
+    if (!reset_n)                                drift <= '0;
+    else if (override || (|at_zero) || (|at_top)) drift <= '0;
+    else if (up)                                 drift <= drift + 4'sd1;
+    else if (down)                               drift <= drift - 4'sd1;
+  end
+
+  // Codes
+  logic [27:0] code_next;
+
+  for (genvar c = 0; c < 4; c++) begin : code_select
+    assign code_next[7*c +: 7] = (override && code_stable) ? code_sync[1][7*c +: 7]
+                               : (channel == 2'(c))        ? stepped
+                               : code[7*c +: 7];
+  end
+
+  // Window length and settled flag
+  // quiet counts windows without code movement and stops at eight. An override toggle, and any
+  // change of the override bus while it is selected, counts as movement. Start windows run after
+  // reset, an override or an own step, until two windows (a turn of every channel) pass without
+  // movement. One quiet window is not enough, because it judges only two of the channels.
+  logic       override_moved;
+  logic [3:0] quiet;
+
+  assign override_moved = (override != override_previous) || (override && !code_stable);
+
+  always_ff @(posedge clk_cal or negedge reset_n) begin
+    if (!reset_n) begin
+      code     <= CODE_MID;
+      quiet    <= 4'd0;
+      settling <= 1'b1;
     end else begin
       code <= code_next;
-      if (code_moved)                   quiet <= 4'd0;
-      else if (window_end && !quiet[3]) quiet <= quiet + 1'b1;
+      if (override_moved || (own_step && (up || down))) settling <= 1'b1;
+      else if (quiet[1])                                settling <= 1'b0;
+      if (override_moved || up || down)                 quiet <= 4'd0;
+      else if (last_own && !quiet[3])                   quiet <= quiet + 1'b1;
     end
   end
   assign cal_done = quiet[3];
