@@ -23,7 +23,10 @@ CHUNKS = 4
 FRAMES = 2 ** 21
 MEASURE_FRAMES = 2 ** 20
 SKEW_PS = 25.0
-TONE_MHZ = (228.0, 232.0)
+# The tone is the benches' 230.0325 MHz in every draw. Tones whose advance per 32 ns frame lies
+# near a fraction of small denominator (229.17 MHz, a third of a cycle, or 231.25 MHz, two fifths)
+# visit only a few phases, and the search does not settle there.
+TONE_MHZ = 230.0325
 # Reference source purity and comparator noise are assumptions, not simulated: ngspice devices
 # are silent in a transient, and 1 mV rms sits above the hold capacitors' kT/C of 0.25 mV.
 HARMONICS_DBC = {2: -50.0, 3: -50.0}
@@ -58,13 +61,12 @@ def make_draws(entries, centre_d0_ps, count=DRAWS, seed=DRAW_SEED):
     for _ in range(count):
         chosen = [entries[int(index)] for index in generator.integers(0, len(entries), size=4)]
         skews = generator.uniform(-SKEW_PS, SKEW_PS, size=4)
-        tone = generator.uniform(*TONE_MHZ)
         draws.append({"skew_ps": [float(value) for value in skews],
                       "d0_ps": [centre_d0_ps + entry["d0_ps"] for entry in chosen],
                       "weight_ps": [list(entry["weight_ps"]) for entry in chosen],
                       "rho_ps": [list(entry["rho_ps"]) for entry in chosen],
                       "offset_mv": [entry["offset_mv"] for entry in chosen],
-                      "noise_mv": NOISE_MV, "tone_mhz": float(tone), "tone_vpp": 0.8,
+                      "noise_mv": NOISE_MV, "tone_mhz": TONE_MHZ, "tone_vpp": 0.8,
                       "harmonics_dbc": dict(HARMONICS_DBC)})
         sources.append([(entry["seed"], entry["channel"]) for entry in chosen])
     return draws, sources

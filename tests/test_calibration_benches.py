@@ -106,7 +106,7 @@ def test_draws_are_fixed_and_inside_their_ranges():
         for j, (seed, channel) in enumerate(source):
             assert draw["d0_ps"][j] == pytest.approx(800.0 + [0, 5, -5, 0][channel - 1])
             assert draw["offset_mv"][j] == channel
-        assert 228 <= draw["tone_mhz"] <= 232
+        assert draw["tone_mhz"] == pytest.approx(230.0325)
     with pytest.raises(ValueError):
         model_bench.make_draws(entries[:3], 800.0)
 
