@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: 200 calibration draws of the real-number model, each channel's parameters from seeded transistor runs."""
+"""Model bench: 200 calibration draws, each channel's parameters from seeded transistor runs."""
 
 import concurrent.futures
 import pathlib

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model agreement bench: the model's delay at every code, from eight-code parameters, against a 128-code transistor deck."""
+"""Model agreement bench: the model's delay at every code against a 128-code transistor deck."""
 
 import concurrent.futures
 import pathlib
