@@ -75,7 +75,7 @@ class Corner:
 
 
 def model_api():
-    """The model's Python API. It is loaded from its file, because bench/model.py shares the name model."""
+    """The model's Python API, loaded from its file so that no module named model elsewhere on the path can shadow it."""
     path = ROOT / "model" / "simulate.py"
     if not path.exists():
         raise SystemExit(f"{path} is missing")

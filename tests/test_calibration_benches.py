@@ -1,6 +1,5 @@
 """Tests of the cal, model_fit and model benches' own figures."""
 
-import importlib.util
 import math
 import sys
 from pathlib import Path
@@ -13,20 +12,12 @@ sys.path[:0] = [str(ROOT), str(ROOT / "bench")]
 
 import cal  # noqa: E402
 import characterise as ch  # noqa: E402
+import model_draws as model_bench  # noqa: E402
 import model_fit  # noqa: E402
 
 PS = 1e-12
 
 
-def load_model_bench():
-    # bench/model.py shares its name with the model's folder, so it is loaded from its file
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-model_bench = load_model_bench()
 
 
 def instants_from_residuals(residuals, cycles=4):
