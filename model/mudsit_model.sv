@@ -13,7 +13,7 @@ module mudsit_model;
   localparam real PI = 3.14159265358979323846;
   localparam int  HARMONICS = 8;
 
-  // Draw, in fs, uV, Hz and parts per 1e9
+  // Draw, in fs, uV, Hz and parts per 1e9; a negative phase_ppb leaves the tone's phase to the seed
   int skew_fs [4]                /*verilator public_flat_rw*/;
   int d0_fs [4]                  /*verilator public_flat_rw*/;
   int weight_fs [28]             /*verilator public_flat_rw*/;
@@ -24,6 +24,7 @@ module mudsit_model;
   int tone_hz                    /*verilator public_flat_rw*/;
   int tone_uv                    /*verilator public_flat_rw*/;
   int seed                       /*verilator public_flat_rw*/;
+  int phase_ppb                  /*verilator public_flat_rw*/ = -1;
 
   // Run control
   logic        rst_n             /*verilator public_flat_rw*/ = 1'b0;
@@ -122,20 +123,33 @@ module mudsit_model;
   endfunction
 
   // Differential tone with its harmonics at a phase given in cycles
-  function automatic real tone(real cycles);
+  // Harmonics of the tone at a phase given in cycles
+  function automatic real harmonics(real cycles);
     real angle = 2.0 * PI * cycles;
-    real value = $sin(angle);
+    real value = 0.0;
     for (int order = 2; order < HARMONICS; order++) begin
       if (harmonic_ppb[order] != 0) value += 1.0e-9 * real'(harmonic_ppb[order]) * $sin(order * angle);
     end
     return 0.5e-6 * real'(tone_uv) * value;
   endfunction
 
+  real tone_per_ps;
+  real amplitude;
+  real near_threshold;
+
   task automatic begin_draw();
+    amplitude = 0.5e-6 * real'(tone_uv);
+    near_threshold = 8.0e-6 * real'(noise_uv);
+    for (int order = 2; order < HARMONICS; order++) begin
+      near_threshold += amplitude * 1.0e-9 * real'(harmonic_ppb[order] < 0 ? -harmonic_ppb[order] : harmonic_ppb[order]);
+    end
+    for (int j = 0; j < 4; j++) cached_code[j] = -1;
+    tone_per_ps = real'(tone_hz) * 1.0e-12;
     random_state = 64'h9E3779B97F4A7C15 ^ (64'(unsigned'(seed)) * 64'hBF58476D1CE4E5B9);
     if (random_state == 0) random_state = 64'd1;
     spare_valid = 1'b0;
     phase = uniform();
+    if (phase_ppb >= 0) phase = 1.0e-9 * real'(phase_ppb);
     phase_step = real'(tone_hz) * 32.0e-9;
     phase_step = phase_step - $floor(phase_step);
   endtask
@@ -158,8 +172,12 @@ module mudsit_model;
   endtask
 
   // One frame: decisions for the next clk_cal edge, and the signal instants it measures
+  // Instants of the current codes, worked out again only when a code changes
+  int  cached_code [4];
+  real instant [4];
+  real replica_instant [4];
+
   task automatic model_frame();
-    real instant [4];
     real mean, cycles, value;
     int  c;
     logic [3:0] decision;
@@ -167,14 +185,24 @@ module mudsit_model;
     mean = 0.0;
     for (int j = 0; j < 4; j++) begin
       c = channel_code(j);
-      instant[j] = 1.0e-3 * real'(skew_fs[j]) + bank_delay(j, c);
+      if (c != cached_code[j]) begin
+        instant[j] = 1.0e-3 * real'(skew_fs[j]) + bank_delay(j, c);
+        replica_instant[j] = 1000.0 * j + instant[j] + replica_offset(j, c);
+        cached_code[j] = c;
+      end
       mean += 0.25 * instant[j];
 
       // Replica instant within the frame, in ps
-      cycles = phase + real'(tone_hz) * 1.0e-12
-               * (1000.0 * j + (late[j] ? 4000.0 : 0.0) + instant[j] + replica_offset(j, c));
-      value = tone(cycles - $floor(cycles)) + 1.0e-6 * real'(offset_uv[j]);
-      if (noise_uv != 0) value += 1.0e-6 * real'(noise_uv) * gaussian();
+      cycles = phase + tone_per_ps * (replica_instant[j] + (late[j] ? 4000.0 : 0.0));
+      cycles = cycles - $floor(cycles);
+      value = amplitude * $sin(2.0 * PI * cycles) + 1.0e-6 * real'(offset_uv[j]);
+
+      // Harmonics and noise can turn a decision only near the threshold, so they are worked out
+      // only within their largest sum, with the noise taken to 8 sigma.
+      if (value < near_threshold && value > -near_threshold) begin
+        value += harmonics(cycles);
+        if (noise_uv != 0) value += 1.0e-6 * real'(noise_uv) * gaussian();
+      end
       decision[j] = value > 0.0;
 
       last_seen[j][c] = frame;
@@ -253,20 +281,20 @@ module mudsit_model;
   endtask
 
   // Frame loop
-  // One time slot a frame, with the clk_cal edge made by a zero-delay toggle. The logic's outputs
-  // of an edge are read at the next slot, after its nonblocking updates.
+  // Up to FRAMES_PER_SLOT frames share a time slot, each clk_cal edge made by a zero-delay toggle,
+  // because every time slot costs Verilator more than a frame's arithmetic. edges counts the edges
+  // by a nonblocking update, so waiting for it to change waits until the logic's outputs of the
+  // edge have settled. Segments end on a slot boundary, where the driver takes over.
+  localparam int FRAMES_PER_SLOT = 16;
   longint remaining;
   logic   running = 1'b0;
-  logic   edge_pending = 1'b0;
+  int     edges = 0;
+
+  always @(posedge clk_cal) edges <= edges + 1;
 
   initial begin
     forever begin
       #32;
-      if (edge_pending) begin
-        count_pairs();
-        log_codes();
-        edge_pending = 1'b0;
-      end
       if (busy && !running) begin
         if (start_draw) begin
           begin_draw();
@@ -279,16 +307,19 @@ module mudsit_model;
         remaining = run_frames;
         running = 1'b1;
       end
+      for (int slot_frame = 0; slot_frame < FRAMES_PER_SLOT && running && remaining > 0; slot_frame++) begin
+        model_frame();
+        clk_cal = 1'b0;
+        #0 clk_cal = 1'b1;
+        @(edges);
+        count_pairs();
+        log_codes();
+        remaining--;
+      end
       if (running && remaining <= 0) begin
         finish_segment();
         running = 1'b0;
         busy = 1'b0;
-      end else if (running) begin
-        model_frame();
-        clk_cal = 1'b0;
-        #0 clk_cal = 1'b1;
-        edge_pending = 1'b1;
-        remaining--;
       end
     end
   end
