@@ -4,7 +4,7 @@ MUDSIT design review
 The plan was reviewed before design work by reviewers who took no part in it, working from the
 requirements and the plan alone. Each finding below has its failing case, its severity, the fix
 that the design carries, and the test or run that covers it. A finding whose part is not built yet
-names that part and stands on ``signoff/pending``.
+named that part while it stood on ``signoff/pending``. Every part is now built.
 
 Findings of the plan
 --------------------
@@ -25,18 +25,23 @@ Findings of the plan
      - Blocks of eight frames with a fixed start channel and a ``late`` mask, the first frame of
        each block uncounted.
      - ``tests/test_logic.py`` feeds the RTL from an ideal asynchronous tone and compares the four
-       pair counts at zero skew and with 5 ps on one channel.
+       pair counts at zero skew and with 5 ps on one channel. The ``logic`` bench counts 688,128
+       frames on every pair in 2^20 frames of the model at zero skew, with event totals within
+       one picosecond's worth.
    * - P2
      - A 4 ns, 64 ns or 128 ns lag puts 230 MHz on or near a dead band of the ZCD2 slope.
      - serious
      - A 32 ns lag, usable from 226 to 242 MHz, and the tone set at 230 MHz +- 2 MHz.
-     - The model's sweep of the tone across the band (model bench, pending).
+     - ``make model-tone`` sweeps the tone from 226 to 242 MHz on the model (0.24 to 0.94 ps rms
+       at 11 frequencies) and runs the absent, synchronous and 250 MHz tones, with the results in
+       the design notes. See T1 for tones near a simple fraction of the frame rate.
    * - O1
      - Pinning channel 1 at code 64 needs 50 ps from channel 2 for skews of +25 and -25 ps.
      - serious
      - The mean code is held at 64, each channel is centred between its neighbours, codes clamp.
-     - The top bench's trim search holds the mean at 64. The cal and logic benches with the code
-       search are pending.
+     - ``cal`` bench (``phase_spacing``) with the model's codes for skews (+25, -25, +10, -10) and
+       (+25, -25, -25, -25) ps on the extracted array, and the ``logic`` bench's settling checks
+       from both sets.
    * - O2
      - With 50% phases channel j+2 starts tracking on channel j's sampling edge and kicks the shared
        source by a code-dependent step.
@@ -58,7 +63,9 @@ Findings of the plan
      - moderate
      - Step target 1.0 ps within 25% at every corner, and a planted fault that throws one channel
        beyond the trim range.
-     - ``trim`` bench at four corners. The mirror fault needs the cal bench (pending).
+     - ``trim`` bench at four corners, and the planted fault ``mirror_leg_quarter`` (channel 2's
+       filter leg of the mirror drawn small, moving that channel about 150 ps), caught by
+       ``phase_spacing`` through the model's codes at every corner.
    * - L1
      - A ``late`` mask changed at the frame boundary reaches the four gates in different frames and
        biases the counts by 2 to 20 ps.
@@ -77,7 +84,8 @@ Findings of the plan
      - Code 127 plus one wraps to 0, a 95 ps jump.
      - serious
      - Saturating codes.
-     - The code search and its logic bench (pending).
+     - The ``logic`` bench drives a channel 200 ps beyond the range both ways and checks that the
+       codes reach 0 and 127 with no step over one LSB, and that the other codes shift off an end.
    * - B1
      - The benches needed several times their CPU budget at a 1 ps step.
      - serious
@@ -89,12 +97,14 @@ Findings of the plan
      - 200 draws of 2^24 frames do not fit the model bench's time.
      - serious
      - Windows sized from the model's own count error, 2^21 frames a draw.
-     - The model bench (pending).
+     - ``tests/test_model.py`` prints the model's frames per second (about 900,000, 2^21 frames of
+       a draw in 2 to 3 CPU-s), and the ``model`` bench runs 200 draws of 2^21 frames at each
+       corner, its CPU time in the README's table.
    * - B3
      - Starved trunks in the array see different neighbours, tens of femtofarads apart.
      - serious
      - Grounded shields, dummy trunks and a rotating trunk order, matched within 4 fF.
-     - ``signoff/dlyarray.toml`` with the layout (pending).
+     - The trunk row of ``signoff/dlyarray.toml`` on the drawn array (0.22 fF).
    * - B4
      - A 2.5 ps slow-corner step fails the mismatch rows through the 63 to 64 step.
      - serious
@@ -104,7 +114,8 @@ Findings of the plan
      - The 198th of 200 draws is about 2.1 times the expected rms, not 1.5 times.
      - moderate
      - Residual skew about the four-channel mean and the budget redone with 2.1.
-     - The model bench (pending).
+     - The ``model`` bench prints ``skew_rms_198_ps``, the 198th of 200 rms values about the
+       four-channel mean.
    * - F1
      - Instants read from a slow ramp are no better than the simulator's voltage tolerance.
      - serious
@@ -131,7 +142,9 @@ Findings of the second review
      - serious
      - The model takes per-channel mismatch sigmas of rho_j, d0_j and the bit weights from seeded
        transistor runs of the buffer, mirror and both samplers at 1.6 V, and draws them.
-     - The model bench (pending, with this rule in its pending row).
+     - The ``model`` bench characterises four seeded samples at the bench's supply (delay,
+       sampler and comparator decks on the extracted array) and draws every channel's d0, rho,
+       bit weights and offset from their pool of 16 channels.
    * - R2
      - If ``seq`` took ``late`` on the ck1 edge that makes clk_cal, the mask would apply one frame
        later than the logic expects, and the logic would count the changeover frame, a 12 ps
@@ -161,15 +174,17 @@ Findings of the review of the first cut
        per channel, because each starving sink copied a single 1.2 by 1 um diode 1:44.
      - serious
      - A starving bias matched within about 1% sigma, from a larger diode at a smaller ratio.
-     - ``trim`` bench ``mid_spread_ps`` in every mismatch sample. The model's d0 draws are
-       pending with the model.
+     - ``trim`` bench ``mid_spread_ps`` in every mismatch sample, and the ``model`` bench's d0
+       draws from seeded samples.
    * - C2
      - The bias settled for 140 ns after any disturbance and about 0.5 us after power-up.
      - serious
      - A stiffer diode with less decoupling, so the bias recovers from the sink switch's kick
        within 20 ns.
      - ``trim`` bench steps at every corner. The ``top`` bench still reads its pin runs from
-       80 ns, because its first runs on the array's first draft drifted for 70 ns at ff.
+       80 ns, because its first runs on the array's first draft drifted for 70 ns at ff. Power-up
+       takes 1.9 to 2.2 us to 1 ps at the four corners (``make powerup``), set by the mirror's PMOS
+       gate node, not by the filters.
    * - C3
      - Tracking started from a current-charged node, after the phase had fallen at ss, -40 C, and
        gave a -29.3 dBc image spur at ss, 85 C.
@@ -209,8 +224,8 @@ Findings of the review of the first cut
      - The buffer's jitter estimate was 0.6 to 0.9 ps rms against 0.3 ps.
      - moderate
      - Estimated again from ``.noise`` on the new buffer.
-     - ``make sizing-delay`` jitter tables (``build/sizing/jitter_CORNER.csv``), 0.28 to
-       0.30 ps rms at the four corners on the new stage, an estimate from ``.noise``.
+     - ``make jitter`` on the final buffer at code 64, an estimate from ``.noise``: 0.277 to
+       0.321 ps rms at the four corners, 0.02 ps over the target at ss, 85 C.
 
 Findings of the review of the revised plan
 ------------------------------------------
@@ -248,3 +263,32 @@ Findings of the review of the revised plan
      - The comparator fires a fixed delay after its own trimmed ``cks`` and must decide before
        its replica tracks again.
      - ``top`` bench ``decision_errors`` at every corner.
+
+Findings while building the model and its benches
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Inside 230 MHz +- 2 MHz, a tone whose advance per 32 ns frame lies near a simple fraction
+       (229.17 MHz, 1/3 of a cycle, and 231.25 MHz, 2/5) shows the comparators only a few phases
+       for many windows. One draw read 20.8 and 69 ps rms there, and 0.75 ps at 230.0325 MHz.
+     - serious
+     - None in the logic yet. The datasheet gives keep-out bands around those tones, and every
+       bench uses 230.0325 MHz.
+     - The model runs recorded in the design notes ("Search fails on tones near a simple fraction
+       of the frame rate").
+   * - T2
+     - The replica sampler's offset from the signal sampler spreads 1.1 ps sigma at tt, 1.6 V and
+       1.8 ps at ss, -40 C, against 0.8 ps in the budget, and calibration cannot see it.
+     - moderate
+     - None yet. The worst draws are set by it, and the row still holds (2.73 ps at ss, -40 C
+       against 3 ps in a run of the bench at that corner).
+     - ``model`` bench at every corner at 1.6 V.
