@@ -66,12 +66,25 @@ Tests alone:
     make test
 
 `make` builds the sizing tables under `build/sizing/`, the logic (co-simulation image and
-kit-cell netlist) under `build/rtl/` and `build/logic/`, and the drawn delay array with its
-merged extraction under `build/layout/`. One bench at one corner runs with
-`signoff sim signoff/mudsit.toml BENCH --corner tt_1v80_27c`. Three make targets stay outside CI
-and record their results in `doc/design_notes.md`: `make top-accuracy` (the top bench's
-tolerances against a fine run), `make crossed` (each block's shortest bench at the crossed
-corners) and `make layout-picture`.
+kit-cell netlist) under `build/rtl/` and `build/logic/`, the drawn delay array with its merged
+extraction under `build/layout/`, and the real-number model's Verilator image under
+`build/model/`. One bench at one corner runs with
+`signoff sim signoff/mudsit.toml BENCH --corner tt_1v80_27c`. These make targets stay outside CI
+and record their results in `doc/design_notes.md`.
+
+| Target | What it runs |
+|---|---|
+| `make top-accuracy` | the top bench's tolerances against a fine run |
+| `make crossed` | each block's shortest bench at six crossed corners |
+| `make model-tone` | the model across the reference tone's band, and with the tone absent, synchronous and out of band |
+| `make model-counts` | the model's ZCD2 count statistics, which set the logic's windows and thresholds |
+| `make powerup` | the bias power-up time at the four corners |
+| `make jitter` | the delay buffer's jitter estimate from `.noise` at the four corners |
+| `make layout-picture` | the array's picture for the datasheet |
+
+The datasheet's plots come from `python3 doc/plots.py` and its results table from
+`python3 doc/results.py build/signoff/mudsit/spec/values.csv --document doc/datasheet.md`, both on
+the folders of a whole `signoff run` (the plots need matplotlib).
 
 ## Repository
 
@@ -80,8 +93,10 @@ corners) and `make layout-picture`.
 | `netlist/` | one hand-written subcircuit a cell (`mirror`, `dlyarray`, `th`, `comp`, `seq`) and the top `mudsit` |
 | `layout/` | the gdstk script that draws `dlyarray`, its Magic extraction and the finger merge for simulation |
 | `sizing/` | gm/ID and delay table scripts |
-| `bench/` | ngspice decks and the whole-circuit command benches |
+| `bench/` | ngspice decks, the whole-circuit command benches, and the characterisation, cal, model and flow benches |
 | `rtl/` | `mudsit_cal`, its co-simulation wrapper and synthesis script |
+| `model/` | the real-number SystemVerilog model around `mudsit_cal`, its cocotb driver and Python interface |
+| `flow/` | the OpenROAD flow set-up of `mudsit_cal` |
 | `tools/` | measurement code that the benches share |
 | `tests/` | tests of the measurement code and the logic |
 | `signoff/` | the sign-off configurations (`mudsit`, `dlyarray`), the locked limits and the pending list |

@@ -2,33 +2,115 @@
 
 MUDSIT is a four-phase sampling clock and track-and-hold front end for a 1 GS/s, 6-bit, four-way
 time-interleaved ADC on SKY130. Each of the four 250 MHz phases passes a current-starved delay
-buffer whose 7-bit binary capacitor bank trims the sampling edge in steps of about 1 ps. The
+buffer whose 7-bit binary capacitor bank trims the sampling edge in steps of about 1.1 ps. The
 trimmed clock drives a differential bootstrapped track-and-hold for the signal and a replica that
-samples an asynchronous reference tone. A StrongARM comparator takes the sign of each replica
-once per 32 ns frame, and the calibration logic counts ZCD2 events between adjacent channels.
+samples an asynchronous reference tone on the same edge. A StrongARM comparator takes the sign of
+each replica once per 32 ns frame, and the calibration logic counts ZCD2 events between adjacent
+channels and steps the four codes in the background until the sampling intervals are equal.
 
 ## Operation
 
 The phases ck1 to ck4 rise 1 ns apart. The falling edge of ck_j, delayed by the trimmed buffer,
-ends tracking of channel j (the sampling instant). Tracking of channel j starts two gate delays
-after the sampling edge of channel j-2, taken from that channel's own `cks`, so the start follows
-every corner, code and skew. On the extracted array it comes 270 ps (ff, -40 C) to 630 ps
-(ss, -40 C) after channel j-2 samples (`signoff sim signoff/mudsit.toml trim --corner C`).
+ends tracking of channel j (the sampling instant). A higher code adds bank capacitance and makes
+the instant later. Tracking of channel j starts two gate delays after the sampling edge of
+channel j-2, taken from that channel's own `cks`, so the start follows every corner, code and
+skew. On the extracted array it comes 270 ps (ff, -40 C) to 630 ps (ss, -40 C) after channel j-2
+samples.
 
 The sequencer divides ck1 by eight. Its count runs 0 to 7 over a 32 ns frame, and clk_cal rises
 when the count goes from 3 to 4, in mid-frame. On that edge the logic samples the four decisions
-and may change `late`. The sequencer latches `late` and the 28 code bits while ck_j is high in
-the period with count 6, 9 to 12 ns after the clk_cal edge and 2 ns away from every trimmed
-edge, and the new mask is used from the next frame. In a frame, each comparator fires once, on
-the sample in period 0 of the frame, or in period 1 when its `late` bit is set, about 0.5 ns
-after its sampling edge.
+and may change `late` and the codes. The sequencer latches `late` and the 28 code bits while ck_j
+is high in the period with count 6, 9 to 12 ns after the clk_cal edge and 2 ns away from every
+trimmed edge, and the new values are used from the next frame. In a frame each comparator fires
+once, about 0.5 ns after its sampling edge, on the sample in period 0 of the frame, or in period 1
+when its `late` bit is set.
 
 Blocks of eight frames share one start channel s, which runs 4, 1, 2, 3 from reset. Channels
 numbered below s are late, so the four decisions of a frame are on four consecutive samples from
-channel s on. The first frame of a block is not counted.
+channel s on, and every adjacent pair, 4 to 1 included, is measured in three blocks of four. The
+first frame of a block is not counted.
 
-Each channel's starving bias has a 2 kOhm and 2 pF filter. The power-up time of the bias has not
-been measured yet, so reset should be held for at least 1 us after the supply and iref settle.
+### Calibration
+
+Each channel counts the ZCD2 events of the pair into it less those of the pair out of it. A
+channel that samples late sees more events before it than after it, and when its count passes
+the threshold at the end of its window its code steps down by one. Channels 1 and 3 are judged at
+one window end and channels 2 and 4 at the next, because a step also moves both neighbours' counts
+and four simultaneous steps overshoot. After the own steps a common step moves all four codes
+together, away from an end that any code has reached, or otherwise to hold the sum of the codes
+within two of its reference. From reset the reference is a mean of 64. After an override, or after
+a code has sat at 0 or 127, the search keeps the mean that was left, so releasing the override
+moves no code. Codes saturate at 0 and 127 and never wrap.
+
+Start windows of 4,096 frames with a threshold of 8 counts run after reset, after an override and
+after any own step, until two windows pass without a step. Windows are then 65,536 frames long
+with a threshold of 64 counts, which puts the dead band at about 1.6 ps of own displacement. From
+bench skews of 25 ps the model settles within 190,000 to 530,000 frames (6 to 17 ms), and
+`cal_done` rises after eight windows without movement.
+
+## Reference tone
+
+The reference tone must be asynchronous to the clock and lie in 230 MHz +- 2 MHz, 0.8 Vpp
+differential at 0.8 V common mode. The ZCD2 slope is 2 f_ref per second of skew and collapses
+where f_ref times 32 ns comes within about 0.23 of an integer, so the usable band is 226 to
+242 MHz. The table shows the model's behaviour with bench skews (+25, -25, +10, -10) ps and a
+typical channel (`make model-tone`, 2^21 frames a case, residual over the last 2^20). A bad tone
+runs from reset, and the good tone at 230.0325 MHz follows without a reset.
+
+| Tone | Residual skew (ps rms) | Codes after the run |
+|---|---|---|
+| 226.0125 to 242.0125 MHz, 11 frequencies | 0.24 to 0.94 | within one LSB of each other across the band |
+| absent | 45.0 | 65, 65, 1, 127 |
+| absent, then 230.0325 MHz | 0.32 | 39, 88, 52, 73 |
+| 230 MHz exactly (synchronous) | 19.3 | 28, 102, 32, 95 |
+| 230 MHz exactly, then 230.0325 MHz | 0.33 | 41, 89, 53, 74 |
+| 250 MHz (out of band) | 20.4 | 64, 64, 64, 64 |
+| 250 MHz, then 230.0325 MHz | 0.43 | 40, 88, 52, 74 |
+
+Without a usable tone the codes stay inside their range, and they settle back once a good tone
+returns. An integrator should hold the override (`cal_ovr`) while the tone is off or out of band.
+
+Being asynchronous to the clock is not enough. Where the tone's advance per 32 ns frame lies near
+a fraction with a small denominator, the comparators see only a few phases of it for many
+windows and the search stalls. Inside the specified band these tones are 229.17 MHz (a third of
+a cycle a frame) and 231.25 MHz (two fifths), and less severely 228.52 MHz (5/16) and 232.14 MHz
+(3/7). One model draw read 20.8 ps rms at 229.17 MHz, 5.4 ps at 229.33 MHz, 69 ps at 231.25 MHz,
+2.6 ps at 231.5 MHz and 3.1 ps at 232.0 MHz, against 0.75 ps at 230.0325 MHz (`signoff sim
+signoff/mudsit.toml model` with the draw's tone changed, recorded in the design notes). The width
+of these keep-out bands was not mapped finely, so the tone should be placed between 229.6 and
+230.6 MHz, where that draw settled to 0.67 to 1.02 ps. Every bench runs at 230.0325 MHz.
+
+## Power-up
+
+The bias takes about 2 us to settle after the supply and iref come up, because the 10 uA half of
+iref must pull the mirror's large PMOS gate node down from vdd. The buffers do not sample at all
+for the first 680 to 780 ns. Hold `rst_n` low for at least 2.5 us after the supply and iref
+settle. The table gives the time from the start of a 20 ns supply and iref ramp until every
+sampling delay stays within 1 ps of its final value, at code 64 on the extracted array
+(`make powerup`).
+
+| Corner | Within 1 ps | Within 10 ps | Final delay at code 64, channels 1 to 4 |
+|---|---|---|---|
+| tt, 1.8 V, 27 C | 2,108 ns | 1,564 ns | 889.2, 890.6, 893.0, 889.0 ps |
+| ss, 1.6 V, 85 C | 2,238 ns | 1,658 ns | 997.4, 999.7, 1,002, 997.2 ps |
+| ss, 1.6 V, -40 C | 1,902 ns | 1,462 ns | 1,101, 1,103, 1,105, 1,101 ps |
+| ff, 1.98 V, -40 C | 1,932 ns | 1,438 ns | 814.3, 815.5, 817.9, 814.2 ps |
+
+## Jitter
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the buffer's
+jitter is an estimate from `.noise`. Each stage is held at the point where its output crosses
+half the supply, its output noise is integrated over a bandwidth set by the edge and divided by
+the edge's slope, and the stages are summed in power (`make jitter`, schematic buffer at code 64).
+
+| Corner | Jitter estimate (rms) |
+|---|---|
+| tt, 1.8 V, 27 C | 0.296 ps |
+| ss, 1.6 V, 85 C | 0.321 ps |
+| ss, 1.6 V, -40 C | 0.277 ps |
+| ff, 1.98 V, -40 C | 0.278 ps |
+
+The starved stage carries nearly all of it.
 
 ## Ports
 
@@ -41,25 +123,38 @@ been measured yet, so reset should be held for at least 1 us after the supply an
 | refp, refn | input | reference tone, 0.8 Vpp differential, 230 MHz +- 2 MHz, 0.8 V common mode |
 | holdp1 to holdp4, holdn1 to holdn4 | output | held samples to the sub-ADCs (128 fF a side) |
 | cks1 to cks4 | output | trimmed sampling clocks, high while tracking |
-| rst_n | input | asynchronous reset of the sequencer and the logic |
-| cal_ovr, code_ovr[27:0] | input | code override, channel 1 in the low bits |
+| rst_n | input | asynchronous reset of the sequencer and the logic, released synchronously |
+| cal_ovr, code_ovr[27:0] | input | code override, channel 1 in the low bits, synchronised to clk_cal |
 | code[27:0], cal_done | output | codes and settled flag |
 
-## Calibration logic registers
+## Calibration logic
+
+`mudsit_cal` runs on clk_cal (31.25 MHz) and has 559 cells on sky130_fd_sc_hd. Routed by the
+kit's OpenROAD flow, it meets setup and hold at the slow (ss, 100 C, 1.6 V) and fast
+(ff, -40 C, 1.95 V) Liberty corners with a 5% derate.
 
 | Register | Width | Reset | Description |
 |---|---|---|---|
 | late | 4 | 0111 | late mask of the current block (start channel 4) |
-| code | 28 | 64 each | per-channel trim codes, from the override or mid-scale |
-| window counts | 4 x 12 | none | ZCD2 event counts of the last window, per pair |
+| code | 28 | 64 each | per-channel trim codes |
+| frame | 16 | 0 | frame within the window, its low five bits the block schedule |
+| difference | 2 x 8 | 0 | ZCD2 count difference of the channel in turn, holding at +-64 |
+| drift | 4 | 0 | change of the code sum since reset, an override or an end |
 | quiet | 4 | 0 | window ends without code movement, up to 8 (cal_done) |
+
+| Parameter | Value | Meaning |
+|---|---|---|
+| WINDOW | 65536 | frames of a settled window, threshold 64 counts |
+| START_WINDOW | 4096 | frames of a start window |
+| START_THRESHOLD_BIT | 3 | start threshold of 8 counts |
+| DIFFERENCE_BITS | 8 | width of the difference counters |
 
 ## Cells
 
 | Cell | Contents |
 |---|---|
-| mirror | cascoded NMOS and PMOS mirror bank from iref, one bias pair per buffer |
-| dlyarray | four starved buffers, each with a 7-bit bank of kit unit capacitors and an untrimmed track-start path |
+| mirror | one shared NMOS diode from iref and a 2 kOhm, 2 pF filter to each buffer's sink |
+| dlyarray | four starved buffers, each with a 7-bit bank of MOS gate capacitors and a track-start path, drawn as one interleaved array |
 | th | differential bootstrapped NMOS sampling switch pair, used eight times |
 | comp | StrongARM comparator with a NAND SR latch |
 | seq | kit standard cells: divider, decodes, code and late latches, comparator clock gates |
@@ -67,5 +162,19 @@ been measured yet, so reset should be held for at least 1 us after the supply an
 
 ## Results
 
-The results table, with the run behind each figure, is kept in the README. One whole CI run has
-completed, and it was not signed off; the unmet rows are on the pending list.
+RESULTS_SENTENCE
+
+<!-- results table: made by doc/results.py, do not edit by hand -->
+<!-- end of results table -->
+
+## Plots
+
+The plots are made by `doc/plots.py` from the run folders of the same run.
+
+![Trim delay against code](trim_delay.png)
+
+![Held-sample spectrum](sfdr_spectrum.png)
+
+![Residual skew of the model's draws](residual_skew.png)
+
+![Drawn delay array](dlyarray_layout.png)
