@@ -2,7 +2,7 @@
 """Datasheet plots from the run folders of a signoff run (trim, th and model benches)."""
 
 import argparse
-import csv
+import json
 import sys
 from pathlib import Path
 
@@ -72,11 +72,11 @@ def sfdr_plot(spec, corner, out):
 
 
 def skew_histogram(spec, corner, out):
-    path = spec / "model" / corner / "draws.csv"
-    with path.open() as handle:
-        values = [float(row["skew_rms_ps"]) for row in csv.DictReader(handle)]
+    folder = spec / "model" / corner
+    outputs = sorted(folder.glob("model*/draws_output.json"))
+    values = [float(draw["skew_rms_ps"]) for path in outputs for draw in json.loads(path.read_text())]
     if len(values) < 2:
-        raise ValueError(f"{path} holds {len(values)} draws")
+        raise ValueError(f"{folder} holds {len(values)} draws")
     figure, axes = plt.subplots(figsize=SIZE)
     axes.hist(values, bins=30, color="tab:blue")
     axes.axvline(3.0, color="tab:red", lw=1, label="limit, 3 ps")
@@ -84,7 +84,9 @@ def skew_histogram(spec, corner, out):
                  label="198th of 200")
     axes.set_xlabel("residual skew, rms over four channels (ps)")
     axes.set_ylabel("draws")
-    axes.set_title(f"Model, {len(values)} mismatch draws at 1.6 V, {CORNERS[corner][0].split(',')[0]}")
+    base, _, supply = corner.partition("_vdd_")
+    process, volts, temperature = CORNERS[base][0].split(", ")
+    axes.set_title(f"Model, {len(values)} mismatch draws, {process}, {supply or volts[:-2]} V, {temperature}")
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "residual_skew.png", dpi=DPI)
@@ -97,7 +99,7 @@ def main(argv=None):
                         help="the spec folder of a signoff run of signoff/mudsit.toml")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     parser.add_argument("--sfdr-corner", default="ff_1v98_m40c")
-    parser.add_argument("--model-corner", default="ss_1v60_m40c")
+    parser.add_argument("--model-corner", default="ss_1v60_m40c_vdd_1.6")
     args = parser.parse_args(argv)
     trim_plot(args.spec, args.out)
     sfdr_plot(args.spec, args.sfdr_corner, args.out)
