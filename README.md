@@ -20,35 +20,39 @@ of the held replica once every 32 ns, and the calibration logic counts pseudo ze
 
 ## Results
 
-No whole `signoff run` has passed yet, so nothing here is signed off. The figures come from the
-final whole CI run, `bash .ci/run` on a clean clone of commit fc38e49 with an empty HOME, which
-ended in SIGNOFF PASS for `signoff/dlyarray.toml` and SIGNOFF OPEN for `signoff/mudsit.toml`, with
-every failing item on the pending list. The delay array is simulated from its drawn layout,
-extracted with capacitance only and its fingers merged; the mirror, samplers, comparators and
-sequencer are schematics.
+The final whole CI run, `bash .ci/run` on a clean clone of commit 0026c2d with an empty HOME,
+ended in SIGNOFF PASS for both `signoff/dlyarray.toml` and `signoff/mudsit.toml`, with the pending
+list empty. The delay array is simulated from its drawn layout, extracted with capacitance only and
+its fingers merged; the mirror, samplers, comparators and sequencer are schematics. The model rows
+come from the real-number model with parameters that each run characterises on the extracted array.
 
-| Figure | Limit | Value | Run |
+| Figure | Limit | Value | Shown on |
 |---|---|---|---|
-| Trim step, largest | at most 3 ps | 1.67 (tt), 1.66 (ss 85 C), 1.55 (ss -40 C), 1.71 ps (ff) | CI run, extracted |
-| Trim step, smallest | at least 0 | 0.97 (tt), 0.90 (ss 85 C), 1.00 (ss -40 C), 0.98 ps (ff) | CI run, extracted |
-| Trim range below and above code 64 | at least 40 ps each | 70.8 / 69.3 (tt), 68.2 / 66.0 (ss 85 C), 75.2 / 73.8 (ss -40 C), 71.7 / 70.7 ps (ff) | CI run, extracted |
-| Trim under mismatch, 10 samples a corner | as above | largest step 2.27 ps, smallest 0.40 ps, ranges at least 64.9 ps | CI run, extracted |
-| Tracking start after channel j-2 samples, and before channel j-1 samples | none | 365 / 437 (tt), 537 / 269 (ss 85 C), 628 / 162 (ss -40 C), 271 / 529 ps (ff) | CI run, extracted |
-| Starved-node capacitance spread | at most 1 fF (own row) | 0.22 fF | CI run, `signoff/dlyarray.toml` |
-| Track-and-hold SFDR, worst channel | at least 44 dBc | 80.3 (tt), 78.9 (ss 85 C), 76.6 (ss -40 C), 72.2 dBc (ff) | CI run, extracted array |
-| Image spur, codes 0, 64, 0, 127, after deskew | none | -51.7 (tt), -61.2 (ss 85 C), -53.6 (ss -40 C), -53.0 dBc (ff) | CI run, extracted array |
-| Comparator offset sigma, 30 samples | at most 10 mV | 4.08 (tt), 4.18 (ss 85 C), 3.54 (ss -40 C), 4.62 mV (ff) | CI run, schematic |
-| Power, logic included | at most 5 mW | 3.51 mW at tt (analog 3.31, logic 0.21) | CI run |
-| Whole-circuit spacing error | at most 5 ps | 1.68 (tt), 0.71 (ss 85 C), 0.82 (ss -40 C), 2.37 ps (ff) | CI run |
-| Whole-circuit decision errors, 16 frames over the 4 to 1 and 1 to 2 boundaries | 0 | 0 at every corner | CI run |
-| Override toggle 63 to 64, glitch | at most 3 ps (own row) | 0.28 (tt), 0.19 (ss 85 C), 1.26 (ss -40 C), 0.17 ps (ff) | CI run |
-| Logic outputs unknown after reset | 0 | 0 | CI run |
+| Trim step, largest | at most 3 ps | 1.67 (tt), 1.66 (ss 85 C), 1.55 (ss -40 C), 1.71 ps (ff) | extracted |
+| Trim step, smallest | at least 0 | 0.97 (tt), 0.90 (ss 85 C), 1.00 (ss -40 C), 0.98 ps (ff) | extracted |
+| Trim range below and above code 64 | at least 40 ps each | 70.8 / 69.3 (tt), 68.2 / 66.0 (ss 85 C), 75.2 / 73.8 (ss -40 C), 71.7 / 70.7 ps (ff) | extracted |
+| Trim under mismatch, 10 samples a corner | as above | largest step 2.27 ps, smallest 0.40 ps, ranges at least 64.9 ps | extracted |
+| Starved-node capacitance spread | at most 1 fF (own row) | 0.22 fF | extracted, `signoff/dlyarray.toml` |
+| Track-and-hold SFDR, worst channel | at least 44 dBc | 80.3 (tt) to 72.2 dBc (ff) | extracted array |
+| Comparator offset sigma, 30 samples | at most 10 mV | 3.54 to 4.62 mV | schematic |
+| Phase spacing with the model's codes, worst of two skew sets | at most 5 ps | 2.99 (tt), 2.83 (ss 85 C), 1.79 (ss -40 C), 2.09 ps (ff) | model codes, extracted |
+| Residual skew, 198th of 200 draws at 1.6 V | at most 3 ps | 1.88 (tt), 2.06 (ss 85 C), 2.63 (ss -40 C), 1.47 ps (ff) | model |
+| Timing spur, 198th of 200 draws at 1.6 V | at most -45 dBc | -54.1 (tt), -52.3 (ss 85 C), -50.6 (ss -40 C), -55.1 dBc (ff) | model |
+| Residual skew at tt, 1.8 V (stretch, gates nothing) | at most 1.5 ps | 1.55 ps, missed | model |
+| Model against transistors, every code and channel | at most 1.5 ps | 0.72 (tt), 0.83 (ss 85 C), 0.90 (ss -40 C), 1.01 ps (ff) | model, extracted |
+| Power, logic included | at most 5 mW | 3.46 mW at tt | extracted array |
+| Whole-circuit spacing error | at most 5 ps | 1.65 (tt), 0.71 (ss 85 C), 0.76 (ss -40 C), 1.39 ps (ff) | extracted array |
+| Whole-circuit decision errors | 0 | 0 at every corner | extracted array |
+| Override toggle 63 to 64, glitch | at most 3 ps (own row) | 0.37 (tt), 0.15 (ss 85 C), 1.27 (ss -40 C), 0.18 ps (ff) | extracted array |
+| Logic bench failures, and outputs unknown after reset | 0 | 0 and 0 | RTL and model |
+| Routing violations, setup and hold slack (slow and fast corners, 5% derate) | 0, at least 0 ns | 0, 0.72 ns, 0.16 ns | routed logic |
 
-Both planted faults of the built parts were caught in that run: the bootstrap capacitor at a
-tenth of its value failed `th_sfdr`, and channel 2's bit-6 capacitor drawn one finger short failed
-`dlyarray` LVS. The top bench's tolerances were checked against a fine run at tt with
-`make top-accuracy`: 3.889 ps against 3.726 ps, 0.16 ps apart (limit 0.5 ps), on commit 0be24e2.
-`make crossed` found no failure at six crossed corners (`doc/design_notes.md`).
+All four planted faults were caught in that run. The bootstrap capacitor at a tenth of its value
+gave 6.9 to 29.6 dBc of SFDR. Channel 2's mirror filter leg drawn at a quarter of its width and
+length gave a phase-spacing error of 93.6 to 3,995 ps, with the model's codes clamped at 1, 127,
+1 and 25 to 32. Channel 1's step direction inverted in the logic gave 9 logic bench failures.
+Channel 2's bit-6 capacitor drawn one finger short failed `dlyarray` LVS. The datasheet
+(`doc/datasheet.md`) gives the same run's figures with their least, typical and greatest values.
 
 ## Use
 
@@ -104,20 +108,26 @@ the folders of a whole `signoff run` (the plots need matplotlib).
 
 ## CPU time
 
-The final whole CI run, `bash .ci/run` on a clean clone of commit fc38e49, took 2,638 s of wall
-time and 291.1 user and 1.6 system CPU minutes on the 8-core machine. The benches start longest
-first. The CPU seconds below are each bench's own ngspice time as it printed it (`cpu_s`), with
-eight runs side by side.
+The final whole CI run, `bash .ci/run` on a clean clone of commit 0026c2d, took 3,886 s of wall
+time and 427.5 user and 2.6 system CPU minutes on the 8-core machine. The CPU seconds below are
+each bench's own figure as it printed it (`cpu_s`, or `cpu_children_s` for the benches that run
+the model), with eight runs side by side.
 
 | Bench | Runs | CPU per run (s) | CPU in all (s) |
 |---|---|---|---|
-| top | 4 | 2,371 to 3,254 | 11,313 |
-| trim | 44 | about 96 | 4,244 |
-| power | 1 | 722 | 722 |
-| th | 4 | about 100 | 399 |
-| th, planted fault | 4 | | 100 s of wall time |
+| top | 4 | 2,555 to 3,621 | 12,362 |
+| model | 5 | 808 to 855 | 4,127 |
+| trim | 44 | 85 to 99 | 4,039 |
+| cal | 4 | 212 to 263 | 912 |
+| model_fit | 4 | 179 to 204 | 775 |
+| power | 1 | 729 | 729 |
+| flow | 1 | 486 | 486 |
+| th | 4 | 89 to 105 | 378 |
+| logic | 1 | 13 in the model | |
 | comp | 120 | about 2 (not printed) | |
+| planted faults (th, cal and logic runs) | 9 | | 369 s of wall time |
 
-Each top run has two ngspice processes side by side for most of its time, the decision run
-(1,400 to 1,700 CPU-s) beside the search and its spacing runs. The CI time before the array was
-drawn is in `doc/design_notes.md`.
+Each top run has two ngspice processes side by side for most of its time, the decision run beside
+the search and its spacing runs, and each model run characterises four seeded samples and then
+runs its 200 draws in four model sessions side by side. signoff started the runs in the order of
+the specification's rows, so the top runs began about 21 minutes into the sign-off.
