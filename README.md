@@ -49,8 +49,8 @@ come from the real-number model with parameters that each run characterises on t
 
 All four planted faults were caught in that run. The bootstrap capacitor at a tenth of its value
 gave 6.9 to 29.6 dBc of SFDR. Channel 2's mirror filter leg drawn at a quarter of its width and
-length gave a phase-spacing error of 93.6 to 3,995 ps, with the model's codes clamped at 1, 127,
-1 and 25 to 32. Channel 1's step direction inverted in the logic gave 9 logic bench failures.
+length gave a phase-spacing error of 93.6 to 3,995 ps, with the model's codes at 1, 127,
+1 to 8 and 25 to 32. Channel 1's step direction inverted in the logic gave 9 logic bench failures.
 Channel 2's bit-6 capacitor drawn one finger short failed `dlyarray` LVS. The datasheet
 (`doc/datasheet.md`) gives the same run's figures with their least, typical and greatest values.
 
@@ -130,4 +130,4 @@ the model), with eight runs side by side.
 Each top run has two ngspice processes side by side for most of its time, the decision run beside
 the search and its spacing runs, and each model run characterises four seeded samples and then
 runs its 200 draws in four model sessions side by side. signoff started the runs in the order of
-the specification's rows, so the top runs began about 21 minutes into the sign-off.
+the specification's rows, so the top runs started 15 to 25 minutes into the sign-off.
