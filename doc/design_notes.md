@@ -921,3 +921,12 @@ threshold within the 2 ns half period, so channel 2 stops sampling, and the cal 
 characterisation stopped with "no crossing after 172 ns" (`signoff sim signoff/mudsit.toml cal
 --corner tt_1v80_27c` on a patched clone of commit 3d21383). That fault would fail the row only by
 a crash, not through the model's codes, so the planted fault stays on channel 2's filter leg.
+
+## Residual skew at typical above the stretch figure
+
+The stretch row (198th of 200 draws at tt, 1.8 V, at most 1.5 ps) read 1.54 ps in a run of
+`signoff sim signoff/mudsit.toml model --corner tt_1v80_27c` on commit 32979bb and 1.55 ps in the
+final CI run on commit 0026c2d. The worst draws combine channels whose replica offsets differ by 3
+to 5 ps, which the calibration cannot see (design review T2). The row gates nothing and no change
+was tried for it. Larger sampling switches, or a closer match of the replica's and the signal
+sampler's hold loads, would narrow the replica offset.
