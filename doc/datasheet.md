@@ -51,9 +51,9 @@ of `make model-tone`, and `cal_done` rises after eight windows without movement.
 ## Reference tone
 
 The reference tone must be asynchronous to the clock and lie in 230 MHz +- 2 MHz, 0.8 Vpp
-differential at 0.8 V common mode. The ZCD2 slope is 2 f_ref per second of skew and collapses
-where f_ref times 32 ns comes within about 0.23 of an integer, so the usable band is 226 to
-242 MHz. The table shows the model's behaviour with bench skews (+25, -25, +10, -10) ps and a
+differential at 0.8 V common mode. The ZCD2 event probability changes by 2 f_ref per unit of
+skew (4.6e-4 per ps at 230 MHz), and this slope collapses where f_ref times 32 ns comes within
+about 0.23 of an integer, so it holds from 226 to 242 MHz. The table shows the model's behaviour with bench skews (+25, -25, +10, -10) ps and a
 typical channel (`make model-tone`, 2^21 frames a case, residual over the last 2^20). A bad tone
 runs from reset, and the good tone at 230.0325 MHz follows without a reset.
 
@@ -87,7 +87,7 @@ iref must pull the mirror's large PMOS gate node down from vdd. The buffers do n
 for the first 680 to 780 ns. Hold `rst_n` low for at least 2.5 us after the supply and iref
 settle. The table gives the time from the start of a 20 ns supply and iref ramp until every
 sampling delay stays within 1 ps of its final value, at code 64 on the extracted array
-(`make powerup`).
+(`make powerup` on commit 8b727e4, which runs `bench/powerup.sp` through `bench/datasheet.toml`).
 
 | Corner | Within 1 ps | Within 10 ps | Final delay at code 64, channels 1 to 4 |
 |---|---|---|---|
@@ -101,7 +101,8 @@ sampling delay stays within 1 ps of its final value, at code 64 on the extracted
 ngspice has no periodic noise analysis and its devices are silent in transient, so the buffer's
 jitter is an estimate from `.noise`. Each stage is held at the point where its output crosses
 half the supply, its output noise is integrated over a bandwidth set by the edge and divided by
-the edge's slope, and the stages are summed in power (`make jitter`, schematic buffer at code 64).
+the edge's slope, and the stages are summed in power (`make jitter` on commit bad87fc, schematic
+buffer at code 64).
 
 | Corner | Jitter estimate (rms) |
 |---|---|
