@@ -101,7 +101,7 @@ sampling delay stays within 1 ps of its final value, at code 64 on the extracted
 ngspice has no periodic noise analysis and its devices are silent in transient, so the buffer's
 jitter is an estimate from `.noise`. Each stage is held at the point where its output crosses
 half the supply, its output noise is integrated over a bandwidth set by the edge and divided by
-the edge's slope, and the stages are summed in power (`make jitter` on commit bad87fc, schematic
+the edge's slope, and the stages are summed in power (`make jitter` on commit a34ca0b, schematic
 buffer at code 64).
 
 | Corner | Jitter estimate (rms) |
