@@ -98,14 +98,20 @@ def stage_density(table, stage):
     return frequency, power
 
 
-def integrated_rms(frequency, power, start, stop=TOP_HZ):
-    """rms voltage of a power density over [start, stop], on a log frequency grid."""
+def density(frequency, power, what):
+    """A power density as arrays, checked for a rising frequency grid and finite, positive power."""
     frequency = np.asarray(frequency, dtype=float)
     power = np.asarray(power, dtype=float)
     if frequency.ndim != 1 or frequency.shape != power.shape or frequency.size < 2:
-        raise ValueError("noise density needs matching frequency and power vectors")
+        raise ValueError(f"{what} needs matching frequency and power vectors")
     if np.any(np.diff(frequency) <= 0) or np.any(power < 0) or not np.all(np.isfinite(power)):
-        raise ValueError("noise density is not a rising frequency grid with finite power")
+        raise ValueError(f"{what} is not a rising frequency grid with finite power")
+    return frequency, power
+
+
+def integrated_rms(frequency, power, start, stop=TOP_HZ):
+    """rms voltage of a power density over [start, stop], on a log frequency grid."""
+    frequency, power = density(frequency, power, "noise density")
     if start < frequency[0] or stop > frequency[-1] * (1 + 1e-9):
         raise ValueError(f"band {start:.3g} to {stop:.3g} Hz lies outside the run's "
                          f"{frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
@@ -117,12 +123,7 @@ def integrated_rms(frequency, power, start, stop=TOP_HZ):
 def ramp_charge_rms(frequency, current_power, ramp):
     """rms charge that a current noise density puts on a node while it ramps for `ramp` seconds,
     the density weighted by the ramp's window, ramp^2 sinc^2(f ramp)."""
-    frequency = np.asarray(frequency, dtype=float)
-    current_power = np.asarray(current_power, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != current_power.shape or frequency.size < 2:
-        raise ValueError("current noise needs matching frequency and power vectors")
-    if np.any(np.diff(frequency) <= 0) or np.any(current_power < 0) or not np.all(np.isfinite(current_power)):
-        raise ValueError("current noise is not a rising frequency grid with finite power")
+    frequency, current_power = density(frequency, current_power, "current noise")
     if not (ramp > 0 and math.isfinite(ramp)):
         raise ValueError(f"ramp time {ramp} is not a positive time")
     if frequency[-1] * ramp < 100:
