@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: 200 calibration draws, each channel's parameters from seeded transistor runs."""
+"""Model bench: 200 calibration draws of four independent channels fitted to seeded transistor runs."""
 
 import concurrent.futures
 import pathlib
@@ -13,6 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "bench")]
 
 import characterise as ch  # noqa: E402
+from tools import statistics  # noqa: E402
 
 SEEDS = tuple(range(1, 5))
 DRAWS = 200
@@ -23,6 +24,11 @@ CHUNKS = 4
 FRAMES = 2 ** 21
 MEASURE_FRAMES = 2 ** 20
 SKEW_PS = 25.0
+CONFIDENCE = 0.9            # each fitted sigma at its 90% upper bound
+# Each channel's sub-ADC hold load, route included, lies within 2 fF of the others, and each fF
+# delays that signal sampler by about 0.1 ps (the switch's on-resistance times the load).
+LOAD_MATCH_FF = 2.0
+LOAD_PS_PER_FF = {"tt_1v80_27c": 0.1, "ss_1v60_85c": 0.1, "ss_1v60_m40c": 0.1, "ff_1v98_m40c": 0.1}
 # The tone is the benches' 230.0325 MHz in every draw. Tones whose advance per 32 ns frame lies
 # near a fraction of small denominator (229.17 MHz, a third of a cycle, or 231.25 MHz, two fifths)
 # visit only a few phases, and the search does not settle there.
@@ -33,43 +39,68 @@ HARMONICS_DBC = {2: -50.0, 3: -50.0}
 NOISE_MV = 1.0
 
 
-def pool_entries(samples):
-    """Per-channel pool from seeded parameter sets: {seed: Parameters} to a list of entries.
+class Population:
+    """Per-channel distributions fitted to seeded samples: {seed: Parameters}.
 
-    Each d0 is kept about its own sample's four-channel mean, because the shared mirror moves
-    all four instants of a sample together and that part spends no trim range.
+    Each d0 enters about its own sample's four-channel mean, because a sample's common part moves
+    all four instants together and spends no trim range. Weights, replica offsets and comparator
+    offsets keep their pooled means. Every sigma is taken at its upper confidence bound.
     """
-    if not samples:
-        raise ValueError("no seeded samples for the pool")
-    entries = []
-    for seed in sorted(samples):
-        parameters = samples[seed]
-        mean = float(np.mean(parameters.d0_ps))
-        for j in range(4):
-            entries.append({"seed": seed, "channel": j + 1, "d0_ps": parameters.d0_ps[j] - mean,
-                            "weight_ps": parameters.weight_ps[j], "rho_ps": parameters.rho_ps[j],
-                            "offset_mv": parameters.offset_mv[j]})
-    return entries
+
+    def __init__(self, samples, confidence=CONFIDENCE):
+        if not samples:
+            raise ValueError("no seeded samples to fit")
+        seeds = sorted(samples)
+        groups = [seed for seed in seeds for _ in range(4)]
+        rows = [samples[seed] for seed in seeds]
+        self.count = len(groups)
+        self.samples = len(seeds)
+        self.centre_d0_ps = float(np.mean([np.mean(parameters.d0_ps) for parameters in rows]))
+        self.d0 = statistics.FittedNormal([value for p in rows for value in p.d0_ps], groups, confidence)
+        self.weight = statistics.FittedNormal([w for p in rows for w in p.weight_ps], None, confidence)
+        self.rho = statistics.FittedNormal([r for p in rows for r in p.rho_ps], None, confidence)
+        self.offset = statistics.FittedNormal([value for p in rows for value in p.offset_mv], None, confidence)
+
+    def channels(self, generator, count):
+        """count channels drawn independently: d0 about the centre, weights, rho and offset."""
+        return {"d0_ps": self.centre_d0_ps + self.d0.draw(generator, count)[:, 0],
+                "weight_ps": self.weight.draw(generator, count),
+                "rho_ps": self.rho.draw(generator, count),
+                "offset_mv": self.offset.draw(generator, count)[:, 0]}
 
 
-def make_draws(entries, centre_d0_ps, count=DRAWS, seed=DRAW_SEED):
-    """Draws of four channels, each from a pool entry taken at random, with bench skews uniform in +-25 ps."""
-    if len(entries) < 4:
-        raise ValueError(f"a pool of {len(entries)} channels cannot fill four")
+def make_draws(population, load_ps_per_ff, count=DRAWS, seed=DRAW_SEED):
+    """Draws of four independent channels, bench skews uniform in +-25 ps and sub-ADC loads within the rule.
+
+    A channel's extra hold load delays its signal sampler and not its replica, so it enters as a
+    replica offset less load_ps_per_ff times the extra load.
+    """
+    if not (np.isfinite(load_ps_per_ff) and load_ps_per_ff >= 0):
+        raise ValueError(f"load sensitivity {load_ps_per_ff} ps/fF must be a finite positive number")
     generator = np.random.default_rng(seed)
-    draws, sources = [], []
+    draws = []
     for _ in range(count):
-        chosen = [entries[int(index)] for index in generator.integers(0, len(entries), size=4)]
+        channels = population.channels(generator, 4)
         skews = generator.uniform(-SKEW_PS, SKEW_PS, size=4)
+        loads = generator.uniform(0.0, LOAD_MATCH_FF, size=4)
+        rho = channels["rho_ps"] - load_ps_per_ff * loads[:, None]
         draws.append({"skew_ps": [float(value) for value in skews],
-                      "d0_ps": [centre_d0_ps + entry["d0_ps"] for entry in chosen],
-                      "weight_ps": [list(entry["weight_ps"]) for entry in chosen],
-                      "rho_ps": [list(entry["rho_ps"]) for entry in chosen],
-                      "offset_mv": [entry["offset_mv"] for entry in chosen],
+                      "d0_ps": [float(value) for value in channels["d0_ps"]],
+                      "weight_ps": channels["weight_ps"].tolist(),
+                      "rho_ps": rho.tolist(),
+                      "offset_mv": [float(value) for value in channels["offset_mv"]],
+                      "load_ff": [float(value) for value in loads],
                       "noise_mv": NOISE_MV, "tone_mhz": TONE_MHZ, "tone_vpp": 0.8,
                       "harmonics_dbc": dict(HARMONICS_DBC)})
-        sources.append([(entry["seed"], entry["channel"]) for entry in chosen])
-    return draws, sources
+    return draws
+
+
+def replica_offset_sigma(samples):
+    """Largest over codes 0, 64 and 127 of the replica offset's sample sigma over all seeded channels, ps."""
+    rho = np.array([row for seed in sorted(samples) for row in samples[seed].rho_ps], dtype=float)
+    if rho.ndim != 2 or rho.shape[0] < 2 or rho.shape[1] != 3 or not np.all(np.isfinite(rho)):
+        raise ValueError(f"need at least two channels of three finite replica offsets, got shape {rho.shape}")
+    return float(np.max(np.std(rho, axis=0, ddof=1)))
 
 
 def ranked(values, rank=RANK):
@@ -102,14 +133,20 @@ def simulate_draws(draws, folder):
     return results
 
 
+def load_sensitivity(corner):
+    if corner.name not in LOAD_PS_PER_FF:
+        raise SystemExit(f"no hold-load sensitivity is known for corner {corner.name}")
+    return LOAD_PS_PER_FF[corner.name]
+
+
 def main():
     started = time.monotonic()
     corner = ch.Corner()
     folder = corner.folder
+    load_ps_per_ff = load_sensitivity(corner)
     cpu = 0.0
     samples = {}
-    # Two samples at a time, each with up to two ngspice runs. No plain corner run is made: the
-    # draws take each channel's d0 about its own sample's mean, and the seeded runs hold the rest.
+    # Two samples at a time, each with up to two ngspice runs.
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         runs = {seed: pool.submit(ch.characterise, corner, folder / f"seed{seed}", seed) for seed in SEEDS}
         for seed, future in runs.items():
@@ -117,9 +154,8 @@ def main():
             cpu += run_cpu
     cpu_characterise = cpu
 
-    entries = pool_entries(samples)
-    centre = float(np.mean([np.mean(parameters.d0_ps) for parameters in samples.values()]))
-    draws, sources = make_draws(entries, centre)
+    population = Population(samples)
+    draws = make_draws(population, load_ps_per_ff)
     model_started = time.monotonic()
     results = simulate_draws(draws, folder)
     model_wall = time.monotonic() - model_started
@@ -130,27 +166,35 @@ def main():
                     for result in results)
     worst = worst_index(skews)
     for seed, parameters in samples.items():
-        print(f"seed {seed}: d0 {' '.join(f'{v:.2f}' for v in parameters.d0_ps)} ps, rho at code 64 "
-              f"{' '.join(f'{row[1]:.2f}' for row in parameters.rho_ps)} ps, "
+        print(f"seed {seed}: d0 {' '.join(f'{v:.2f}' for v in parameters.d0_ps)} ps, rho at codes 0, 64, 127 "
+              f"{', '.join(' '.join(f'{v:.2f}' for v in row) for row in parameters.rho_ps)} ps, "
               f"offsets {' '.join(f'{v:.2f}' for v in parameters.offset_mv)} mV")
-    d0_spread = [entry["d0_ps"] for entry in entries]
-    print(f"pool = {len(entries)} channels from seeds {' '.join(map(str, SEEDS))}")
-    print(f"pool d0 sigma about sample mean ps = {np.std(d0_spread, ddof=1):.3f}")
-    print(f"pool offset sigma mv = {np.std([entry['offset_mv'] for entry in entries], ddof=1):.3f}")
+    print(f"fitted from {population.count} channels of {population.samples} seeded samples, "
+          f"sigmas at the {CONFIDENCE:.0%} upper bound (factor {population.rho.factor:.3f}, "
+          f"{population.d0.factor:.3f} for d0 about each sample's mean)")
+    print(f"d0 sigma ps = {population.d0.sigma[0]:.3f} sample, {population.d0.bound[0]:.3f} drawn")
+    print("weight sigma ps by bit = " + " ".join(f"{value:.3f}" for value in population.weight.bound) + " drawn")
+    print("rho mean ps at codes 0, 64, 127 = " + " ".join(f"{value:.3f}" for value in population.rho.mean))
+    print("rho sigma ps at codes 0, 64, 127 = " + " ".join(f"{value:.3f}" for value in population.rho.sigma)
+          + " sample, " + " ".join(f"{value:.3f}" for value in population.rho.bound) + " drawn")
+    print(f"offset mean mv = {population.offset.mean[0]:.3f}, sigma mv = {population.offset.sigma[0]:.3f} sample, "
+          f"{population.offset.bound[0]:.3f} drawn")
+    print(f"hold loads = uniform 0 to {LOAD_MATCH_FF:g} fF a channel, {load_ps_per_ff:g} ps/fF")
+    draw = draws[worst]
     print(f"worst draw = {worst + 1}, skew_rms_ps {skews[worst]:.3f}, spur_dbc {spurs[worst]:.2f}, "
           f"codes {' '.join(map(str, results[worst]['codes']))}")
     for j in range(4):
-        seed, channel = sources[worst][j]
-        draw = draws[worst]
-        print(f"worst draw channel {j + 1} = seed {seed} channel {channel}, skew {draw['skew_ps'][j]:.2f} ps, "
-              f"d0 {draw['d0_ps'][j]:.2f} ps, rho {' '.join(f'{v:.2f}' for v in draw['rho_ps'][j])} ps, "
-              f"offset {draw['offset_mv'][j]:.2f} mV")
+        print(f"worst draw channel {j + 1}: skew {draw['skew_ps'][j]:.2f} ps, d0 {draw['d0_ps'][j]:.2f} ps, "
+              f"rho {' '.join(f'{v:.2f}' for v in draw['rho_ps'][j])} ps, offset {draw['offset_mv'][j]:.2f} mV, "
+              f"load {draw['load_ff'][j]:.2f} fF")
     print(f"unsettled_draws = {unsettled}")
     print(f"cpu_characterise_s = {cpu_characterise:.1f}")
     print(f"model_wall_s = {model_wall:.0f}")
     print(f"wall_s = {time.monotonic() - started:.0f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_children_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"replica_samples = {population.count}")
+    print(f"replica_offset_sigma_ps = {replica_offset_sigma(samples):.4f}")
     print(f"skew_rms_max_ps = {max(skews):.4f}")
     print(f"skew_rms_198_ps = {ranked(skews):.4f}")
     print(f"spur_198_dbc = {ranked(spurs):.3f}")

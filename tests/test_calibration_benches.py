@@ -71,35 +71,65 @@ def test_worst_error_refuses_bad_tables():
         model_fit.worst_error(bad, good)
 
 
-def test_pool_keeps_d0_about_each_sample_mean():
-    parameters = {
-        3: ch.Parameters([800, 810, 790, 800], [[1] * 7] * 4, [[0.5, 0.5, 0.5]] * 4, [1, 2, 3, 4]),
-        1: ch.Parameters([700, 700, 700, 720], [[2] * 7] * 4, [[-1, -1, -1]] * 4, [-1, -2, -3, -4]),
-    }
-    entries = model_bench.pool_entries(parameters)
-    assert len(entries) == 8
-    assert [entry["seed"] for entry in entries] == [1, 1, 1, 1, 3, 3, 3, 3]
-    assert [entry["d0_ps"] for entry in entries] == [-5, -5, -5, 15, 0, 10, -10, 0]
-    assert entries[3]["offset_mv"] == -4 and entries[6]["rho_ps"] == [0.5, 0.5, 0.5]
+def four_samples(rho_rows=None):
+    """Four samples whose d0 deviations about their means are +-1 and +-2 ps, weights and offsets spread."""
+    samples = {}
+    for seed in range(1, 5):
+        d0 = np.array([1.0, -1.0, 2.0, -2.0]) + 100.0 * seed
+        weights = [[1.0 + 0.01 * (seed + j) * (bit + 1) for bit in range(7)] for j in range(4)]
+        rho = rho_rows if rho_rows is not None else [[-2.0 + 0.1 * (seed - j)] * 3 for j in range(4)]
+        samples[seed] = ch.Parameters(d0, weights, rho, [seed - j for j in range(4)])
+    return samples
+
+
+def test_population_takes_d0_about_each_sample_mean():
+    population = model_bench.Population(four_samples())
+    assert population.count == 16 and population.samples == 4
+    assert population.centre_d0_ps == pytest.approx(250.0)
+    # deviations 1, 1, 4, 4 a sample over 16 - 4 degrees of freedom
+    assert population.d0.sigma[0] == pytest.approx(np.sqrt(40 / 12))
+    assert population.d0.bound[0] > population.d0.sigma[0] * 1.3
+    assert population.rho.factor == pytest.approx(1.3248, rel=2e-3)
     with pytest.raises(ValueError):
-        model_bench.pool_entries({})
+        model_bench.Population({})
 
 
-def test_draws_are_fixed_and_inside_their_ranges():
-    parameters = {1: ch.Parameters([700, 705, 695, 700], [[1] * 7] * 4, [[0] * 3] * 4, [1, 2, 3, 4])}
-    entries = model_bench.pool_entries(parameters)
-    draws, sources = model_bench.make_draws(entries, 800.0, count=50)
-    again, _ = model_bench.make_draws(entries, 800.0, count=50)
-    assert draws == again
+def test_draws_are_fixed_independent_and_inside_their_ranges():
+    population = model_bench.Population(four_samples())
+    draws = model_bench.make_draws(population, 0.1, count=400)
+    assert draws == model_bench.make_draws(population, 0.1, count=400)
     skews = np.array([draw["skew_ps"] for draw in draws])
     assert skews.min() >= -25 and skews.max() <= 25 and skews.std() > 10
-    for draw, source in zip(draws, sources):
-        for j, (seed, channel) in enumerate(source):
-            assert draw["d0_ps"][j] == pytest.approx(800.0 + [0, 5, -5, 0][channel - 1])
-            assert draw["offset_mv"][j] == channel
-        assert draw["tone_mhz"] == pytest.approx(230.0325)
+    loads = np.array([draw["load_ff"] for draw in draws])
+    assert loads.min() >= 0 and loads.max() <= 2 and loads.max() - loads.min() > 1.9
+    d0 = np.array([draw["d0_ps"] for draw in draws]) - population.centre_d0_ps
+    assert np.std(d0) == pytest.approx(population.d0.bound[0], rel=0.1)
+    # channels of one draw are not copies of each other, nor correlated
+    assert abs(np.corrcoef(d0[:, 0], d0[:, 1])[0, 1]) < 0.15
+    assert all(draw["tone_mhz"] == pytest.approx(230.0325) for draw in draws)
     with pytest.raises(ValueError):
-        model_bench.make_draws(entries[:3], 800.0)
+        model_bench.make_draws(population, float("nan"))
+
+
+def test_hold_load_enters_as_an_earlier_replica():
+    # equal rho on every channel, so the fitted rho has no spread and only the load moves it
+    population = model_bench.Population(four_samples([[-2.0, -1.0, 0.5]] * 4))
+    draws = model_bench.make_draws(population, 0.5, count=20)
+    for draw in draws:
+        for j in range(4):
+            shift = -0.5 * draw["load_ff"][j]
+            assert draw["rho_ps"][j] == pytest.approx([-2.0 + shift, -1.0 + shift, 0.5 + shift], abs=1e-6)
+
+
+def test_replica_offset_sigma_takes_the_worst_code_in_both_orders():
+    samples = four_samples([[0.0, 0.0, 0.0]] * 4)
+    samples[1] = ch.Parameters(samples[1].d0_ps, samples[1].weight_ps, [[0.0, 4.0, 1.0]] + [[0.0] * 3] * 3, [0] * 4)
+    expected = np.std([4.0] + [0.0] * 15, ddof=1)
+    assert model_bench.replica_offset_sigma(samples) == pytest.approx(expected)
+    samples[1] = ch.Parameters(samples[1].d0_ps, samples[1].weight_ps, [[1.0, 0.0, 4.0]] + [[0.0] * 3] * 3, [0] * 4)
+    assert model_bench.replica_offset_sigma(samples) == pytest.approx(expected)
+    with pytest.raises(ValueError):
+        model_bench.replica_offset_sigma({})
 
 
 def test_rank_198_of_200_in_any_order():

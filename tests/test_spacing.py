@@ -62,6 +62,20 @@ def test_spacing_error_includes_wrap_pair():
         spacing.spacing_error([0, 0, 0])
 
 
+def test_spacing_error_refuses_folded_spacings():
+    # channel 2 folded a whole period early reads a spacing of -2.995 ns, channel 3 late by 1.2 ns
+    # reads 2.2 ns; neither is a spacing error of the circuit
+    with pytest.raises(ValueError):
+        spacing.spacing_error(np.array([0, -3995, 0, 0]) * PS)
+    with pytest.raises(ValueError):
+        spacing.spacing_error(np.array([0, 0, 1200, 0]) * PS)
+    with pytest.raises(ValueError):
+        spacing.spacing_error(np.array([0, 0, 0, -1100]) * PS)
+    # 900 ps and 1,100 ps spacings are far off but in order
+    error, _ = spacing.spacing_error(np.array([0, 0, 100, 0]) * PS)
+    assert error == pytest.approx(100 * PS)
+
+
 def test_glitch_excursion():
     residuals = np.array([10.0, 11.0, 10.0, 11.0, 10.0]) * PS
     codes = np.array([63, 64, 63, 64, 63])

@@ -46,6 +46,10 @@ def spacing_error(residuals):
         raise ValueError("four finite residuals")
     times = residuals + SLOT * np.arange(4)
     spacings = np.diff(np.append(times, times[0] + PERIOD))
+    # A spacing outside 0 to 2 slots means the instants were folded onto the wrong periods, so no
+    # error read from it would be the circuit's.
+    if np.any(spacings <= 0) or np.any(spacings >= 2 * SLOT):
+        raise ValueError(f"spacings {spacings * 1e12} ps lie outside 0 to 2 slots: instants out of order")
     return float(np.max(np.abs(spacings - SLOT))), spacings
 
 
