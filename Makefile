@@ -15,6 +15,7 @@ include bench/accuracy.mk
 include model/model.mk
 include bench/powerup.mk
 include bench/jitter.mk
+include bench/population.mk
 
 sizing: sizing-gmid sizing-delay
 

@@ -151,3 +151,16 @@ def test_worst_draw_index_in_both_orders():
     assert model_bench.worst_index([2.0, 3.5, 1.0][::-1]) == 1
     with pytest.raises(ValueError):
         model_bench.worst_index([])
+
+
+def test_population_comparison_rows_in_order():
+    import population as population_bench
+
+    whole = model_bench.Population(four_samples())
+    rows = population_bench.comparison(whole, whole)
+    names = [row[0] for row in rows]
+    assert names[:5] == ["d0 about sample mean", "comparator offset, mV", "rho at code 0", "rho at code 64",
+                         "rho at code 127"]
+    assert len(rows) == 12
+    assert rows[0][1] == pytest.approx(whole.d0.sigma[0]) and rows[0][3] == pytest.approx(whole.d0.bound[0])
+    assert rows[11][1] == pytest.approx(whole.weight.sigma[6])
