@@ -122,11 +122,17 @@ The starved stage carries nearly all of it.
 | iref | input | 20 uA into the IP |
 | inp, inn | input | signal, 0.8 Vpp differential full scale, 0.8 V common mode |
 | refp, refn | input | reference tone, 0.8 Vpp differential, 230 MHz +- 2 MHz, 0.8 V common mode |
-| holdp1 to holdp4, holdn1 to holdn4 | output | held samples to the sub-ADCs (128 fF a side) |
+| holdp1 to holdp4, holdn1 to holdn4 | output | held samples to the sub-ADCs (128 fF a side, matched within 2 fF) |
 | cks1 to cks4 | output | trimmed sampling clocks, high while tracking |
 | rst_n | input | asynchronous reset of the sequencer and the logic, released synchronously |
 | cal_ovr, code_ovr[27:0] | input | code override, channel 1 in the low bits, synchronised to clk_cal |
 | code[27:0], cal_done | output | codes and settled flag |
+
+The calibration equalises the replica samplers' instants, and each signal sampler follows its
+replica on the same edge. A signal sampler's hold load is the sub-ADC's, outside the IP, and each
+femtofarad of it delays that channel's instant by about 0.1 ps, which the calibration cannot see.
+Each channel's hold load, route included, must therefore match the other three within 2 fF on
+each side. The model bench draws every channel's load within that rule.
 
 ## Calibration logic
 
