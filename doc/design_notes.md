@@ -930,3 +930,33 @@ final CI run on commit 0026c2d. The worst draws combine channels whose replica o
 to 5 ps, which the calibration cannot see (design review T2). The row gates nothing and no change
 was tried for it. Larger sampling switches, or a closer match of the replica's and the signal
 sampler's hold loads, would narrow the replica offset.
+
+## Model draws made independent
+
+The model bench filled each of its 200 draws with four of the 16 channels that its four seeded
+samples gave, picked with replacement, so the 198th draw read the tail of that pool and not of the
+design. Each channel of each draw now takes its own d0, bit weights, replica offsets rho and
+comparator offset from normal distributions fitted to the same 16 channels
+(`bench/model_draws.py`, `Population`). Every sigma is raised to its 90% upper confidence bound
+from the chi-square distribution (`tools/statistics.py`), a factor of 1.325 for 15 degrees of
+freedom and 1.380 for d0, which is taken about each sample's own mean (12 degrees of freedom).
+The bit weights and the three rho values keep their correlation through a fitted covariance. Each
+channel also takes a sub-ADC hold load uniform over 0 to 2 fF, the datasheet's matching rule,
+which moves its signal sampler later by 0.1 ps a femtofarad and so enters as an earlier rho.
+
+Before any change to the samplers or the bias, `signoff sim signoff/mudsit.toml model --corner C
+--at vdd=1.6` on commit 7123029 (the netlists of the last landing) gave the figures below. The
+residual skew now misses 3 ps at both slow corners, and the replica offset, drawn at 1.5 to 2.4 ps
+sigma, sets the worst draws.
+
+| Corner at 1.6 V | Residual skew, 198th (ps) | Timing spur, 198th (dBc) | rho sigma, worst code (ps) | d0 sigma (ps) | Offset sigma (mV) | Draws still moving |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 2.60 | -51.2 | 1.15 | 4.06 | 3.58 | 51 |
+| ss, 85 C | 3.21 | -49.3 | 1.35 | 4.44 | 3.83 | 58 |
+| ss, -40 C | 3.96 | -46.7 | 1.84 | 5.13 | 3.52 | 56 |
+| ff, -40 C | 2.65 | -51.2 | 1.05 | 4.05 | 3.48 | 49 |
+
+The sigmas are the samples' own; the draws use them times the bound factor. "Draws still moving"
+counts draws in which some code still lay more than one step from its final value inside the
+measured 2^20 frames, mostly dither of two steps about the final code. The runs took 895 to 1,245
+CPU-s each with the other work of the machine beside them.
