@@ -48,6 +48,10 @@ APERTURE_GUESS = 40e-12     # sampler's instant after its cks crossing
 READ_AFTER = 0.6e-9         # held value read this long after the sampling edge
 SEARCH_WINDOW = 0.3e-9
 SHIFT_RAMP = 0.1e-9
+# Each shift ramps 0.55 ns after ck1 rises, in the gap between the instants of channels 3 and 4.
+# Channel 3 samples up to 0.35 ns after ck1 rises at ss, -40 C and code 127, and channel 4 from
+# 0.88 ns on, so no channel samples or settles from its tracking start during a ramp.
+SHIFT_AT = 0.55e-9
 
 # The sampler deck runs at the top bench's spacing settings. Against a 2 ps, reltol 1e-5 run at
 # tt its replica offsets agreed within 0.04 ps and its signal instants within 0.45 ps between
@@ -263,10 +267,10 @@ def crossing_shift(expected_instant):
 
 
 def shift_points(blocks):
-    """PWL points of the wave's shift from blocks of (first cycle, shift); each step ramps just after ck1 rises."""
+    """PWL points of the wave's shift from blocks of (first cycle, shift); each step ramps SHIFT_AT after ck1 rises."""
     points = [(0.0, blocks[0][1])]
     for cycle, shift in blocks[1:]:
-        moment = FIRST_RISE + cycle * PERIOD + 0.2e-9
+        moment = FIRST_RISE + cycle * PERIOD + SHIFT_AT
         points += [(moment, points[-1][1]), (moment + SHIFT_RAMP, shift)]
     # ngspice carries the last segment's slope on past the last point, so one more point holds the shift.
     return points + [(1.0, points[-1][1])]
@@ -288,28 +292,38 @@ def source_lines(name, positive, negative, points):
             f"r{name}p {name}drivep {positive} 50", f"r{name}n {name}driven {negative} 50"]
 
 
+def sequencer_input_lines(channel):
+    """The sequencer's clock-gate input on cks; its route is in the top netlist's channel routes."""
+    j = channel
+    return [f"xln{j} 0 cks{j} 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88",
+            f"xlp{j} vdd cks{j} vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"]
+
+
 def sampler_deck(corner, schedule, shift_blocks, stop, skews_ps=(0,) * CHANNELS, seed=None, output="sampler.dat",
                  fine=False):
-    """Array with its four signal and four replica track-and-holds, each hold node loaded with 128 fF.
+    """Array with its four sampler pairs, each hold node loaded with 128 fF, and the top netlist's route loads.
 
-    The replica also drives its comparator, held in reset. Both inputs take the same steep wave
-    through 50 Ohm a side. fine: a 2 ps step, reltol 1e-5 and no device bypass, to check the
-    normal settings.
+    Each replica also drives its comparator, held in reset, and each signal side the pair's own
+    dummy comparator input. Both inputs take the same steep wave through 50 Ohm a side. fine: a 2 ps step,
+    reltol 1e-5 and no device bypass, to check the normal settings.
     """
     points = shift_points(shift_blocks)
     lines = preamble("MUDSIT sampler deck: signal and replica sampling instants", corner, seed)
+    lines += ["* route loads as in the top netlist", f'.include "{ROOT / "netlist" / "mudsit.spice"}"', ""]
     lines += supply_lines() + phase_lines(skews_ps) + bit_lines(schedule, skews_ps) + array_lines()
     lines += ["* signal and replica inputs, the same wave"] + source_lines("sig", "inp", "inn", points)
-    lines += source_lines("ref", "refp", "refn", points) + [""]
-    lines += ["* samplers, 128 fF sub-ADC load a side, comparators in reset on the replicas", "vcclk cclk 0 0"]
+    lines += source_lines("ref", "refp", "refn", points) + ["xinroutes 0 inp inn refp refn iref inputroutes", ""]
+    lines += ["* sampler pairs, 128 fF sub-ADC load a side, comparators in reset on the replicas", "vcclk cclk 0 0"]
     for j in range(1, CHANNELS + 1):
-        lines += [f"xsig{j} vdd 0 cks{j} inp inn holdp{j} holdn{j} th",
+        bits = " ".join(f"b{j}_{bit}" for bit in range(BITS))
+        lines += [f"xpair{j} vdd 0 cks{j} inp inn refp refn holdp{j} holdn{j} repp{j} repn{j} th",
                   f"xholdp{j} holdp{j} 0 sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8",
                   f"xholdn{j} holdn{j} 0 sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8",
-                  f"xrep{j} vdd 0 cks{j} refp refn repp{j} repn{j} th",
                   f"xrepp{j} repp{j} 0 sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8",
                   f"xrepn{j} repn{j} 0 sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8",
-                  f"xcomp{j} vdd 0 cclk repp{j} repn{j} decp{j} decn{j} comp"] + gate_load_lines(j)
+                  f"xcomp{j} vdd 0 cclk repp{j} repn{j} decp{j} decn{j} comp",
+                  whole.wrap(f"xroutes{j} 0 ck{j} cks{j} vbn{j} holdp{j} holdn{j} repp{j} repn{j} cclk {bits} "
+                             "channelroutes")] + sequencer_input_lines(j)
     vectors = [f"v(ck{j})" for j in range(1, 5)] + [f"v(cks{j})" for j in range(1, 5)]
     vectors += [f"v(holdp{j},holdn{j})" for j in range(1, 5)] + [f"v(repp{j},repn{j})" for j in range(1, 5)]
     step, options = (2e-12, "bypass=0 reltol=1e-5") if fine else (SAMPLER_STEP, f"bypass=1 reltol={SAMPLER_RELTOL:g}")

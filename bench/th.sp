@@ -1,4 +1,4 @@
-* th: four signal track-and-holds on one input, SFDR and interleaving image spur
+* th: four sampler pairs, the signal sides on one input, SFDR and interleaving image spur
 
 * Input 31/32 of 250 MHz, so each channel's 32 samples hold 31 whole periods. The clock phases
 * are offset by t0 so that every held value is read on the 1 ns linearize grid, 0.1 ns before its
@@ -94,19 +94,60 @@ Xdelay vdd 0 ck1 ck2 ck3 ck4 vbn1 vbn2 vbn3 vbn4
 + b3_0 b3_1 b3_2 b3_3 b3_4 b3_5 b3_6 b4_0 b4_1 b4_2 b4_3 b4_4 b4_5 b4_6
 + cks1 cks2 cks3 cks4 dlyarray
 
-* samplers, each loaded by the sub-ADC's 128 fF a side
-Xsignal1 vdd 0 cks1 inp inn outp1 outn1 th
+* route loads of the top netlist
+.include ../netlist/mudsit.spice
+
+* reference tone on the replicas, 0.8 Vpp differential through 50 ohm per side
+Vrefp refps 0 dc 0.8 sin(0.8 0.2 230.0325meg 0 0 0)
+Vrefn refns 0 dc 0.8 sin(0.8 -0.2 230.0325meg 0 0 0)
+Rrefp refps refp 50
+Rrefn refns refn 50
+
+* sampler pairs as in the top netlist
+* Each signal side is loaded by the sub-ADC's 128 fF and the pair's own dummy comparator input,
+* each replica side by its 128 fF and its comparator, held in reset here.
+Vcclk cclk 0 0
+Xpair1 vdd 0 cks1 inp inn refp refn outp1 outn1 repp1 repn1 th
+Xpair2 vdd 0 cks2 inp inn refp refn outp2 outn2 repp2 repn2 th
+Xpair3 vdd 0 cks3 inp inn refp refn outp3 outn3 repp3 repn3 th
+Xpair4 vdd 0 cks4 inp inn refp refn outp4 outn4 repp4 repn4 th
 Xloadp1 outp1 0 sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
 Xloadn1 outn1 0 sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
-Xsignal2 vdd 0 cks2 inp inn outp2 outn2 th
 Xloadp2 outp2 0 sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
 Xloadn2 outn2 0 sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
-Xsignal3 vdd 0 cks3 inp inn outp3 outn3 th
 Xloadp3 outp3 0 sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
 Xloadn3 outn3 0 sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
-Xsignal4 vdd 0 cks4 inp inn outp4 outn4 th
 Xloadp4 outp4 0 sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
 Xloadn4 outn4 0 sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
+Xrepp1 repp1 0 sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
+Xrepn1 repn1 0 sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
+Xrepp2 repp2 0 sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
+Xrepn2 repn2 0 sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
+Xrepp3 repp3 0 sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
+Xrepn3 repn3 0 sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
+Xrepp4 repp4 0 sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
+Xrepn4 repn4 0 sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
+Xcomp1 vdd 0 cclk repp1 repn1 decp1 decn1 comp
+Xcomp2 vdd 0 cclk repp2 repn2 decp2 decn2 comp
+Xcomp3 vdd 0 cclk repp3 repn3 decp3 decn3 comp
+Xcomp4 vdd 0 cclk repp4 repn4 decp4 decn4 comp
+
+* sequencer clock-gate inputs on cks
+Xgaten1 0 cks1 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+Xgatep1 vdd cks1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xgaten2 0 cks2 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+Xgatep2 vdd cks2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xgaten3 0 cks3 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+Xgatep3 vdd cks3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xgaten4 0 cks4 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+Xgatep4 vdd cks4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* route loads
+Xroutes1 0 ck1 cks1 vbn1 outp1 outn1 repp1 repn1 cclk b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 b1_6 channelroutes
+Xroutes2 0 ck2 cks2 vbn2 outp2 outn2 repp2 repn2 cclk b2_0 b2_1 b2_2 b2_3 b2_4 b2_5 b2_6 channelroutes
+Xroutes3 0 ck3 cks3 vbn3 outp3 outn3 repp3 repn3 cclk b3_0 b3_1 b3_2 b3_3 b3_4 b3_5 b3_6 channelroutes
+Xroutes4 0 ck4 cks4 vbn4 outp4 outn4 repp4 repn4 cclk b4_0 b4_1 b4_2 b4_3 b4_4 b4_5 b4_6 channelroutes
+Xinroutes 0 inp inn refp refn iref inputroutes
 
 .control
 set num_threads=1

@@ -1,18 +1,34 @@
-* Differential bootstrapped NMOS track-and-hold
-.subckt th vdd vss trk inp inn outp outn
+* Sampler pair of one channel: differential bootstrapped NMOS track-and-holds on the signal and the reference tone
+.subckt th vdd vss trk inp inn refp refn holdp holdn repp repn
 
-* Local clocks for both sides. trkb pulls the gates down to end tracking. botb, two gates after
-* trkb, holds the bottom plates at vss while the gates start to charge, and grounds them again
-* only after the sampling edge.
-Xinvn trkb trk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the two 4 um gate pull-downs, about 30 ps at tt
-Xinvp trkb trk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS for equal edges
-Xdlyn trkd trkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load, one inverter
-Xdlyp trkd trkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
-Xrelp botb trkd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two 4 um plate switches
-Xreln botb trkd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two 4 um plate switches
+* One local clock for all four sides, so the replica ends tracking on the signal's own edge.
+* Two inverters square up the slow cks edge first, because the gate pull-downs of the four sides
+* starting on a slow ramp turned their threshold mismatch into instant mismatch between the sides.
+* trklocal turns the top-plate PMOS off and trkb, a gate later, pulls the gates down to end
+* tracking. botb, two gates after trkb, holds the bottom plates at vss while the gates start to
+* charge, and grounds them again only after the sampling edge.
+Xfirstn trkfirst trk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small load on cks
+Xfirstp trkfirst trk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS
+Xlocaln trklocal trkfirst vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fan-out of about 3
+Xlocalp trklocal trkfirst vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the NMOS
+Xinvn trkb trklocal vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four 8 um gate pull-downs
+Xinvp trkb trklocal vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the NMOS for equal edges
+Xdlyn trkd trkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the plate-switch inverter
+Xdlyp trkd trkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS
+Xrelp botb trkd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four 4 um plate switches
+Xreln botb trkd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four 4 um plate switches
 
-Xsidep vdd vss trk trkb botb inp outp thside
-Xsiden vdd vss trk trkb botb inn outn thside
+* signal sides
+Xsigp vdd vss trklocal trkb botb inp holdp thside
+Xsign vdd vss trklocal trkb botb inn holdn thside
+
+* replica sides
+Xrepp vdd vss trklocal trkb botb refp repp thside
+Xrepn vdd vss trklocal trkb botb refn repn thside
+
+* The signal hold nodes carry a resting copy of the comparator's input, which the replica nodes
+* drive outside the pair, so both sides see the same load.
+Xdummy vdd vss holdp holdn compinput
 .ends th
 
 * One side: the sampling switch and its bootstrap
@@ -30,8 +46,8 @@ Xchg vdd gate top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 Xbotgnd bot botb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes the gate-charging current, which would pull a floating plate below vss
 
 * gate discharge; the cascode keeps drain-source within vdd while the gate is at vdd plus the input
-Xgprot gate vdd gmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, for a sharp sampling edge
-Xgoff gmid trkb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, for a sharp sampling edge
+Xgprot gate vdd gmid vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, for a sharp sampling edge and less mismatch
+Xgoff gmid trkb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, for a sharp sampling edge and less mismatch
 
 * track: top plate onto the gate, bottom plate onto the input
 * Tracking must start fast. The channel one phase earlier samples about 0.3 ns after this one
@@ -44,3 +60,17 @@ Xpoff pgate trk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 Xpstart pgate trk bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, small node
 Xpkeep pgate gate bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, small node
 .ends thside
+
+* The comparator's input in its reset state, a dummy load for the signal hold nodes
+* Its clock is tied to vss, so it never fires and never kicks the hold nodes. The devices match
+* the comparator's tail, input pair and input-node resets, which set the load on inp and inn
+* while the comparator rests.
+.subckt compinput vdd vss inp inn
+Xtail tail vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xinp1 xn inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xinp2 xn inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xinn1 xp inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xinn2 xp inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xrstxn xn vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xrstxp xp vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends compinput

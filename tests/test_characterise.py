@@ -1,6 +1,7 @@
 """Tests of the characterisation measurements: delays, bit weights, sampler instants and comparator offsets."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -197,3 +198,38 @@ def test_decks_carry_seed_and_mismatch_switch():
     comparators = ch.comparator_deck(corner, seed=9)
     assert comparators.index(".option seed=9") < comparators.index('.include "h.spice"')
     assert "set num_threads=1" in plain
+
+
+def subckt_ports(path, name):
+    """Ports of a subcircuit as its .subckt line gives them, continuation lines joined."""
+    text = path.read_text().replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            return words[2:]
+    raise AssertionError(f"{name} not defined in {path}")
+
+
+def test_sampler_deck_loads_as_the_top_netlist():
+    corner = ch.Corner({"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_DIR": "/tmp",
+                        "SIGNOFF_VDD": "1.6", "SIGNOFF_CORNER": "tt_1v80_27c"})
+    schedule, blocks, _, stop = ch.rho_plan(lambda code: 900e-12 + code * 1.1e-12)
+    deck = ch.sampler_deck(corner, schedule, blocks, stop, seed=3).replace("\n+", " ")
+    lines = [line.split() for line in deck.splitlines() if line.strip()]
+    top = ROOT / "netlist" / "mudsit.spice"
+    assert f'.include "{top}"' in deck
+    # one pair a channel on the th ports, each hold node with its comparator input and its routes
+    pairs = [words for words in lines if words[-1] == "th"]
+    assert len(pairs) == 4 and all(len(words) - 2 == len(subckt_ports(ROOT / "netlist" / "th.spice", "th"))
+                                   for words in pairs)
+    for name, count in (("comp", 4), ("channelroutes", 4), ("inputroutes", 1)):
+        used = [words for words in lines if words[0].lower().startswith("x") and words[-1] == name]
+        assert len(used) == count, name
+    routes = {words[0]: words for words in lines if words[-1] == "channelroutes"}
+    assert routes["xroutes2"][1:10] == ["0", "ck2", "cks2", "vbn2", "holdp2", "holdn2", "repp2", "repn2", "cclk"]
+    # the top netlist uses the same route subcircuits on every channel
+    text = top.read_text().replace("\n+", " ")
+    assert len(re.findall(r"(?m)^Xroutes\d .* channelroutes$", text)) == 4
+    # the dummy comparator input sits inside the pair, on the signal hold nodes
+    pair = (ROOT / "netlist" / "th.spice").read_text()
+    assert re.search(r"(?m)^Xdummy vdd vss holdp holdn compinput$", pair)
