@@ -48,10 +48,11 @@ APERTURE_GUESS = 40e-12     # sampler's instant after its cks crossing
 READ_AFTER = 0.6e-9         # held value read this long after the sampling edge
 SEARCH_WINDOW = 0.3e-9
 SHIFT_RAMP = 0.1e-9
-# Each shift ramps 0.55 ns after ck1 rises, in the gap between the instants of channels 3 and 4.
-# Channel 3 samples up to 0.35 ns after ck1 rises at ss, -40 C and code 127, and channel 4 from
-# 0.88 ns on, so no channel samples or settles from its tracking start during a ramp.
-SHIFT_AT = 0.55e-9
+# Each shift ramps 2.55 ns after ck1 rises in the block's first cycle. The last samples of the
+# block before it come up to 2.35 ns after that rise (channel 4, ss, -40 C, code 127) and the
+# first sample after it from 2.88 ns (channel 1, tt, code 0). A ramp before a channel's last
+# sample of the old block would move that sample off its crossing by the code's delay.
+SHIFT_AT = 2.55e-9
 
 # The sampler deck runs at the top bench's spacing settings. Against a 2 ps, reltol 1e-5 run at
 # tt its replica offsets agreed within 0.04 ps and its signal instants within 0.45 ps between
