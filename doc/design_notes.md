@@ -930,3 +930,40 @@ final CI run on commit 0026c2d. The worst draws combine channels whose replica o
 to 5 ps, which the calibration cannot see (design review T2). The row gates nothing and no change
 was tried for it. Larger sampling switches, or a closer match of the replica's and the signal
 sampler's hold loads, would narrow the replica offset.
+
+## Floorplan and route loads
+
+The route loads in `netlist/mudsit.spice` come from the following floorplan, which no layout yet
+holds. The drawn delay array (861 by 26 um) lies along the bottom with its ports at its left end.
+The mirror bank (about 40 by 30 um) sits left of the array's left end, beside the `vbn` ports.
+The sequencer (about 150 by 40 um) sits above the left end of the array, and the four sampler
+pairs (about 60 by 45 um each) form a row above the sequencer, channel 1 to 4 from left to right.
+Within a pair the signal sides lie on the left of one clock spine and the replica sides on the
+right, with the dummy comparator input beside the signal outputs and the comparator just outside
+the pair beside the replica outputs, each at the same distance. The input and reference pins lie on the top edge and
+reach the four pairs on balanced trees.
+
+Clock routes are metal 3, 0.3 um wide between grounded shields 1 um away, at 0.15 fF/um (3.7
+aF/um of area, 82 aF/um of fringe and about 30 aF/um of sidewall a side from the kit's Magic
+tables). Other routes are metal 2, 0.3 um wide with neighbours 0.6 um or more away, at
+0.1 fF/um. The four `cks` routes are laid to one length, so their loads match.
+
+| Net | Route | Length (um) | Layer | Capacitance (fF) |
+|---|---|---|---|---|
+| ck1..4 | clock pin to the array and the sequencer | 150 | metal 3 | 23 |
+| cks1..4 | array to the pair and the sequencer, equal lengths | 200 | metal 3 | 30 |
+| vbn1..4 | mirror to the array | 40 | metal 2 | 4 |
+| holdp, holdn 1..4 | signal side to the dummy input and the sub-ADC pin | 45 | metal 2 | 4.5 |
+| replicap, replican 1..4 | replica side to the comparator and its 128 fF load | 45 | metal 2 | 4.5 |
+| cclk1..4 | sequencer to the comparator | 80 | metal 2 | 8 |
+| b1_0 .. b4_6 | code latches to the array | 60 | metal 2 | 6 |
+| inp, inn, refp, refn | pin to the four pairs | 300 | metal 3 | 45 |
+| iref | pin to the mirror | 50 | metal 2 | 5 |
+| code, late, dec, rst_n, clk_cal | logic to the sequencer or comparator | 160 | metal 2 | 16 |
+
+The loads are capacitance only. The longest clock route, 200 um of metal 3 at 0.16 ohm/um, has
+about 31 ohm, which with its 60 fF of load is a 2 ps delay common to the four channels, so it is
+left out. The `channelroutes`, `inputroutes` and `logicroutes` subcircuits hold these loads, and
+the sampler deck of `bench/characterise.py` and `bench/th.sp` use the same subcircuits as the top
+netlist. The trim deck and the delay deck keep their own `cks` loads (two 3.7 um MIM units and
+5 fF, about 65 fF), against about 45 fF on the pair's input, the sequencer's gate and the route.
