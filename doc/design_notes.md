@@ -967,3 +967,126 @@ left out. The `channelroutes`, `inputroutes` and `logicroutes` subcircuits hold 
 the sampler deck of `bench/characterise.py` and `bench/th.sp` use the same subcircuits as the top
 netlist. The trim deck and the delay deck keep their own `cks` loads (two 3.7 um MIM units and
 5 fF, about 65 fF), against about 45 fF on the pair's input, the sequencer's gate and the route.
+
+## Replica sampled on its own edge
+
+Each channel had two copies of `th`, one for the signal and one for the replica, and each made its
+sampling edge through its own minimum inverters. Only the replica drove a comparator input. The
+loop equalises the replica instants, so the replica's offset from its signal sampler went
+straight into the residual skew. In the sampler deck the replica sampled 2.1 to 3.1 ps before its
+signal sampler on average, with a spread of 0.8 to 1.8 ps sigma (table in the next section).
+
+`th` is now the channel's sampler pair, `th vdd vss trk inp inn refp refn holdp holdn repp repn`.
+One local clock drives the signal and the replica sides, each side unchanged, so the replica ends
+tracking on the signal's own edge, and the gate is still pulled down before the bottom plate is
+grounded on both. The pair holds `compinput` on its signal hold nodes, the comparator's tail,
+input pair and input-node resets with the clock tied to vss, so the two hold loads are equal by
+construction and the dummy never fires. The dummy sits in `netlist/th.spice` and not in
+`netlist/comp.spice`, because signoff writes into a bench's netlist only the subcircuits that a
+listed cell uses from its own file; a first cut with the dummy in `comp.spice` stopped the th
+bench with "unknown subckt: compinput".
+
+## Sampling-edge mismatch between the sides of a pair
+
+With one local clock the replica offset comes from the devices of each side alone. The first cut
+(the former inverters at twice their widths, 4 um gate pull-downs) read 0.49 ps sigma at tt, 1.6 V
+(16 channels). The cks edge is slow (about 80 ps from 80% to 20% of the supply at ss, -40 C), and
+in a sampler-deck run with one inverter and 8 um pull-downs the gates began to fall only when trkb
+had reached about 1 V, 100 ps after the cks crossing, so the pull-downs (`Xgoff`) started on a slow
+ramp. A nominal run of one pair at ss, -40 C with the squared edge described below and a 10 mV shift
+in series with each gate in turn showed where the instant moves. The pull-down's threshold moved it
+by 65 fs/mV and the sampling switch's by 58 fs/mV, mostly through its on-resistance, which sets the
+tracking delay with the 128 fF load. A 1% larger hold load moved it by 0.24 ps and a 1% larger
+bootstrap capacitor by 0.13 ps. Every other device of the side moved it by less than 9 fs/mV.
+
+Each attempt was judged on one pair at ss, -40 C, 1.6 V with the kit's mismatch, 16 seeds, the
+clock from a 120 ps edge and a 1 mV/ps differential ramp, at reltol 1e-5 and a 1 ps step.
+
+| Attempt | rho sigma (ps) |
+|---|---|
+| one inverter to trkb, 4 um gate pull-downs | 0.66 |
+| as above, switch 20 um and bootstrap capacitor 400 fF | 0.67 |
+| two inverters square the cks edge before trkb, 8 um gate pull-downs | 0.46 |
+| as above without the comparator and its dummy | 0.47 |
+| as above, switch 20 um and bootstrap capacitor 400 fF (200 fF on the replica sides) | 0.49 |
+| as above with 16 um gate pull-downs and a clock chain twice as wide | 0.58 |
+
+With 16 samples a sigma is known to about 20%, so only the squared edge stands out, and on the
+sampler deck at tt, 1.6 V it read 0.51 ps against 0.49 ps for the first cut, so the gain seen on
+one pair at ss, -40 C did not show there. The larger switch and the wider pull-downs gave nothing
+that the sample can show, and the comparator's input adds nothing. The squared edge with 8 um pull-downs was kept. Its two inverters delay the sampling
+instant by about 95 ps at ss, -40 C, which the trim and the loop absorb. Tracking starts later
+by the same amount, because the rising edge passes the same inverters, so the margin between a
+channel's instant and the tracking start of the channel two slots on, which the array takes from
+this channel's `cks`, stays as it was.
+
+## Sampler deck moved its input during a channel's last sample
+
+Each block of the sampler deck shifts the steep input so that a crossing lands near the expected
+instant. The shift ramped 0.2 ns after ck1 rose in the block's first cycle. With the pair's 95 ps
+later instant, channel 2's last sample of the old block fell on the ramp, and channels 3 and 4 took
+theirs after it, off the crossing by the code's delay. Consecutive cycles of one
+channel then read rho 0.9 to 2 ps apart and signal instants up to 15 ps apart (ss, -40 C, seed 2).
+The ramp now comes 2.55 ns after ck1 rises, after every channel's last sample of the old block
+(2.35 ns at the latest, channel 4 at ss, -40 C and code 127) and before the first of the new one
+(2.88 ns at the earliest). The two cycles of a block then agree within 0.07 ps at ss, -40 C
+(seeds 1 to 3).
+
+## Replica offset of the pair
+
+The replica offset rho is read by `characterise.characterise_samplers` at codes 0, 64 and 127 on
+seeds 1 to 4 (16 channels a corner), each corner's deck at the supply given, through a driver that
+sets the SIGNOFF_* variables as signoff does for a command bench. "Before" is commit 7505b1a with
+its own sampler deck. "After" is commit 7840aaa. Each figure is the mean and sigma over the
+channels at code 64, with the range of the sigma over codes 0, 64 and 127 in brackets.
+
+| Corner | Supply | Before, mean (ps) | Before, sigma (ps) | After, mean (ps) | After, sigma (ps) |
+|---|---|---|---|---|---|
+| tt, 27 C | 1.8 V | -2.35 | 0.80 (0.75 to 0.92) | 0.06 | 0.42 (0.40 to 0.42) |
+| tt, 27 C | 1.6 V | -2.76 | 1.11 (1.11 to 1.16) | 0.17 | 0.51 (0.51 to 0.52) |
+| ss, 85 C | 1.6 V | -3.09 | 1.32 (1.30 to 1.39) | 0.19 | 0.60 (0.59 to 0.60) |
+| ss, -40 C | 1.6 V | -2.55 | 1.77 (1.73 to 1.85) | 0.12 | 0.77 (0.76 to 0.77), 12 channels |
+| ff, -40 C | 1.6 V | -2.16 | 1.01 (0.93 to 1.06) | 0.05 | 0.45 (0.44 to 0.50) |
+
+The sigma meets the project's 0.6 ps at tt and ff. It misses it at ss, -40 C (0.77 ps) and lies
+on it at ss, 85 C (0.601 ps at code 0, 0.598 ps at code 64). At ss, -40 C seed 4 was not read, so
+that row holds 12 channels. A run of seed 2 at ss, -40 C with a 2 ps step, reltol 1e-5 and no
+device bypass (322 s of analysis) read the same four offsets within 0.02 ps, so the figure is the
+circuit's and not the simulator's. At tt and ff, code 127 reads up to 1.2 ps away from codes 0
+and 64 on some channels, and at ss, 85 C code 0 reads up to 1.1 ps away from codes 64 and 127,
+each in both cycles of its block. At ss, -40 C the three codes agree within 0.07 ps. The cause
+of the code dependence was not found.
+
+## Image spur at the slow corners after the pair
+
+With the pair, the th bench's image spur with codes 0, 64, 0, 127 reads -30.1 dBc at ss, -40 C and
+-34.8 dBc at ss, 85 C after the skew is taken out, against -53.6 dBc for commit 7505b1a at ss,
+-40 C (`signoff sim signoff/mudsit.toml th --corner C`). At tt it reads -54.4 dBc. The spur stays
+with one inverter in place of the squaring pair (-27.2 dBc), then also without the dummy input
+(-27.6 dBc), and then also with the reference tone replaced by its common mode (-27.6 dBc), all
+at ss, -40 C on scratch copies. In the run with one inverter, channel 1 (code 0) held a sine 10%
+smaller than channels 2 and 4 and channel 3 (code 0) one 2.5% smaller, where the four samplers
+of commit 7505b1a agree within 0.5%. So the error comes from the pair itself, its shared clock or
+the route loads, and hits the early channels. It was not traced further. The SFDR row is met at
+every corner.
+
+## Bench results of the pair
+
+The th bench (`signoff sim signoff/mudsit.toml th --corner C`) on commit 7840aaa's netlists, with
+the replica sides on a 230 MHz reference tone and loaded by their comparators, gave the following.
+The planted fault `bootstrap_cap_tenth`, applied to a scratch copy of the same commit, read
+25.93 dBc of SFDR at tt, 1.8 V, 27 C (248 s), so it still fails the SFDR row.
+
+| Corner | SFDR (dBc) | Image spur, codes 0, 64, 0, 127 (dBc) | Analysis CPU (s) |
+|---|---|---|---|
+| tt, 1.8 V, 27 C | 74.18 | -54.39 | 373 |
+| ss, 1.6 V, 85 C | 77.28 | -34.79 | 268 |
+| ss, 1.6 V, -40 C | 68.34 | -30.07 | 333 |
+| ff, 1.98 V, -40 C | 54.13 | -55.45 | 367 |
+
+The SFDR row holds at every corner, but the worst channel at ff fell from 72.2 dBc in the last CI
+run to 54.13 dBc, and the bench costs 3.5 times its former 89 to 105 s, with twice the sampler
+sides and the four comparators in the deck. Neither was looked into. The power bench
+(`signoff sim signoff/mudsit.toml power --corner tt_1v80_27c`) read 3.95 mW (3.79 mW analog,
+0.16 mW logic, 737 s), against 3.46 mW in the last CI run, with the route loads and the pairs'
+wider clock drivers.
