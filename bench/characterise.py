@@ -301,13 +301,16 @@ def sequencer_input_lines(channel):
 
 
 def sampler_deck(corner, schedule, shift_blocks, stop, skews_ps=(0,) * CHANNELS, seed=None, output="sampler.dat",
-                 fine=False):
+                 fine=False, signal_extra_ff=(0,) * CHANNELS):
     """Array with its four sampler pairs, each hold node loaded with 128 fF, and the top netlist's route loads.
 
     Each replica also drives its comparator, held in reset, and each signal side the pair's own
     dummy comparator input. Both inputs take the same steep wave through 50 Ohm a side. fine: a 2 ps step,
-    reltol 1e-5 and no device bypass, to check the normal settings.
+    reltol 1e-5 and no device bypass, to check the normal settings. signal_extra_ff: sub-ADC load
+    above 128 fF on each side of each channel's signal hold node.
     """
+    if len(signal_extra_ff) != CHANNELS or any(not (value >= 0) for value in signal_extra_ff):
+        raise ValueError(f"signal_extra_ff {signal_extra_ff} must be four loads of at least 0 fF")
     points = shift_points(shift_blocks)
     lines = preamble("MUDSIT sampler deck: signal and replica sampling instants", corner, seed)
     lines += ["* route loads as in the top netlist", f'.include "{ROOT / "netlist" / "mudsit.spice"}"', ""]
@@ -325,6 +328,9 @@ def sampler_deck(corner, schedule, shift_blocks, stop, skews_ps=(0,) * CHANNELS,
                   f"xcomp{j} vdd 0 cclk repp{j} repn{j} decp{j} decn{j} comp",
                   whole.wrap(f"xroutes{j} 0 ck{j} cks{j} vbn{j} holdp{j} holdn{j} repp{j} repn{j} cclk {bits} "
                              "channelroutes")] + sequencer_input_lines(j)
+        if signal_extra_ff[j - 1]:
+            lines += [f"cextrap{j} holdp{j} 0 {signal_extra_ff[j - 1]:g}f",
+                      f"cextran{j} holdn{j} 0 {signal_extra_ff[j - 1]:g}f"]
     vectors = [f"v(ck{j})" for j in range(1, 5)] + [f"v(cks{j})" for j in range(1, 5)]
     vectors += [f"v(holdp{j},holdn{j})" for j in range(1, 5)] + [f"v(repp{j},repn{j})" for j in range(1, 5)]
     step, options = (2e-12, "bypass=0 reltol=1e-5") if fine else (SAMPLER_STEP, f"bypass=1 reltol={SAMPLER_RELTOL:g}")
@@ -457,10 +463,13 @@ def characterise_delays(corner, codes, folder, seed=None, name="delay", hold=1):
     return code_delays(waves.read(folder / f"{name}.dat"), corner.vdd, codes, hold), cpu
 
 
-def characterise_samplers(corner, expected_delay, folder, seed=None, name="rho", fine=False):
+def characterise_samplers(corner, expected_delay, folder, seed=None, name="rho", fine=False,
+                          signal_extra_ff=(0,) * CHANNELS):
     """Signal delay, rho and aperture at codes 0, 64 and 127 (channels x 3, seconds) and the CPU seconds."""
     schedule, blocks, measured, stop = rho_plan(expected_delay)
-    cpu = run(sampler_deck(corner, schedule, blocks, stop, seed=seed, output=f"{name}.dat", fine=fine), folder, name)
+    text = sampler_deck(corner, schedule, blocks, stop, seed=seed, output=f"{name}.dat", fine=fine,
+                        signal_extra_ff=signal_extra_ff)
+    cpu = run(text, folder, name)
     table = waves.read(folder / f"{name}.dat")
     points = shift_points(blocks)
     signal, replica, edges = {}, {}, {}

@@ -25,10 +25,10 @@ FRAMES = 2 ** 21
 MEASURE_FRAMES = 2 ** 20
 SKEW_PS = 25.0
 CONFIDENCE = 0.9            # each fitted sigma at its 90% upper bound
-# Each channel's sub-ADC hold load, route included, lies within 2 fF of the others, and each fF
-# delays that signal sampler by about 0.1 ps (the switch's on-resistance times the load).
+# Each channel's sub-ADC hold load, route included, lies within 2 fF of the others. The sampler
+# deck's plain run with LOAD_STEP_FF more on channels 1 and 3 gives the delay each fF adds.
 LOAD_MATCH_FF = 2.0
-LOAD_PS_PER_FF = {"tt_1v80_27c": 0.1, "ss_1v60_85c": 0.1, "ss_1v60_m40c": 0.1, "ff_1v98_m40c": 0.1}
+LOAD_STEP_FF = 4.0
 # The tone is the benches' 230.0325 MHz in every draw. Tones whose advance per 32 ns frame lies
 # near a fraction of small denominator (229.17 MHz, a third of a cycle, or 231.25 MHz, two fifths)
 # visit only a few phases, and the search does not settle there.
@@ -133,26 +133,50 @@ def simulate_draws(draws, folder):
     return results
 
 
-def load_sensitivity(corner):
-    if corner.name not in LOAD_PS_PER_FF:
-        raise SystemExit(f"no hold-load sensitivity is known for corner {corner.name}")
-    return LOAD_PS_PER_FF[corner.name]
+def load_slope(rho_ps, step_ff=LOAD_STEP_FF):
+    """Signal delay a femtofarad of hold load adds, from rho (channels x codes, ps) of a plain run with
+    step_ff more on channels 1 and 3: more load there makes their rho more negative."""
+    rho = np.asarray(rho_ps, dtype=float)
+    if rho.shape != (4, 3) or not np.all(np.isfinite(rho)) or not step_ff > 0:
+        raise ValueError(f"need four channels of three finite replica offsets, got shape {rho.shape}")
+    slope = float(np.mean(rho[[1, 3]]) - np.mean(rho[[0, 2]])) / step_ff
+    if not 0 < slope < 1:
+        raise ValueError(f"hold load slope {slope:.3f} ps/fF is not a sampler's")
+    return slope
+
+
+def load_sensitivity(corner, folder, reference):
+    """Plain sampler deck with LOAD_STEP_FF more on channels 1 and 3. Returns (ps per fF, CPU seconds).
+
+    reference: a characterised sample whose delay-deck figures place the input's crossings.
+    """
+    d0 = float(np.mean(reference.delay_d0_ps)) * 1e-12
+    weights = np.mean(reference.delay_weight_ps, axis=0) * 1e-12
+
+    def expected(code):
+        return d0 + float(np.dot(weights, [(code >> bit) & 1 for bit in range(ch.BITS)]))
+
+    loads = (LOAD_STEP_FF, 0, LOAD_STEP_FF, 0)
+    (_, rho, _), cpu = ch.characterise_samplers(corner, expected, folder, name="load", signal_extra_ff=loads)
+    return load_slope(rho * 1e12), cpu
 
 
 def main():
     started = time.monotonic()
     corner = ch.Corner()
     folder = corner.folder
-    load_ps_per_ff = load_sensitivity(corner)
     cpu = 0.0
     samples = {}
-    # Two samples at a time, each with up to two ngspice runs.
+    # Two samples at a time, each with up to two ngspice runs, then the plain hold-load run, which
+    # places its input from the first sample's delays.
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         runs = {seed: pool.submit(ch.characterise, corner, folder / f"seed{seed}", seed) for seed in SEEDS}
+        load = pool.submit(lambda: load_sensitivity(corner, folder / "load", runs[SEEDS[0]].result()[0]))
         for seed, future in runs.items():
             samples[seed], run_cpu = future.result()
             cpu += run_cpu
-    cpu_characterise = cpu
+        load_ps_per_ff, load_cpu = load.result()
+    cpu_characterise = cpu + load_cpu
 
     population = Population(samples)
     draws = make_draws(population, load_ps_per_ff)
@@ -179,7 +203,8 @@ def main():
           + " sample, " + " ".join(f"{value:.3f}" for value in population.rho.bound) + " drawn")
     print(f"offset mean mv = {population.offset.mean[0]:.3f}, sigma mv = {population.offset.sigma[0]:.3f} sample, "
           f"{population.offset.bound[0]:.3f} drawn")
-    print(f"hold loads = uniform 0 to {LOAD_MATCH_FF:g} fF a channel, {load_ps_per_ff:g} ps/fF")
+    print(f"hold loads = uniform 0 to {LOAD_MATCH_FF:g} fF a channel, {load_ps_per_ff:.4f} ps/fF "
+          f"from a plain run with {LOAD_STEP_FF:g} fF more on channels 1 and 3")
     draw = draws[worst]
     print(f"worst draw = {worst + 1}, skew_rms_ps {skews[worst]:.3f}, spur_dbc {spurs[worst]:.2f}, "
           f"codes {' '.join(map(str, results[worst]['codes']))}")

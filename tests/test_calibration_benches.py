@@ -164,3 +164,32 @@ def test_population_comparison_rows_in_order():
     assert len(rows) == 12
     assert rows[0][1] == pytest.approx(whole.d0.sigma[0]) and rows[0][3] == pytest.approx(whole.d0.bound[0])
     assert rows[11][1] == pytest.approx(whole.weight.sigma[6])
+
+
+def test_load_slope_known_and_refusals():
+    rho = np.array([[-0.4, -0.5, -0.3], [0.0, 0.0, 0.0], [-0.4, -0.3, -0.5], [0.0, 0.0, 0.0]])
+    assert model_bench.load_slope(rho, 4.0) == pytest.approx(0.1)
+    assert model_bench.load_slope(rho + 2.0, 2.0) == pytest.approx(0.2)
+    # loads on the wrong channels read a negative slope, which is no sampler's
+    with pytest.raises(ValueError):
+        model_bench.load_slope(rho[[1, 0, 3, 2]], 4.0)
+    with pytest.raises(ValueError):
+        model_bench.load_slope(rho[:3], 4.0)
+    broken = rho.copy()
+    broken[2, 1] = math.nan
+    with pytest.raises(ValueError):
+        model_bench.load_slope(broken, 4.0)
+
+
+def test_sampler_deck_adds_signal_load_on_chosen_channels():
+    corner = ch.Corner({"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_DIR": "/tmp",
+                        "SIGNOFF_VDD": "1.6", "SIGNOFF_CORNER": "tt_1v80_27c"})
+    schedule, blocks, _, stop = ch.rho_plan(lambda code: 0.9e-9)
+    text = ch.sampler_deck(corner, schedule, blocks, stop, signal_extra_ff=(4, 0, 2.5, 0))
+    assert "cextrap1 holdp1 0 4f" in text and "cextran1 holdn1 0 4f" in text
+    assert "cextrap3 holdp3 0 2.5f" in text
+    assert "cextrap2" not in text and "cextrap4" not in text
+    with pytest.raises(ValueError):
+        ch.sampler_deck(corner, schedule, blocks, stop, signal_extra_ff=(4, 0, 4))
+    with pytest.raises(ValueError):
+        ch.sampler_deck(corner, schedule, blocks, stop, signal_extra_ff=(4, -1, 4, 0))
