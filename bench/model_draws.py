@@ -72,8 +72,8 @@ class Population:
 def make_draws(population, load_ps_per_ff, count=DRAWS, seed=DRAW_SEED):
     """Draws of four independent channels, bench skews uniform in +-25 ps and sub-ADC loads within the rule.
 
-    A channel's extra hold load delays its signal sampler and not its replica, so it enters as a
-    replica offset less load_ps_per_ff times the extra load.
+    A channel's extra hold load moves its signal sampler's instant earlier and not its replica's,
+    so it enters as a replica offset raised by load_ps_per_ff times the extra load.
     """
     if not (np.isfinite(load_ps_per_ff) and load_ps_per_ff >= 0):
         raise ValueError(f"load sensitivity {load_ps_per_ff} ps/fF must be a finite positive number")
@@ -83,7 +83,7 @@ def make_draws(population, load_ps_per_ff, count=DRAWS, seed=DRAW_SEED):
         channels = population.channels(generator, 4)
         skews = generator.uniform(-SKEW_PS, SKEW_PS, size=4)
         loads = generator.uniform(0.0, LOAD_MATCH_FF, size=4)
-        rho = channels["rho_ps"] - load_ps_per_ff * loads[:, None]
+        rho = channels["rho_ps"] + load_ps_per_ff * loads[:, None]
         draws.append({"skew_ps": [float(value) for value in skews],
                       "d0_ps": [float(value) for value in channels["d0_ps"]],
                       "weight_ps": channels["weight_ps"].tolist(),
@@ -134,12 +134,16 @@ def simulate_draws(draws, folder):
 
 
 def load_slope(rho_ps, step_ff=LOAD_STEP_FF):
-    """Signal delay a femtofarad of hold load adds, from rho (channels x codes, ps) of a plain run with
-    step_ff more on channels 1 and 3: more load there makes their rho more negative."""
+    """How much earlier a femtofarad of hold load makes the signal sampler's instant, from rho
+    (channels x codes, ps) of a plain run with step_ff more on channels 1 and 3.
+
+    The held value lags the input by the switch's on-resistance times the load, so more load moves
+    the instant earlier and raises rho, the replica's instant less the signal's.
+    """
     rho = np.asarray(rho_ps, dtype=float)
     if rho.shape != (4, 3) or not np.all(np.isfinite(rho)) or not step_ff > 0:
         raise ValueError(f"need four channels of three finite replica offsets, got shape {rho.shape}")
-    slope = float(np.mean(rho[[1, 3]]) - np.mean(rho[[0, 2]])) / step_ff
+    slope = float(np.mean(rho[[0, 2]]) - np.mean(rho[[1, 3]])) / step_ff
     if not 0 < slope < 1:
         raise ValueError(f"hold load slope {slope:.3f} ps/fF is not a sampler's")
     return slope

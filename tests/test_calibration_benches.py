@@ -111,13 +111,13 @@ def test_draws_are_fixed_independent_and_inside_their_ranges():
         model_bench.make_draws(population, float("nan"))
 
 
-def test_hold_load_enters_as_an_earlier_replica():
+def test_hold_load_enters_as_an_earlier_signal_instant():
     # equal rho on every channel, so the fitted rho has no spread and only the load moves it
     population = model_bench.Population(four_samples([[-2.0, -1.0, 0.5]] * 4))
     draws = model_bench.make_draws(population, 0.5, count=20)
     for draw in draws:
         for j in range(4):
-            shift = -0.5 * draw["load_ff"][j]
+            shift = 0.5 * draw["load_ff"][j]
             assert draw["rho_ps"][j] == pytest.approx([-2.0 + shift, -1.0 + shift, 0.5 + shift], abs=1e-6)
 
 
@@ -167,7 +167,8 @@ def test_population_comparison_rows_in_order():
 
 
 def test_load_slope_known_and_refusals():
-    rho = np.array([[-0.4, -0.5, -0.3], [0.0, 0.0, 0.0], [-0.4, -0.3, -0.5], [0.0, 0.0, 0.0]])
+    # 4 fF more on channels 1 and 3 moves their signal instants 0.4 ps earlier, so rho rises
+    rho = np.array([[0.4, 0.5, 0.3], [0.0, 0.0, 0.0], [0.4, 0.3, 0.5], [0.0, 0.0, 0.0]])
     assert model_bench.load_slope(rho, 4.0) == pytest.approx(0.1)
     assert model_bench.load_slope(rho + 2.0, 2.0) == pytest.approx(0.2)
     # loads on the wrong channels read a negative slope, which is no sampler's

@@ -130,7 +130,8 @@ The starved stage carries nearly all of it.
 
 The calibration equalises the replica samplers' instants, and each signal sampler follows its
 replica on the same edge. A signal sampler's hold load is the sub-ADC's, outside the IP, and each
-femtofarad of it delays that channel's instant by about 0.1 ps, which the calibration cannot see.
+femtofarad of it moves that channel's instant about 0.1 ps earlier (the held value lags the input
+by the switch's on-resistance times the load), which the calibration cannot see.
 Each channel's hold load, route included, must therefore match the other three within 2 fF on
 each side. The model bench draws every channel's load within that rule.
 

@@ -1120,3 +1120,12 @@ sides and the four comparators in the deck. Neither was looked into. The power b
 (`signoff sim signoff/mudsit.toml power --corner tt_1v80_27c`) read 3.95 mW (3.79 mW analog,
 0.16 mW logic, 737 s), against 3.46 mW in the last CI run, with the route loads and the pairs'
 wider clock drivers.
+
+## Hold-load sensitivity read with the wrong sign
+
+The model bench's first hold-load run (`signoff sim signoff/mudsit.toml model --corner
+ss_1v60_m40c --at vdd=1.6` on commit 1f9d3c0) stopped with "hold load slope -0.107 ps/fF is not a
+sampler's". The code took more load to make the signal sampler later. It makes it earlier: while
+tracking, the hold node lags the input by the switch's on-resistance times the load, so the value
+held at the sampling edge is the input's of about 0.1 ps a femtofarad before. The slope now reads
+the channels' rho the other way round, and a test holds the sign.
