@@ -1124,7 +1124,7 @@ wider clock drivers.
 ## Hold-load sensitivity read with the wrong sign
 
 The model bench's first hold-load run (`signoff sim signoff/mudsit.toml model --corner
-ss_1v60_m40c --at vdd=1.6` on commit 1f9d3c0) stopped with "hold load slope -0.107 ps/fF is not a
+ss_1v60_m40c --at vdd=1.6` on commit 663120d) stopped with "hold load slope -0.107 ps/fF is not a
 sampler's". The code took more load to make the signal sampler later. It makes it earlier: while
 tracking, the hold node lags the input by the switch's on-resistance times the load, so the value
 held at the sampling edge is the input's of about 0.1 ps a femtofarad before. The slope now reads
