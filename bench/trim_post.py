@@ -20,6 +20,9 @@ HALF_PERIOD = 2.0e-9
 HOLD_CYCLE = 10         # code k is held in cycle k + 10
 BENCH_SKEW = 25e-12     # largest phase skew a bench applies
 WAVE_FILE = "trim.dat"
+SUPPLY_FILE = "trim_supply.dat"
+SUPPLY_CYCLES = (3, 4, 5)       # code 64 held from the operating point in both runs
+SUPPLY_STEP_MIN = 0.05          # least supply difference, V
 
 
 def phase_rise(channel, cycle):
@@ -50,6 +53,43 @@ def channel_timing(table, channel, vdd):
         sample.append(closed)
     return {"delay": np.array(delay), "start": np.array(start),
             "tracking": np.array(tracking), "sample": np.array(sample)}
+
+
+def held_delays(table, vdd, cycles=SUPPLY_CYCLES):
+    """Per channel, the mean delay in seconds over the given cycles of a run with a held code."""
+    result = []
+    for channel in range(1, CHANNELS + 1):
+        phase_fall = edges(table, f"v(ck{channel})", "fall", vdd)
+        cks_fall = edges(table, f"v(cks{channel})", "fall", vdd)
+        delays = []
+        for cycle in cycles:
+            fall = crossing.first_after(phase_fall, phase_rise(channel, cycle) + HALF_PERIOD - 0.3e-9,
+                                        phase_rise(channel, cycle) + HALF_PERIOD + 0.3e-9)
+            delays.append(crossing.first_after(cks_fall, fall, fall + HALF_PERIOD) - fall)
+        result.append(np.mean(delays))
+    return np.array(result)
+
+
+def supply_figure(delay, vdd, delay_second, vdd_second):
+    """Mean over the channels of the code-64 delay's change per volt of supply, in ps/V."""
+    delay = np.asarray(delay, dtype=float)
+    delay_second = np.asarray(delay_second, dtype=float)
+    if delay.shape != (CHANNELS,) or delay_second.shape != (CHANNELS,):
+        raise ValueError(f"expected {CHANNELS} delays at each supply")
+    if not (np.all(np.isfinite(delay)) and np.all(np.isfinite(delay_second))
+            and np.isfinite(vdd) and np.isfinite(vdd_second)):
+        raise ValueError("a delay or supply is not a finite number")
+    if abs(vdd_second - vdd) < SUPPLY_STEP_MIN:
+        raise ValueError(f"supplies {vdd} and {vdd_second} V are too close for a slope")
+    return float(np.mean((delay_second - delay) / (vdd_second - vdd)) * 1e12)
+
+
+def second_supply(table):
+    """The held supply of the second run, which must be flat."""
+    supply = np.asarray(table["v(vdd)"], dtype=float)
+    if np.ptp(supply) > 1e-3:
+        raise ValueError("the second run's supply is not flat")
+    return float(np.median(supply))
 
 
 def figures(delay):
@@ -105,11 +145,12 @@ def tracking_figures(timing):
 
 
 def analysis_seconds(log_path):
+    """Sum of the analysis times that the log reports, one for each circuit run."""
     text = Path(log_path).read_text(errors="replace")
     found = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", text)
     if not found:
         raise ValueError(f"{log_path} reports no analysis time")
-    return float(found[-1])
+    return sum(float(value) for value in found)
 
 
 def main():
@@ -119,6 +160,10 @@ def main():
     timing = {channel: channel_timing(table, channel, vdd) for channel in range(1, CHANNELS + 1)}
     results = figures(np.array([timing[channel]["delay"] for channel in sorted(timing)]))
     results.update(tracking_figures(timing))
+    second = waves.read(folder / SUPPLY_FILE)
+    vdd_second = second_supply(second)
+    results["code64_supply_ps_per_v"] = supply_figure(
+        held_delays(table, vdd), vdd, held_delays(second, vdd_second), vdd_second)
     results["cpu_s"] = analysis_seconds(folder / "run.log")
     for name, value in results.items():
         print(f"{name} = {value:.4f}")

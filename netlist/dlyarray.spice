@@ -23,20 +23,22 @@ xbuf4 vdd vss ck4 cks2 vbn4 b4_0 b4_1 b4_2 b4_3 b4_4 b4_5 b4_6 cks4 dlybuf
 
 * input stage, one inverter for the trimmed path and one for the charge-return gate
 xnin xg ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch and reset, 20 fF
-xpin xg ck vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 $ switch and reset, 20 fF
+xpin xg ck vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ switch and reset, 20 fF
 xnink xk ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charge-return gate, 0.2 pF
-xpink xk ck vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 $ charge-return gate, 0.2 pF
+xpink xk ck vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ charge-return gate, 0.2 pF
 
 * starved stage
-xnst s vbn n1 vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=10 $ starving sink, five times the mirror diode with equal fingers, 500 uA
-xnsw n1 xg vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 $ source switch, 60 mV at 500 uA, keeps the sink's channel charge off s
-xprst s xg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 $ resets a within 0.35 ns of the phase rising, before the partner channel samples
+xnst s vbn n1 vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48 $ starving sink, 402 to 455 uA at tt over 0.3 to 1.8 V of drain, 382 to 461 uA at the other corners
+xnsw n1 xg vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ source switch, 37 mV at 444 uA at tt, keeps the sink's channel charge off s
+xprst s xg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ resets a within 0.35 ns of the phase rising, before the partner channel samples
 * The sink's channel forms from vbn each time the switch closes. This gate, on vbn with its
-* channel on xk, gives that charge back as xk rises, so vbn carries no kick to settle.
-xnkick xk vbn xk vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 $ channel charge of the sink, 0.8 of its area
+* channel on xk, gives part of that charge back as xk rises. vbn still swings about 130 mV peak
+* to peak each period at tt and settles with its mirror leg's time constant of about 5 ns.
+xnkick xk vbn xk vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ channel charge of the sink, 0.8 of its area
 
 * Capacitor bank. Bit i is one gate capacitor of 2^i fingers, 0.42 by 0.22 um, between s and its
-* plate q. The 0.22 um length gives a 1.15 ps step with the 500 uA sink. The fingers are written
+* plate q. The 0.22 um length gives a mean step of 0.75 to 0.91 ps over the corners with the
+* sink's current. The fingers are written
 * as m copies with mult, because the kit's model bins fail for nf of 4 to 16 such fingers, and mult
 * keeps one mismatch draw a bit, scaled by its area.
 * A set bit holds q at vss, so the channel is inverted while s is high. A clear bit holds q at
@@ -59,16 +61,16 @@ xc3 q3 s q3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 m=8 mult=8 ad=0.1218 as=0.
 xnq4 q4 b4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plate driver, conductance 1/4 of bit 6's
 xpq4 q4 b4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plate driver, conductance 1/4 of bit 6's
 xc4 q4 s q4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 16 units
-xnq5 q5 b5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 $ plate driver, conductance 1/2 of bit 6's
-xpq5 q5 b5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 $ plate driver, conductance 1/2 of bit 6's
+xnq5 q5 b5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ plate driver, conductance 1/2 of bit 6's
+xpq5 q5 b5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ plate driver, conductance 1/2 of bit 6's
 xc5 q5 s q5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 32 units
-xnq6 q6 b6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 $ plate driver, 20 ps with the plate's 60 fF
-xpq6 q6 b6 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 $ plate driver, 20 ps with the plate's 60 fF
+xnq6 q6 b6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ plate driver, 20 ps with the plate's 60 fF
+xpq6 q6 b6 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ plate driver, 20 ps with the plate's 60 fF
 xc6 q6 s q6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 64 units
 
 * sense
 xnsen a s vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets a only
-xpsen a s vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 $ drives the trimmed edge, wide for little overdrive at ss, -40 C
+xpsen a s vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ drives the trimmed edge, wide for little overdrive at ss, -40 C
 
 * tracking start, a gate delay after the start input falls
 xnd0 dn start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, start delay
@@ -77,8 +79,8 @@ xnd1 d dn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58
 xpd1 d dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holding edge, not timed
 
 * cks is NOR of a and d, and drives the load itself so the sampling edge passes one gate only
-xnra cks a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 $ sampling edge into 90 fF
+xnra cks a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ sampling edge into 90 fF
 xnrb cks d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds cks low after the trimmed edge
-xpra cks a pr vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 $ tracking edge, stack of two, small to unload a
-xprb pr d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 $ tracking edge, stack of two
+xpra cks a pr vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ tracking edge, stack of two, small to unload a
+xprb pr d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ tracking edge, stack of two
 .ends dlybuf

@@ -107,6 +107,9 @@ def test_analysis_seconds_needs_the_line(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("Total analysis time (seconds) = 12.5\n")
     assert trim_post.analysis_seconds(log) == pytest.approx(12.5)
+    # the main run and the second-supply run after a reset
+    log.write_text("Total analysis time (seconds) = 80.25\nTotal analysis time (seconds) = 6.5\n")
+    assert trim_post.analysis_seconds(log) == pytest.approx(86.75)
     log.write_text("no time here\n")
     with pytest.raises(ValueError):
         trim_post.analysis_seconds(log)
@@ -118,3 +121,128 @@ def test_main_fails_on_a_missing_wave_file(tmp_path):
                          capture_output=True, text=True)
     assert run.returncode == 1
     assert "trim_post" in run.stderr
+
+
+
+def held_table(delays, vdd, cycles=10, names=None):
+    """Phases and cks of four channels: channel c's cks falls delays[c - 1] after its phase falls,
+    a number for every cycle or one a cycle. Edges are 20 ps ramps between flat samples."""
+    end = trim_post.FIRST_RISE + 3 * NS + cycles * trim_post.PERIOD + 1 * NS
+    ramp = 20 * PS
+    points = [0.0, end]
+    edges = {}
+    for c in range(1, 5):
+        rises = [trim_post.phase_rise(c, k) for k in range(cycles)]
+        falls = [r + trim_post.HALF_PERIOD for r in rises]
+        late = np.broadcast_to(np.asarray(delays[c - 1], dtype=float), (cycles,))
+        edges[f"v(ck{c})"] = (rises, falls)
+        edges[f"v(cks{c})"] = ([r + 1.2 * NS for r in rises], [f + d for f, d in zip(falls, late)])
+        for rises_, falls_ in (edges[f"v(ck{c})"], edges[f"v(cks{c})"]):
+            points.extend(e for instant in rises_ + falls_ for e in (instant, instant + ramp))
+    time = np.unique(np.array(points))
+
+    def level(rises, falls):
+        value = np.zeros_like(time)
+        for rise, fall in zip(rises, falls):
+            up = np.clip((time - rise) / ramp, 0.0, 1.0)
+            down = np.clip((time - fall) / ramp, 0.0, 1.0)
+            value = np.maximum(value, vdd * up * (1 - down))
+        return value
+
+    columns = {name: level(*pair) for name, pair in edges.items()}
+    columns["v(vdd)"] = np.full_like(time, vdd)
+    names = names or ["v(vdd)"] + [f"v(ck{c})" for c in range(1, 5)] + [f"v(cks{c})" for c in range(1, 5)]
+    table = np.column_stack([time] + [columns[name] for name in names])
+    return trim_post.waves.Waves(["time"] + names, table)
+
+
+@pytest.mark.parametrize("delays", [(700, 710, 690, 705), (705, 690, 710, 700)])
+def test_held_delays_read_each_channel(delays):
+    table = held_table([d * PS for d in delays], 1.9)
+    result = trim_post.held_delays(table, 1.9)
+    assert result * 1e12 == pytest.approx(delays, abs=0.01)
+
+
+def test_held_delays_average_the_cycles():
+    # channel 2 reads 700, 703 and 709 ps in cycles 3 to 5, and 650 ps before and after
+    late = np.full(10, 650 * PS)
+    late[3:6] = np.array([700, 703, 709]) * PS
+    table = held_table([700 * PS, late, 700 * PS, 700 * PS], 1.9)
+    assert trim_post.held_delays(table, 1.9)[1] * 1e12 == pytest.approx(704.0, abs=0.01)
+
+
+def test_held_delays_fail_when_an_edge_is_missing():
+    table = held_table([700 * PS] * 4, 1.9, cycles=5)
+    with pytest.raises(ValueError):
+        trim_post.held_delays(table, 1.9)
+
+
+@pytest.mark.parametrize("first,second", [(1.8, 1.9), (1.9, 1.8)])
+def test_supply_figure_keeps_its_sign_in_either_order(first, second):
+    base = np.array([800.0, 810.0, 820.0, 830.0]) * PS
+    # -100, -100, -120 and -120 ps per volt, mean -110
+    slope = np.array([-100.0, -100.0, -120.0, -120.0]) * PS
+    delay = {v: base + slope * (v - 1.8) for v in (first, second)}
+    result = trim_post.supply_figure(delay[first], first, delay[second], second)
+    assert result == pytest.approx(-110.0)
+
+
+def test_supply_figure_rejects_close_supplies_and_bad_delays():
+    delay = np.full(4, 800 * PS)
+    with pytest.raises(ValueError):
+        trim_post.supply_figure(delay, 1.80, delay, 1.82)
+    with pytest.raises(ValueError):
+        trim_post.supply_figure(delay[:3], 1.8, delay[:3], 1.9)
+    broken = delay.copy()
+    broken[1] = np.nan
+    with pytest.raises(ValueError):
+        trim_post.supply_figure(delay, 1.8, broken, 1.9)
+
+
+def test_second_supply_must_be_flat_and_present():
+    table = held_table([700 * PS] * 4, 1.7)
+    assert trim_post.second_supply(table) == pytest.approx(1.7)
+    ramp = trim_post.waves.Waves(["time", "v(vdd)"], np.array([[0.0, 1.6], [1e-9, 1.7]]))
+    with pytest.raises(ValueError):
+        trim_post.second_supply(ramp)
+    missing = held_table([700 * PS] * 4, 1.7, names=["v(ck1)", "v(cks1)"])
+    with pytest.raises(KeyError):
+        trim_post.second_supply(missing)
+
+
+def test_garbled_supply_file_fails():
+    with pytest.raises(ValueError):
+        trim_post.waves.read(ROOT / "tests" / "cases" / "trim_supply_garbled.dat")
+
+
+def write_table(table, path):
+    with open(path, "w") as stream:
+        stream.write(" ".join(table.names) + "\n")
+        for row in table.table:
+            stream.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def run_main(folder, vdd):
+    (folder / "run.log").write_text("Total analysis time (seconds) = 90.0\n")
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd))
+    return subprocess.run([sys.executable, str(ROOT / "bench" / "trim_post.py")], env=environment,
+                          capture_output=True, text=True)
+
+
+def test_main_prints_the_supply_figure_and_needs_its_file(tmp_path):
+    # code 64 held at 870 ps up to cycle 6, then code k in cycle k + HOLD_CYCLE at 800 ps + k ps
+    cycles = CODES + trim_post.HOLD_CYCLE + 1
+    late = 800 * PS + PS * np.clip(np.arange(cycles) - trim_post.HOLD_CYCLE, 0, CODES - 1)
+    late[:7] = 870 * PS
+    write_table(held_table([late] * 4, 1.8, cycles=cycles), tmp_path / trim_post.WAVE_FILE)
+    run = run_main(tmp_path, 1.8)
+    assert run.returncode == 1
+    assert "trim_supply.dat" in run.stderr
+    # held code 64 reads 860 ps at 1.9 V, -100 ps per volt; the sweep's 864 ps would give -40
+    write_table(held_table([860 * PS] * 4, 1.9, cycles=7), tmp_path / trim_post.SUPPLY_FILE)
+    run = run_main(tmp_path, 1.8)
+    assert run.returncode == 0, run.stderr
+    printed = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(printed["code64_supply_ps_per_v"]) == pytest.approx(-100.0, abs=0.1)
+    assert float(printed["step_max_ps"]) == pytest.approx(1.0, abs=0.01)
+    assert float(printed["range_down_ps"]) == pytest.approx(64.0, abs=0.01)
