@@ -16,66 +16,65 @@ rck3 ckg3 ck3 50
 vck4 ckg4 0 pulse(0 {vdd} 4n 50p 50p 1.95n 4n)
 rck4 ckg4 ck4 50
 
-* Code 64 is held from the operating point for seven cycles, for the delay at this supply. Then
-* the code bits count up once a cycle from code 0, code k in cycle k + 10, and wrap to 0 after
-* 127. Each channel's bits move 0.5 ns after its own phase rises, as the code register's do,
-* while the reset holds s at vdd. The second run holds code 64 throughout.
+* Code bits count up once a cycle, code k in cycle k + 7, and wrap to 0 after 127. Each
+* channel's bits move 0.5 ns after its own phase rises, as the code register's do, while the
+* reset holds s at vdd. The two short runs after it hold code 64.
 .param code64=0
-vb1_0 bg1_0 0 pulse(0 {vdd*(1-code64)} 45.5n 100p 100p 3.9n 8n)
+vb1_0 bg1_0 0 pulse(0 {vdd*(1-code64)} 33.5n 100p 100p 3.9n 8n)
 rb1_0 bg1_0 b1_0 1k
-vb1_1 bg1_1 0 pulse(0 {vdd*(1-code64)} 49.5n 100p 100p 7.9n 16n)
+vb1_1 bg1_1 0 pulse(0 {vdd*(1-code64)} 37.5n 100p 100p 7.9n 16n)
 rb1_1 bg1_1 b1_1 1k
-vb1_2 bg1_2 0 pulse(0 {vdd*(1-code64)} 57.5n 100p 100p 15.9n 32n)
+vb1_2 bg1_2 0 pulse(0 {vdd*(1-code64)} 45.5n 100p 100p 15.9n 32n)
 rb1_2 bg1_2 b1_2 1k
-vb1_3 bg1_3 0 pulse(0 {vdd*(1-code64)} 73.5n 100p 100p 31.9n 64n)
+vb1_3 bg1_3 0 pulse(0 {vdd*(1-code64)} 61.5n 100p 100p 31.9n 64n)
 rb1_3 bg1_3 b1_3 1k
-vb1_4 bg1_4 0 pulse(0 {vdd*(1-code64)} 105.5n 100p 100p 63.9n 128n)
+vb1_4 bg1_4 0 pulse(0 {vdd*(1-code64)} 93.5n 100p 100p 63.9n 128n)
 rb1_4 bg1_4 b1_4 1k
-vb1_5 bg1_5 0 pulse(0 {vdd*(1-code64)} 169.5n 100p 100p 127.9n 256n)
+vb1_5 bg1_5 0 pulse(0 {vdd*(1-code64)} 157.5n 100p 100p 127.9n 256n)
 rb1_5 bg1_5 b1_5 1k
-vb1_6 bg1_6 0 pwl(0 {vdd} 29.5n {vdd} 29.6n {vdd*code64} 297.5n {vdd*code64} 297.6n {vdd} 553.5n {vdd} 553.6n {vdd*code64})
+vb1_6 bg1_6 0 pulse({vdd*code64} {vdd} 285.5n 100p 100p 255.9n 512n)
 rb1_6 bg1_6 b1_6 1k
-vb2_0 bg2_0 0 pulse(0 {vdd*(1-code64)} 46.5n 100p 100p 3.9n 8n)
+vb2_0 bg2_0 0 pulse(0 {vdd*(1-code64)} 34.5n 100p 100p 3.9n 8n)
 rb2_0 bg2_0 b2_0 1k
-vb2_1 bg2_1 0 pulse(0 {vdd*(1-code64)} 50.5n 100p 100p 7.9n 16n)
+vb2_1 bg2_1 0 pulse(0 {vdd*(1-code64)} 38.5n 100p 100p 7.9n 16n)
 rb2_1 bg2_1 b2_1 1k
-vb2_2 bg2_2 0 pulse(0 {vdd*(1-code64)} 58.5n 100p 100p 15.9n 32n)
+vb2_2 bg2_2 0 pulse(0 {vdd*(1-code64)} 46.5n 100p 100p 15.9n 32n)
 rb2_2 bg2_2 b2_2 1k
-vb2_3 bg2_3 0 pulse(0 {vdd*(1-code64)} 74.5n 100p 100p 31.9n 64n)
+vb2_3 bg2_3 0 pulse(0 {vdd*(1-code64)} 62.5n 100p 100p 31.9n 64n)
 rb2_3 bg2_3 b2_3 1k
-vb2_4 bg2_4 0 pulse(0 {vdd*(1-code64)} 106.5n 100p 100p 63.9n 128n)
+vb2_4 bg2_4 0 pulse(0 {vdd*(1-code64)} 94.5n 100p 100p 63.9n 128n)
 rb2_4 bg2_4 b2_4 1k
-vb2_5 bg2_5 0 pulse(0 {vdd*(1-code64)} 170.5n 100p 100p 127.9n 256n)
+vb2_5 bg2_5 0 pulse(0 {vdd*(1-code64)} 158.5n 100p 100p 127.9n 256n)
 rb2_5 bg2_5 b2_5 1k
-vb2_6 bg2_6 0 pwl(0 {vdd} 30.5n {vdd} 30.6n {vdd*code64} 298.5n {vdd*code64} 298.6n {vdd} 554.5n {vdd} 554.6n {vdd*code64})
+vb2_6 bg2_6 0 pulse({vdd*code64} {vdd} 286.5n 100p 100p 255.9n 512n)
 rb2_6 bg2_6 b2_6 1k
-vb3_0 bg3_0 0 pulse(0 {vdd*(1-code64)} 47.5n 100p 100p 3.9n 8n)
+vb3_0 bg3_0 0 pulse(0 {vdd*(1-code64)} 35.5n 100p 100p 3.9n 8n)
 rb3_0 bg3_0 b3_0 1k
-vb3_1 bg3_1 0 pulse(0 {vdd*(1-code64)} 51.5n 100p 100p 7.9n 16n)
+vb3_1 bg3_1 0 pulse(0 {vdd*(1-code64)} 39.5n 100p 100p 7.9n 16n)
 rb3_1 bg3_1 b3_1 1k
-vb3_2 bg3_2 0 pulse(0 {vdd*(1-code64)} 59.5n 100p 100p 15.9n 32n)
+vb3_2 bg3_2 0 pulse(0 {vdd*(1-code64)} 47.5n 100p 100p 15.9n 32n)
 rb3_2 bg3_2 b3_2 1k
-vb3_3 bg3_3 0 pulse(0 {vdd*(1-code64)} 75.5n 100p 100p 31.9n 64n)
+vb3_3 bg3_3 0 pulse(0 {vdd*(1-code64)} 63.5n 100p 100p 31.9n 64n)
 rb3_3 bg3_3 b3_3 1k
-vb3_4 bg3_4 0 pulse(0 {vdd*(1-code64)} 107.5n 100p 100p 63.9n 128n)
+vb3_4 bg3_4 0 pulse(0 {vdd*(1-code64)} 95.5n 100p 100p 63.9n 128n)
 rb3_4 bg3_4 b3_4 1k
-vb3_5 bg3_5 0 pulse(0 {vdd*(1-code64)} 171.5n 100p 100p 127.9n 256n)
+vb3_5 bg3_5 0 pulse(0 {vdd*(1-code64)} 159.5n 100p 100p 127.9n 256n)
 rb3_5 bg3_5 b3_5 1k
-vb3_6 bg3_6 0 pwl(0 {vdd} 31.5n {vdd} 31.6n {vdd*code64} 299.5n {vdd*code64} 299.6n {vdd} 555.5n {vdd} 555.6n {vdd*code64})
+vb3_6 bg3_6 0 pulse({vdd*code64} {vdd} 287.5n 100p 100p 255.9n 512n)
 rb3_6 bg3_6 b3_6 1k
-vb4_0 bg4_0 0 pulse(0 {vdd*(1-code64)} 48.5n 100p 100p 3.9n 8n)
+vb4_0 bg4_0 0 pulse(0 {vdd*(1-code64)} 36.5n 100p 100p 3.9n 8n)
 rb4_0 bg4_0 b4_0 1k
-vb4_1 bg4_1 0 pulse(0 {vdd*(1-code64)} 52.5n 100p 100p 7.9n 16n)
+vb4_1 bg4_1 0 pulse(0 {vdd*(1-code64)} 40.5n 100p 100p 7.9n 16n)
 rb4_1 bg4_1 b4_1 1k
-vb4_2 bg4_2 0 pulse(0 {vdd*(1-code64)} 60.5n 100p 100p 15.9n 32n)
+vb4_2 bg4_2 0 pulse(0 {vdd*(1-code64)} 48.5n 100p 100p 15.9n 32n)
 rb4_2 bg4_2 b4_2 1k
-vb4_3 bg4_3 0 pulse(0 {vdd*(1-code64)} 76.5n 100p 100p 31.9n 64n)
+vb4_3 bg4_3 0 pulse(0 {vdd*(1-code64)} 64.5n 100p 100p 31.9n 64n)
 rb4_3 bg4_3 b4_3 1k
-vb4_4 bg4_4 0 pulse(0 {vdd*(1-code64)} 108.5n 100p 100p 63.9n 128n)
+vb4_4 bg4_4 0 pulse(0 {vdd*(1-code64)} 96.5n 100p 100p 63.9n 128n)
 rb4_4 bg4_4 b4_4 1k
-vb4_5 bg4_5 0 pulse(0 {vdd*(1-code64)} 172.5n 100p 100p 127.9n 256n)
+vb4_5 bg4_5 0 pulse(0 {vdd*(1-code64)} 160.5n 100p 100p 127.9n 256n)
 rb4_5 bg4_5 b4_5 1k
-vb4_6 bg4_6 0 pwl(0 {vdd} 32.5n {vdd} 32.6n {vdd*code64} 300.5n {vdd*code64} 300.6n {vdd} 556.5n {vdd} 556.6n {vdd*code64})
+vb4_6 bg4_6 0 pulse({vdd*code64} {vdd} 288.5n 100p 100p 255.9n 512n)
 rb4_6 bg4_6 b4_6 1k
 
 xmirror vdd 0 iref vbn1 vbn2 vbn3 vbn4 mirror
@@ -121,17 +120,20 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(ck1) v(ck2) v(ck3) v(ck4) v(cks1) v(cks2) v(cks3) v(cks4)
 * 15 ps largest step, the pulse corners set breakpoints at every edge
-tran 5p 560n 0 15p
+tran 5p 548n 0 15p
 wrdata trim.dat v(ck1) v(ck2) v(ck3) v(ck4) v(cks1) v(cks2) v(cks3) v(cks4)
 * reset starts the count of analysis time again
 rusage time
-* Code 64 held from the operating point at the second supply. The post script reads cycles 3
-* to 5 of both runs, before any bit moves in the first, and this run ends half a period after the
-* last of them.
-alterparam vdd = $&vdd2
+* Code 64 held from the operating point at each supply, in two runs alike but for the supply.
+* The post script reads cycles 2 to 4, and each run ends half a period after the last of them.
 alterparam code64 = 1
 reset
-tran 5p 28n 0 15p
+tran 5p 24n 0 15p
+wrdata trim_held.dat v(vdd) v(ck1) v(ck2) v(ck3) v(ck4) v(cks1) v(cks2) v(cks3) v(cks4)
+rusage time
+alterparam vdd = $&vdd2
+reset
+tran 5p 24n 0 15p
 wrdata trim_supply.dat v(vdd) v(ck1) v(ck2) v(ck3) v(ck4) v(cks1) v(cks2) v(cks3) v(cks4)
 rusage time
 .endc

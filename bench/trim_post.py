@@ -17,11 +17,12 @@ MID_CODE = 64
 FIRST_RISE = 1.0e-9
 PERIOD = 4.0e-9
 HALF_PERIOD = 2.0e-9
-HOLD_CYCLE = 10         # code k is held in cycle k + 10
+HOLD_CYCLE = 7          # code k is held in cycle k + 7
 BENCH_SKEW = 25e-12     # largest phase skew a bench applies
 WAVE_FILE = "trim.dat"
+HELD_FILE = "trim_held.dat"
 SUPPLY_FILE = "trim_supply.dat"
-SUPPLY_CYCLES = (3, 4, 5)       # code 64 held from the operating point in both runs
+SUPPLY_CYCLES = (2, 3, 4)       # code 64 held from the operating point in both short runs
 SUPPLY_STEP_MIN = 0.05          # least supply difference, V
 
 
@@ -84,11 +85,11 @@ def supply_figure(delay, vdd, delay_second, vdd_second):
     return float(np.mean((delay_second - delay) / (vdd_second - vdd)) * 1e12)
 
 
-def second_supply(table):
-    """The held supply of the second run, which must be flat."""
+def run_supply(table):
+    """The supply of a held-code run, which must be flat."""
     supply = np.asarray(table["v(vdd)"], dtype=float)
     if np.ptp(supply) > 1e-3:
-        raise ValueError("the second run's supply is not flat")
+        raise ValueError("a held run's supply is not flat")
     return float(np.median(supply))
 
 
@@ -160,10 +161,11 @@ def main():
     timing = {channel: channel_timing(table, channel, vdd) for channel in range(1, CHANNELS + 1)}
     results = figures(np.array([timing[channel]["delay"] for channel in sorted(timing)]))
     results.update(tracking_figures(timing))
+    held = waves.read(folder / HELD_FILE)
     second = waves.read(folder / SUPPLY_FILE)
-    vdd_second = second_supply(second)
+    vdd_held, vdd_second = run_supply(held), run_supply(second)
     results["code64_supply_ps_per_v"] = supply_figure(
-        held_delays(table, vdd), vdd, held_delays(second, vdd_second), vdd_second)
+        held_delays(held, vdd_held), vdd_held, held_delays(second, vdd_second), vdd_second)
     results["cpu_s"] = analysis_seconds(folder / "run.log")
     for name, value in results.items():
         print(f"{name} = {value:.4f}")

@@ -161,8 +161,29 @@ def synthetic_table(path, drop_channel=None):
         np.savetxt(stream, np.column_stack(columns), fmt="%.9e")
 
 
+def held_table(path, vdd, delay, cycles=6):
+    """A short run with a held code: cks closes the given delay after each phase falls."""
+    half = trim_post.HALF_PERIOD
+    time = np.arange(0, trim_post.phase_rise(4, cycles) + 1e-9, 10e-12)
+    names, columns = ["time", "v(vdd)"], [time, np.full_like(time, vdd)]
+    for channel in range(1, 5):
+        rises = [trim_post.phase_rise(channel, cycle) for cycle in range(cycles)]
+        names.append(f"v(ck{channel})")
+        columns.append(pulses(time, rises, [half] * cycles, high=vdd))
+    for channel in range(1, 5):
+        opens = [trim_post.phase_rise(channel, cycle) + 1.0e-9 for cycle in range(cycles)]
+        names.append(f"v(cks{channel})")
+        columns.append(pulses(time, opens, [half - 1.0e-9 + delay] * cycles, high=vdd))
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        np.savetxt(stream, np.column_stack(columns), fmt="%.9e")
+
+
 def test_post_reads_a_known_wave_file(tmp_path, monkeypatch, capsys):
     synthetic_table(tmp_path / "trim.dat")
+    # held code 64: 564 ps at 1.8 V and 554 ps at 1.9 V, -100 ps per volt
+    held_table(tmp_path / "trim_held.dat", 1.8, 564e-12)
+    held_table(tmp_path / "trim_supply.dat", 1.9, 554e-12)
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 12.5\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
@@ -174,6 +195,7 @@ def test_post_reads_a_known_wave_file(tmp_path, monkeypatch, capsys):
     assert float(printed["range_up_ps"]) == pytest.approx(63.0, abs=1e-3)
     assert float(printed["tracking_ns"]) == pytest.approx(1.564, abs=0.01)
     assert float(printed["cpu_s"]) == 12.5
+    assert float(printed["code64_supply_ps_per_v"]) == pytest.approx(-100.0, abs=0.1)
 
 
 def test_post_fails_without_edges_or_files(tmp_path, monkeypatch):

@@ -164,15 +164,15 @@ def test_held_delays_read_each_channel(delays):
 
 
 def test_held_delays_average_the_cycles():
-    # channel 2 reads 700, 703 and 709 ps in cycles 3 to 5, and 650 ps before and after
+    # channel 2 reads 700, 703 and 709 ps in cycles 2 to 4, and 650 ps before and after
     late = np.full(10, 650 * PS)
-    late[3:6] = np.array([700, 703, 709]) * PS
+    late[2:5] = np.array([700, 703, 709]) * PS
     table = held_table([700 * PS, late, 700 * PS, 700 * PS], 1.9)
     assert trim_post.held_delays(table, 1.9)[1] * 1e12 == pytest.approx(704.0, abs=0.01)
 
 
 def test_held_delays_fail_when_an_edge_is_missing():
-    table = held_table([700 * PS] * 4, 1.9, cycles=5)
+    table = held_table([700 * PS] * 4, 1.9, cycles=4)
     with pytest.raises(ValueError):
         trim_post.held_delays(table, 1.9)
 
@@ -199,15 +199,15 @@ def test_supply_figure_rejects_close_supplies_and_bad_delays():
         trim_post.supply_figure(delay, 1.8, broken, 1.9)
 
 
-def test_second_supply_must_be_flat_and_present():
+def test_run_supply_must_be_flat_and_present():
     table = held_table([700 * PS] * 4, 1.7)
-    assert trim_post.second_supply(table) == pytest.approx(1.7)
+    assert trim_post.run_supply(table) == pytest.approx(1.7)
     ramp = trim_post.waves.Waves(["time", "v(vdd)"], np.array([[0.0, 1.6], [1e-9, 1.7]]))
     with pytest.raises(ValueError):
-        trim_post.second_supply(ramp)
+        trim_post.run_supply(ramp)
     missing = held_table([700 * PS] * 4, 1.7, names=["v(ck1)", "v(cks1)"])
     with pytest.raises(KeyError):
-        trim_post.second_supply(missing)
+        trim_post.run_supply(missing)
 
 
 def test_garbled_supply_file_fails():
@@ -229,17 +229,20 @@ def run_main(folder, vdd):
                           capture_output=True, text=True)
 
 
-def test_main_prints_the_supply_figure_and_needs_its_file(tmp_path):
-    # code 64 held at 870 ps up to cycle 6, then code k in cycle k + HOLD_CYCLE at 800 ps + k ps
+def test_main_prints_the_supply_figure_and_needs_its_files(tmp_path):
     cycles = CODES + trim_post.HOLD_CYCLE + 1
     late = 800 * PS + PS * np.clip(np.arange(cycles) - trim_post.HOLD_CYCLE, 0, CODES - 1)
-    late[:7] = 870 * PS
     write_table(held_table([late] * 4, 1.8, cycles=cycles), tmp_path / trim_post.WAVE_FILE)
     run = run_main(tmp_path, 1.8)
     assert run.returncode == 1
+    assert "trim_held.dat" in run.stderr
+    # held code 64 reads 870 ps at 1.8 V and 860 ps at 1.9 V, -100 ps per volt; the sweep's
+    # code 64 at 864 ps would give -40 ps per volt
+    write_table(held_table([870 * PS] * 4, 1.8, cycles=6), tmp_path / trim_post.HELD_FILE)
+    run = run_main(tmp_path, 1.8)
+    assert run.returncode == 1
     assert "trim_supply.dat" in run.stderr
-    # held code 64 reads 860 ps at 1.9 V, -100 ps per volt; the sweep's 864 ps would give -40
-    write_table(held_table([860 * PS] * 4, 1.9, cycles=7), tmp_path / trim_post.SUPPLY_FILE)
+    write_table(held_table([860 * PS] * 4, 1.9, cycles=6), tmp_path / trim_post.SUPPLY_FILE)
     run = run_main(tmp_path, 1.8)
     assert run.returncode == 0, run.stderr
     printed = dict(line.split(" = ") for line in run.stdout.splitlines())
