@@ -930,3 +930,220 @@ final CI run on commit 0026c2d. The worst draws combine channels whose replica o
 to 5 ps, which the calibration cannot see (design review T2). The row gates nothing and no change
 was tried for it. Larger sampling switches, or a closer match of the replica's and the signal
 sampler's hold loads, would narrow the replica offset.
+
+## Cascoded mirror bank
+
+The bias mirror is now a cascoded reference and one cascoded leg per delay buffer
+(`netlist/mirror.spice`). iref (20 uA) enters a wide-swing NMOS reference, xnr0 under its cascode
+xnc0, and a 14 kOhm resistor between the cascode gate and the diode gate leaves each bottom device
+about 0.1 V over VDSAT. Its half copy, also cascoded, pulls 10 uA from a PMOS reference built the
+same way, with a 25 kOhm resistor that sets the PMOS cascode gate 0.25 V below the source gate.
+Each buffer has its own leg of four PMOS units (source and cascode, 40 uA) into its own NMOS diode
+of 136 um2, with a copy of the sink's source switch (four minimum-length devices in series) under
+it, so no node carrying a diode's gate is shared between channels and each `vbn` is that diode's
+gate. The mirror has no capacitor on `vbn`. Every device has its junction areas, as have the
+fingered devices of `netlist/dlyarray.spice`.
+
+| Device | Size (W/L um, fingers) | Current | Role |
+|---|---|---|---|
+| xnr0, xnc0 | 32/4 nf 4, 16/2 nf 4 | 20 uA | NMOS reference and its cascode |
+| xnr1, xnc1 | 16/4 nf 2, 8/2 nf 2 | 10 uA | copy into the PMOS reference |
+| xpr0, xpc0 | 16/2 nf 2, 32/1 nf 4 (low threshold) | 10 uA | PMOS reference unit and cascode |
+| xp1..4, xpc1..4 | 64/2 nf 8, 128/1 nf 16 (low threshold) | 40 uA each | one leg per buffer, four units |
+| xnd1..4 | 17/8 nf 2 | 40 uA each | the leg's diode, gate is `vbn` |
+| xns1a..4d | 2.6/0.15, four in series | 40 uA each | copy of the sink switch |
+| xrn, xrp | high-resistance poly, 0.35 by 13 and 0.35 by 24 | 20 and 10 uA | cascode gate offsets |
+
+### DC figures
+
+A DC deck of the mirror with four sinks behind their switches (the sink and switch of
+`dlyarray`, drain held by a source, iref 20 uA with the trim deck's 10 MOhm source resistance) was
+run with ngspice on the kit's corner models and signoff's `.spiceinit`, outside signoff, with the
+netlist of this section.
+
+| Corner | Sink current, drain 0.3 to 1.8 V | Sink at 0.9 V, supply 1.6 V and 1.98 V | Change |
+|---|---|---|---|
+| tt, 27 C | 392 to 460 uA (1.8 V) | 443.6, 444.0 uA | +0.09% |
+| ss, -40 C | 387 to 437 uA (1.6 V) | 421.9, 420.3 uA | -0.38% |
+| ss, 85 C | 369 to 461 uA (1.6 V) | 446.1, 446.8 uA | +0.16% |
+| ff, -40 C | 396 to 449 uA (1.98 V) | 432.1, 432.1 uA | +0.00% |
+
+The bench's 10 MOhm iref source resistance adds 0.19% to each change. The sink's own drain
+dependence stays, about 3% per volt above 0.6 V at tt, because the sink in `dlyarray` has no
+cascode. The 500 uA once written beside the sink is replaced by these figures.
+
+Matching was read from 16 mismatch copies of the mirror and its four sinks in one deck, where
+each instance draws its own sample, with the sinks' drains at 0.9 V. The channel-to-channel sigma
+about each copy's own mean is 0.94% at ss, 1.6 V, -40 C and 0.74% at tt, 1.6 V, the sinks' own
+mismatch (about 0.35%) included.
+
+The mirror deck draws 190.9 uA from the supply at tt, 1.8 V with iref, 0.34 mW (0.31 mW without
+iref's 20 uA), against 130 uA for the old bank. The sinks' current is not in this
+figure. The whole IP's 3.46 mW at tt rises by about 0.11 mW.
+
+The headroom at ss, 1.6 V, -40 C, on channel 1 with its sink's drain at 0.9 V, is as follows.
+
+| Device | VDS | VDSAT | Margin |
+|---|---|---|---|
+| xp1, leg source | 0.315 V | 0.172 V | 0.143 V |
+| xpc1, leg cascode | 0.294 V | 0.089 V | 0.205 V |
+| xpr0, reference source | 0.319 V | 0.172 V | 0.147 V |
+| xpc0, reference cascode | 0.552 V | 0.087 V | 0.466 V |
+| xnd1, leg diode | 0.941 V | 0.271 V | 0.670 V |
+| xnr0, NMOS reference | 0.226 V | 0.109 V | 0.118 V |
+| xnc0, its cascode | 0.498 V | 0.111 V | 0.387 V |
+| xnr1, half copy | 0.224 V | 0.109 V | 0.116 V |
+| xnc1, its cascode | 0.238 V | 0.112 V | 0.125 V |
+| xnst, sink (in `dlyarray`) | 0.855 V | 0.221 V | 0.634 V |
+| xnsw, sink switch | 0.036 V | triode, as a switch | |
+
+The switch copies xns1a to xns1d sit in triode as the switch does. The smallest margins at the
+other corners are 0.07 V for xnr0 and xnr1 at tt and ff, 0.08 V for the leg cascode xpc1 at
+ss, 85 C and 0.10 V for the leg source xp1 at ff. The sink stays in saturation while the starved
+node is above about 0.26 V, which covers the timed part of its ramp down to the sense inverter's
+threshold.
+
+### Settling of the bias
+
+Each `vbn` settles with its leg's time constant, the diode's gate and the sink's and kick gate's
+capacitance over the diode's transconductance. It was read from the trim deck's first eight
+cycles, where code 0 is held from the operating point. The delay approaches its settled value by
+a constant ratio each 4 ns cycle.
+
+| Corner | Code-0 delay, cycle 0 less cycle 7 | Ratio a cycle | Time constant |
+|---|---|---|---|
+| tt, 1.8 V, 27 C | -5.6 ps | 0.44 | 4.9 ns |
+| ss, 1.6 V, 85 C | -5.8 ps | 0.51 | 6.0 ns |
+| ss, 1.6 V, -40 C | -3.2 ps | 0.38 | 4.2 ns |
+| ff, 1.98 V, -40 C | -4.5 ps | 0.36 | 3.9 ns |
+
+Channel 1 of the runs in the trim table below (`signoff sim signoff/mudsit.toml trim --corner C
+--samples 0`), code 0 held from the operating point for cycles 0 to 7.
+
+So the bias recovers from the operating point, and from the sink switch's kick, to within 4% in
+20 ns at every corner (3.3 time constants at ss, 85 C) and to 0.02 ps of a 6 ps start within
+35 ns. With the old shared diode a delay at cycle 10 read 1.2 ps low at tt and the
+characterisation decks read from cycle 40. With this bank they can read from cycle 10
+(`START_CYCLE = 10`, 40 ns), where the extrapolated code-0 error is below 0.01 ps at every corner.
+A code change moves only its own channel's bias now, with the same time constant. The trim deck
+now starts counting in cycle 7, where the code-0 error is 0.06 ps at ss, 85 C and below 0.02 ps
+elsewhere. The figures are read on channels 1 and 2, because the bits of channels 1 and 2 move
+while channels 3 and 4 sample in the seventh cycle (see the coupling below).
+
+### Capacitor on vbn tried and removed
+
+The first cut kept a MIM capacitor on each `vbn`, as the old filter had. It slowed the bias, since
+the diode's 128 um2 gate already gives about 1 pF and the diode's transconductance at 40 uA is
+about 0.19 mS. At tt, 1.8 V (trim deck, code 0 held for ten cycles from the operating point):
+
+| Capacitor on vbn | Time constant | vbn ripple, peak to peak | Code-0 delay | Range down / up | Code-64 supply slope |
+|---|---|---|---|---|---|
+| 2 pF | 16 ns | 25 mV | 764 ps | 63.9 / 62.7 ps | -93 ps/V |
+| 1 pF | 10.7 ns | 43 mV | 746 ps | 61.5 / 60.7 ps | -101 ps/V |
+| 0.5 pF | 7.8 ns | not saved | 728 ps | 59.3 / 58.7 ps | -110 ps/V |
+| none | 4.8 ns | 128 mV | 676 ps | 53.3 / 53.2 ps | -135 ps/V |
+
+The supply slopes of this table came from the first post script, which compared the counting
+run's code 64 with a short run at the second supply, and the mirror had its first switch copy
+(1 um) and a 16 um diode.
+
+Only the bank without a capacitor recovers within 20 ns, so it has none. The kick on `vbn` then
+swings about 128 mV peak to peak each period, the sink's current is higher on average during the
+ramp, the delay is shorter and the trim range smaller (45.8 ps at ss, 85 C), and the delay
+follows the supply more steeply. The supply slope is common to the four channels and moves no
+spacing.
+
+### Hand runs without signoff's ngspice settings
+
+Decks run by hand with ngspice, without the `.spiceinit` that signoff writes into its run folders
+(`ngbehavior=hsa` among others), read differently from signoff's runs of the same deck. Code 64
+held from the operating point at tt, 1.8 V read channel 1's delay as 723.7 ps by hand and 729.4 ps
+in signoff's run folder of `signoff sim signoff/mudsit.toml trim --corner tt_1v80_27c --samples 0`,
+and the mirror's DC deck gave a sink current 2.3% higher by hand at tt. The mirror was first sized
+by hand runs, with one 1 by 0.15 um switch copy and a 0.76 to 0.94% channel sigma. With signoff's
+settings that bank moved the sink by 1.0 to 1.5% over 1.6 to 1.98 V, and a narrower copy (0.8 um)
+that fixed the supply slope gave a channel sigma of 1.52% at ss, 1.6 V, -40 C, of which 1.49% came
+from the spread of `vbn`. A 16-copy trial that grew one part at a time showed that the switch copy
+set most of it (1.01% with that copy at 16 times the area, 1.25% with the PMOS sources at four
+times, 1.53% with the diode at four times). The copy is now four minimum-length devices of 2.6 um
+in series, which keeps the switch's short-channel behaviour, and its width sets a flat supply
+slope. Every DC figure above comes from the DC deck run with signoff's `.spiceinit`.
+
+### Channel 3's last step is not the shared diode
+
+Channel 3's last step read 1.67 ps at tt with the old bank, and 1.26 to 1.67 ps with the versions
+of the new one, whose channels share no diode (1.26 ps in the final run, channel 4's 1.05 ps,
+against at most 0.95 ps for any other step). The same deck on the schematic array
+(`signoff sim signoff/mudsit.toml trim --corner tt_1v80_27c --samples 0 --schematic`) read 1.03 ps
+for that step and 1.04 ps at most for any step, with a 1 pF capacitor on each `vbn` at the time.
+The disturbance therefore comes from the drawn array's wiring capacitance, where channels 1 and 2
+wrap from code 127 to 0, all seven plates at once, while channel 3 samples. It is left as it is. Real codes saturate and never wrap, but a large code
+change on a neighbour while a channel samples moves that channel by a fraction of a picosecond.
+
+### Trim rows with the new bank
+
+`signoff sim signoff/mudsit.toml trim --corner C --samples 0 -j 1` on the extracted array, with
+the mirror, deck and post script of this section. The CPU column is the analysis time of the three
+transients, on a machine shared with other runs (load average 4 to 10 on 8 cores), where the old
+deck and bank took 123 s at tt against 85 to 99 s in CI. The runs hold 46,529 timepoints at tt
+against 43,929 for the old deck, 5.9% more.
+
+| Corner | Largest step | Smallest step | Range down / up | Code-64 supply slope | CPU |
+|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 1.26 ps | 0.65 ps | 51.5 / 51.3 ps | -129 ps/V (1.8 to 1.9 V) | 129 s |
+| ss, 1.6 V, 85 C | 1.20 ps | 0.56 ps | 46.2 / 45.8 ps | -293 ps/V (1.6 to 1.7 V) | 134 s |
+| ss, 1.6 V, -40 C | 1.34 ps | 0.65 ps | 53.1 / 52.9 ps | -384 ps/V (1.6 to 1.7 V) | 119 s |
+| ff, 1.98 V, -40 C | 1.30 ps | 0.70 ps | 56.2 / 56.0 ps | -99 ps/V (1.98 to 1.88 V) | 131 s |
+
+Every row is met. The CPU of the three transients is above the 85 to 99 s of the old deck in CI.
+Scaled by the 5.9% more timepoints it would come near 90 to 105 s on an idle machine, above the
+95 s aimed at, and no run on an idle machine was made. The steps are smaller and the ranges about
+20 ps shorter than with the old bank (70.8 / 69.3 ps at tt), because the sink's current is higher
+on average with the larger kick. The smallest range, 45.8 ps at ss, 85 C, leaves 5.8 ps over the
+40 ps limit. The largest step of channels 3 and 4 is still their last one (see the coupling
+above).
+
+### Planted fault on a leg's diode
+
+The planted mirror fault (`tests/faults/mirror_leg_quarter.patch`) now draws channel 2's diode at
+a quarter of its width, 4.25 um in place of 17 um. Its sink then carries 1.44 mA in place of
+0.44 mA (DC deck, drain at 0.9 V, tt, 1.8 V), and in the trim deck at tt, 1.8 V (`signoff sim signoff/mudsit.toml trim
+--corner tt_1v80_27c --samples 0` on a patched copy of the worktree) channel 2's code-64 delay
+moved by -289 ps, from 719 ps to 430 ps, with 37.5 ps of trim range left against 103 ps on the
+other channels. The other channels moved by less than 1 ps, as separate legs should.
+
+`signoff sim signoff/mudsit.toml cal --corner tt_1v80_27c --samples 0` on the patched copy failed
+the row by its figure, a phase-spacing error of 259.2 ps against at most 5 ps, with the model's
+codes at 1, 127, 1, 38 (first skew set) and 1, 127, 1, 34 (second), 228 s of CPU. The same bench
+on the unpatched bank gave 1.95 ps (an earlier version of the bank with a 1 um switch copy and a
+16 um diode, 309 s of CPU).
+
+The earlier fault on the old filter capacitor has no counterpart, since the bank has no filter.
+A leg's PMOS at a quarter width would starve the channel instead, much as the sink at a quarter
+width did (see "Starving sink at a quarter width stops the channel"), and such a channel stops
+sampling and fails the row only by a crash.
+
+### Power-up and jitter decks
+
+Both decks run with the new bank. `make powerup` at tt alone (`signoff sim bench/datasheet.toml
+powerup --corner tt_1v80_27c`, 688 s of CPU) gave a settling time of 536 ns to within 1 ps on the
+worst channel (533 to 536 ns on the four), against 2,108 ns with the old bank, and final code-64
+delays of 716.5, 719.1, 720.4 and 717.7 ps. Each of the two PMOS gate nodes now carries about
+540 um2 of gate, against 2,800 um2 on the old bank's one. The other three corners were not run.
+
+`make jitter` at tt alone (`signoff sim bench/datasheet.toml jitter --corner tt_1v80_27c
+--schematic`) estimated 0.335 ps rms, against 0.296 ps with the old bank, of which the starved
+stage is 0.328 ps (443.7 uA ramp current, 268.5 ps delay) against 0.284 ps. The mirror's noise now
+reaches each channel through its own leg, with no filter capacitor. Every point of the deck's DC
+sweeps needed gmin stepping, as at ff, -40 C before, and the run took 462 s of analysis against
+62 s. The other three corners were not run.
+
+### Interpolation check fails with the new bank
+
+`make test` fails `tests/test_crossing.py::test_crossing_at_the_bench_step_matches_a_1ps_run`.
+One buffer at code 64 with the trim deck's 15 ps largest step reads its sampling edges 0.30, 0.32
+and 0.27 ps away from a 1 ps run, against at most 0.3 ps. With the old bank it passed. The kick on
+`vbn` is faster and larger without the filter capacitor, and the 15 ps step follows it less
+closely. A 0.2 pF capacitor on each `vbn` did not bring it under 0.3 ps. The test stays failing
+until the deck's step or the bank changes. The test reads whole delays, and the steps of the
+trim deck were not checked against a 1 ps run with the new bank.
