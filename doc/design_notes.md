@@ -1103,6 +1103,16 @@ on average with the larger kick. The smallest range, 45.8 ps at ss, 85 C, leaves
 40 ps limit. The largest step of channels 3 and 4 is still their last one (see the coupling
 above).
 
+Two mismatch samples at each of two corners (`signoff sim signoff/mudsit.toml trim --corner C
+--samples 2 -j 1`, seeds of signoff's default draw) met every mismatch row.
+
+| Corner | Largest step | Smallest step | Range down / up, least | Code-64 spread | CPU |
+|---|---|---|---|---|---|
+| ss, 1.6 V, 85 C | 1.20 ps | 0.51 ps | 45.5 / 45.3 ps | 3.8 to 8.9 ps | 128 to 134 s |
+| ff, 1.98 V, -40 C | 1.38 ps | 0.66 ps | 55.2 / 54.8 ps | 3.8 to 9.1 ps | 137 to 140 s |
+
+The locked rows draw ten samples at each of four corners, and those runs were not made here.
+
 ### Planted fault on a leg's diode
 
 The planted mirror fault (`tests/faults/mirror_leg_quarter.patch`) now draws channel 2's diode at
