@@ -28,7 +28,7 @@ xnink xk ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xpink xk ck vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ charge-return gate, 0.2 pF
 
 * starved stage
-xnst s vbn n1 vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48 $ starving sink, 402 to 455 uA at tt over 0.3 to 1.8 V of drain, 382 to 461 uA at the other corners
+xnst s vbn n1 vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48 $ starving sink, 392 to 460 uA at tt over 0.3 to 1.8 V of drain, 369 to 461 uA over the corners
 xnsw n1 xg vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ source switch, 37 mV at 444 uA at tt, keeps the sink's channel charge off s
 xprst s xg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ resets a within 0.35 ns of the phase rising, before the partner channel samples
 * The sink's channel forms from vbn each time the switch closes. This gate, on vbn with its
