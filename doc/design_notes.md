@@ -1125,8 +1125,8 @@ other channels. The other channels moved by less than 1 ps, as separate legs sho
 `signoff sim signoff/mudsit.toml cal --corner tt_1v80_27c --samples 0` on the patched copy failed
 the row by its figure, a phase-spacing error of 259.2 ps against at most 5 ps, with the model's
 codes at 1, 127, 1, 38 (first skew set) and 1, 127, 1, 34 (second), 228 s of CPU. The same bench
-on the unpatched bank gave 1.95 ps (an earlier version of the bank with a 1 um switch copy and a
-16 um diode, 309 s of CPU).
+on the unpatched bank met the row with 2.76 ps at tt, 1.8 V (254 s of CPU) and 2.20 ps at ss,
+1.6 V, 85 C (242 s), against 2.99 and 2.83 ps with the old bank in the README.
 
 The earlier fault on the old filter capacitor has no counterpart, since the bank has no filter.
 A leg's PMOS at a quarter width would starve the channel instead, much as the sink at a quarter
