@@ -27,14 +27,13 @@ HIGH = 1.95e-9              # pulse width, so each phase is high for 2 ns at hal
 BIT_MOVE = 0.5e-9           # code bits move this long after the channel's phase rises
 EIGHT_CODES = (0, 1, 2, 4, 8, 16, 32, 64)
 RHO_CODES = (0, 64, 127)
-# The shared diode's node settles over about 30 ns after the operating point, so a delay at
-# cycle 10 reads 1.2 ps low at tt and one at cycle 40 within 0.02 ps. The delay decks read from
-# cycle 40, so that the eight-code and 128-code decks see the same bias.
-START_CYCLE = 40
-# The bias of every channel follows the bank charge of all four over the last 30 ns or so, so a
-# code read for one cycle after another code is read at the wrong bias. Even channels run each
-# code's complement, which holds the four channels' bank charge near its calibrated mean, and
-# each code of the eight-code deck is held for EIGHT_HOLD cycles.
+# Each channel's own cascoded leg settles with a time constant of 4 to 6 ns after the operating
+# point, so a delay at cycle 10 lies within 0.01 ps of its settled value at every corner.
+START_CYCLE = 10
+# A channel's bias follows its own bank charge over the last 20 ns or so, so a code read for one
+# cycle after another code is read at the wrong bias. Even channels run each code's complement,
+# which holds the array's bank charge near its calibrated mean, and each code of the eight-code
+# deck is held for EIGHT_HOLD cycles.
 COMPLEMENTED = (False, True, False, True)
 EIGHT_HOLD = 3
 
