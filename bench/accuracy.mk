@@ -1,4 +1,4 @@
-# Top bench spacing run at tt, at its own settings and fine (5 ps step, reltol 1e-4, no bypass)
+# Top bench spacing run at the predicted codes at tt, at its own settings and fine (5 ps step, reltol 1e-4, no bypass)
 .PHONY: top-accuracy
 
 ACCURACY_RUN := $(BUILD)/signoff/mudsit.sim.top/spec/top/tt_1v80_27c/command.log

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whole-circuit bench: a trim search with its spacing run, beside a decision run of three blocks with the logic."""
+"""Whole-circuit bench: codes from an array characterisation confirmed on the whole circuit, beside a decision run of three blocks."""
 
 import concurrent.futures
 import os
@@ -12,37 +12,40 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "bench")]
 
+import characterise  # noqa: E402
 import whole  # noqa: E402
-from tools import frames, instants, spacing, waves  # noqa: E402
+from tools import frames, instants, spacing, trim_codes, waves  # noqa: E402
 from tools.crossing import crossings  # noqa: E402
 
 SKEWS_PS = (25, -25, 10, -10)
-SEARCH_CODE = 64
-# Rough mean trim step at each corner, so the guessed codes land near the final ones.
-NOMINAL_STEP_PS = {"tt_1v80_27c": 1.11, "ss_1v60_85c": 1.07, "ss_1v60_m40c": 1.21, "ff_1v98_m40c": 1.12}
-# Sampling instant at code 64 after the phase's falling edge: the extracted array's delay at
-# code 64, plus 40 ps from the cks edge to the sampler's instant. Held values far from a zero
-# crossing bend the instants by a few picoseconds, by different amounts per channel and code, so
-# every run samples near the crossing.
-DELAY_GUESS = {"tt_1v80_27c": 0.929e-9, "ss_1v60_85c": 1.038e-9, "ss_1v60_m40c": 1.143e-9, "ff_1v98_m40c": 0.855e-9}
+# In the whole circuit the sampler's instant follows the array deck's cks delay by about 50 ps at
+# tt (the sampler's own 40 ps and the heavier cks load), so a signal crossing placed there keeps
+# each held value near zero. Held values far from a zero crossing bend the instants by a few
+# picoseconds, by different amounts per channel and code.
+APERTURE_GUESS = 50e-12
 READ_AFTER = 0.6e-9         # held value read this long after the sampling edge
 SEARCH_WINDOW = 0.3e-9      # instant sought this far about the clock edge
 FRAME = 32e-9
 
 # Runs without the logic take their codes on the pins. The code latches take them on each
 # frame's capture pulse, first about 44 ns into the run and then every 32 ns (72 ns, 104 ns).
-# At ff, -40 C the sampling edges drift by up to 400 ps for 70 ns after the operating point, so
-# the pin runs read from 80 ns.
-SETTLED = 80e-9
-SEARCH_CHANGE = 94e-9       # pins move between captures, latched near 106 ns
-SEARCH_SETTLED = 116e-9
-SEARCH_STOP = 138e-9
-SPACING_STOP = 102e-9
-# The confirming and spacing runs take a 10 ps step and reltol 1e-4. At 20 ps and the default
-# tolerance their spacings erred by up to 2.4 ps against a fine run at tt, alternating between
-# channels that sample on the rising and the falling signal.
+# At tt the spacings moved by under 0.3 ps after 48 ns, so the spacing runs read from 52 ns. A run
+# whose spacings in the window's two halves differ by more than SETTLE_LIMIT runs again and reads
+# from 80 ns, which the bench read at every corner before.
+SETTLED = 52e-9
+SPACING_STOP = 76e-9
+SETTLE_LIMIT = 0.5e-12
+LATE_SETTLED = 80e-9
+LATE_STOP = 102e-9
+# The spacing runs take a 10 ps step and reltol 1e-4. At 20 ps and the default tolerance their
+# spacings erred by up to 2.4 ps against a fine run at tt, alternating between channels that
+# sample on the rising and the falling signal.
 SPACING_STEP = 10e-12
 SPACING_RELTOL = 1e-4
+# The first spacing run's codes come from the array's delay at every code. A correction run at
+# codes moved by the whole circuit's own offsets follows only when that run errs by more than this.
+CORRECT_ABOVE = 2e-12
+CROSSING_LIMIT = 30e-12     # sampled this far from the signal's zero crossing at most
 
 # Decision run: the logic from reset with fixed codes through the override, which reach the
 # latches about 190 ns after reset, then a 63, 64 toggle on one channel.
@@ -51,14 +54,8 @@ GLITCH_CHANNEL = 4
 GLITCH_START = 380e-9
 TOGGLES = (GLITCH_START, 450e-9, 520e-9)
 DECISION_STOP = 615e-9      # through the first counted frame of the third block, read on the 604.4 ns edge
+DECISION_STEP = 20e-12
 GATE_NODES = [f"v(xdut.xseq.{name}{j})" for name in ("enable", "fire") for j in range(1, 5)]
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"{name} is not set: run this bench through signoff")
-    return value
 
 
 def sampling_edges(wave, channel, vdd):
@@ -84,7 +81,7 @@ def latched_codes(wave, channel, times, vdd):
     return code
 
 
-def mean_residual(wave, channel, vdd, signal_crossing, code, before=np.inf, after=whole.RESET_RELEASE):
+def mean_residual(wave, channel, vdd, signal_crossing, code, before=np.inf, after=whole.RESET_RELEASE, least=4):
     """Median slot residual of the samples taken at one latched code between after and before.
 
     The median keeps a rare sample that a comparator decision or a logic event disturbs from
@@ -94,20 +91,14 @@ def mean_residual(wave, channel, vdd, signal_crossing, code, before=np.inf, afte
     edges, found = held_instants(wave, channel, vdd, signal_crossing, after, before)
     codes = latched_codes(wave, channel, edges - 0.2e-9, vdd)
     chosen = codes == code
-    if chosen.sum() < 4:
+    if chosen.sum() < least:
         raise SystemExit(f"channel {channel}: only {chosen.sum()} samples at code {code}; the override did not settle")
     return float(np.median(spacing.slot_residual(found[chosen], channel))), int(chosen.sum())
 
 
-def guess_codes(corner):
-    """First guess from the bench skews at the corner's mean step, with the mean code at 64."""
-    return tuple(int(round(SEARCH_CODE - skew / NOMINAL_STEP_PS[corner])) for skew in SKEWS_PS)
-
-
-def corner_crossing(corner):
-    if corner not in DELAY_GUESS:
-        raise SystemExit(f"no sampling delay is known for corner {corner}")
-    return whole.CLOCK_START + 2e-9 + DELAY_GUESS[corner]
+def sampling_crossing(delay):
+    """A signal zero crossing at the instant of a channel-1 sample taken delay after its phase falls."""
+    return whole.CLOCK_START + 2e-9 + delay + APERTURE_GUESS
 
 
 def pin_run(folder, header, cells, vdd, name, schedule, crossing, stop, fine=False, precise=False):
@@ -117,59 +108,112 @@ def pin_run(folder, header, cells, vdd, name, schedule, crossing, stop, fine=Fal
     return waves.read(folder / f"{name}.txt"), cpu
 
 
-def residuals_at(wave, vdd, crossing, codes, after=SETTLED, before=np.inf):
-    return [mean_residual(wave, j, vdd, crossing, codes[j - 1], before=before, after=after)[0] for j in range(1, 5)]
+def residuals_at(wave, vdd, crossing, codes, after=SETTLED, before=np.inf, least=4):
+    return [mean_residual(wave, j, vdd, crossing, codes[j - 1], before, after, least)[0] for j in range(1, 5)]
 
 
-def search(folder, header, cells, vdd, corner, log):
-    """Instants at code 64 and at a guess, a confirming run at the codes they predict, and one correction.
+def array_curves(corner, folder):
+    """Each channel's cks delay at codes 0 to 127 from the mirror and delay array alone (4 x 128 s) and the CPU seconds.
 
-    Returns the corrected codes, the predicted codes, the mean residual at the confirmed codes,
-    the confirming run's waves, the measured points of each channel and the CPU seconds.
+    The delays come from the bit weights of an eight-code deck, superposed.
     """
-    crossing = corner_crossing(corner)
-    guess = guess_codes(corner)
-    schedule = [(0.0, (SEARCH_CODE,) * 4), (SEARCH_CHANGE, guess)]
-    wave, cpu = pin_run(folder, header, cells, vdd, "search", schedule, crossing, SEARCH_STOP)
-    first = residuals_at(wave, vdd, crossing, (SEARCH_CODE,) * 4, before=SEARCH_CHANGE + 10e-9)
-    second = residuals_at(wave, vdd, crossing, guess, after=SEARCH_SETTLED)
-    predicted, slopes = spacing.equalising_codes(first, second, [SEARCH_CODE] * 4, guess)
-    target = float(np.mean([r + (c - SEARCH_CODE) * s for r, c, s in zip(first, predicted, slopes)]))
-    log(f"search_guess = {' '.join(map(str, guess))}")
-    log(f"search_predicted = {' '.join(map(str, predicted))}")
-    log(f"search_step_ps = {' '.join(f'{slope * 1e12:.3f}' for slope in slopes)}")
-
-    crossing = whole.CLOCK_START + 2e-9 + target
-    wave, confirm_cpu = pin_run(folder, header, cells, vdd, "confirm", [(0.0, tuple(predicted))], crossing, SPACING_STOP,
-                                precise=True)
-    third = residuals_at(wave, vdd, crossing, predicted)
-    error, _ = spacing.spacing_error(third)
-    log(f"confirm_error_ps = {error * 1e12:.3f}")
-    points = [[(SEARCH_CODE, first[j]), (guess[j], second[j]), (predicted[j], third[j])] for j in range(4)]
-    codes, _ = spacing.corrected_codes(points)
-    log(f"corrected_codes = {' '.join(map(str, codes))}")
-    return codes, predicted, float(np.mean(third)), wave, points, cpu + confirm_cpu
+    delays, cpu = characterise.characterise_delays(corner, characterise.EIGHT_CODES, folder, name="curves",
+                                                   hold=characterise.EIGHT_HOLD)
+    return characterise.superposed(*characterise.weights_from_eight(delays)), cpu
 
 
-def spacing_run(folder, header, cells, vdd, codes, target, fine=False, name="spacing"):
-    """Codes on the pins from the start, read once the bias has settled. Returns (error, spacings, cpu)."""
-    crossing = whole.CLOCK_START + 2e-9 + target
-    wave, cpu = pin_run(folder, header, cells, vdd, name, [(0.0, tuple(codes))], crossing, SPACING_STOP, fine=fine,
-                        precise=True)
-    residuals = residuals_at(wave, vdd, crossing, codes)
+def skew_offsets():
+    return np.array(SKEWS_PS) * 1e-12
+
+
+def halves_drift(wave, vdd, crossing, codes, after, stop):
+    """Largest change of the four spacings between the read window's two halves."""
+    middle = (after + stop) / 2
+    early = spacing.spacing_error(residuals_at(wave, vdd, crossing, codes, after=after, before=middle, least=2))[1]
+    late = spacing.spacing_error(residuals_at(wave, vdd, crossing, codes, after=middle, before=stop, least=2))[1]
+    return float(np.max(np.abs(late - early)))
+
+
+def spacing_run(folder, header, cells, vdd, codes, crossing, fine=False, name="spacing", log=print):
+    """Codes on the pins from the start, read once the bias has settled. Returns (error, spacings, cpu, residuals)."""
+    cpu = 0.0
+    for after, stop, suffix in ((SETTLED, SPACING_STOP, ""), (LATE_SETTLED, LATE_STOP, "_late")):
+        wave, run_cpu = pin_run(folder, header, cells, vdd, name + suffix, [(0.0, tuple(codes))], crossing, stop,
+                                fine=fine, precise=True)
+        cpu += run_cpu
+        drift = halves_drift(wave, vdd, crossing, codes, after, stop)
+        log(f"{name + suffix}_drift_ps = {drift * 1e12:.3f}")
+        if drift <= SETTLE_LIMIT:
+            break
+    else:
+        raise SystemExit(f"{name}: spacings still move by {drift * 1e12:.2f} ps between {after * 1e9:.0f} and "
+                         f"{stop * 1e9:.0f} ns")
+    residuals = residuals_at(wave, vdd, crossing, codes, after=after)
     error, spacings = spacing.spacing_error(residuals)
     return error, spacings, cpu, residuals
 
 
-def decision_run(folder, header, cells, vdd, corner):
+def crossing_miss(residuals, crossing):
+    """Mean distance of the four residuals from the signal's nearest zero crossing of the same slope, in seconds."""
+    period = 1 / whole.SIGNAL_HZ
+    residuals = np.asarray(residuals, dtype=float)
+    if residuals.shape != (4,) or not np.all(np.isfinite(residuals)) or not np.isfinite(crossing):
+        raise ValueError("four finite residuals and a finite crossing")
+    return float(np.mean(np.mod(residuals - crossing + period / 2, period) - period / 2))
+
+
+def search(folder, header, cells, vdd, curves, log):
+    """Codes predicted from the array's curves, confirmed on the whole circuit, and corrected once if they err.
+
+    Returns the final codes, their spacing error and spacings, and the CPU seconds of each run.
+    """
+    offsets = skew_offsets()
+    codes, predicted, _ = trim_codes.equalising_codes(curves, offsets)
+    crossing = sampling_crossing(float(np.mean(predicted)))
+    log(f"predicted_codes = {' '.join(map(str, codes))}")
+    error, spacings, cpu, residuals = spacing_run(folder, header, cells, vdd, codes, crossing, name="confirm", log=log)
+    log(f"confirm_error_ps = {error * 1e12:.3f}")
+    # Each channel's whole-circuit residual less the array's prediction, about their mean
+    offsets = trim_codes.measured_offsets(curves, codes, residuals)
+    departures = offsets - skew_offsets()
+    log("whole_offsets_ps = " + " ".join(f"{value * 1e12:.2f}" for value in departures - departures.mean()))
+    # Held values far from the signal's zero crossing bend the instants, so a run that sampled far
+    # from it runs again at the measured crossing.
+    miss = crossing_miss(residuals, crossing)
+    log(f"crossing_miss_ps = {miss * 1e12:.1f}")
+    runs = {"confirm": cpu}
+    near = abs(miss) <= CROSSING_LIMIT
+    if error <= CORRECT_ABOVE and near:
+        log("spacing_run = confirm")
+        return codes, error, spacings, runs
+    corrected, predicted, _ = trim_codes.equalising_codes(curves, offsets)
+    log(f"corrected_codes = {' '.join(map(str, corrected))}")
+    if corrected == codes and near:
+        log("spacing_run = confirm")
+        return codes, error, spacings, runs
+    # measured residuals already hold the sampler's own delay
+    crossing = whole.CLOCK_START + 2e-9 + float(np.mean(predicted))
+    corrected_error, corrected_spacings, runs["correction"], _ = spacing_run(folder, header, cells, vdd, corrected,
+                                                                            crossing, name="correction", log=log)
+    log(f"correction_error_ps = {corrected_error * 1e12:.3f}")
+    # Both sets of codes are confirmed on the whole circuit, so the better one stands, unless the
+    # first run sampled too far from the crossing to be trusted.
+    if corrected_error < error or not near:
+        log("spacing_run = correction")
+        return corrected, corrected_error, corrected_spacings, runs
+    log("spacing_run = confirm")
+    return codes, error, spacings, runs
+
+
+def decision_run(folder, header, cells, vdd, crossing):
     """Three blocks from reset with fixed codes over the range, then an override toggle 63, 64 on one channel."""
-    crossing = corner_crossing(corner)
     schedule = [(0.0, DECISION_CODES)]
     for index, moment in enumerate(TOGGLES):
         toggled = list(DECISION_CODES)
         toggled[GLITCH_CHANNEL - 1] = 63 if index % 2 == 0 else 64
         schedule.append((moment, tuple(toggled)))
-    text = whole.deck(header, cells, DECISION_STOP, SKEWS_PS, schedule, crossing, GATE_NODES, "decision.txt")
+    text = whole.deck(header, cells, DECISION_STOP, SKEWS_PS, schedule, crossing, GATE_NODES, "decision.txt",
+                      step=DECISION_STEP)
     cpu = whole.simulate(text, folder, "decision")
     return waves.read(folder / "decision.txt"), crossing, cpu
 
@@ -232,25 +276,32 @@ def decision_errors(wave, vdd):
     return errors, len(checked), blocks
 
 
-def decision_part(folder, header, cells, vdd, corner):
-    wave, crossing, cpu = decision_run(folder, header, cells, vdd, corner)
+def glitch_crossing(curves):
+    """Signal crossing at the toggled channel's instant at code 64, from the array's curve."""
+    j = GLITCH_CHANNEL - 1
+    return sampling_crossing(skew_offsets()[j] + float(curves[j][64]))
+
+
+def decision_part(folder, header, cells, vdd, crossing):
+    wave, crossing, cpu = decision_run(folder, header, cells, vdd, crossing)
     glitch_ps, _ = glitch(wave, vdd, crossing)
     errors, checked, blocks = decision_errors(wave, vdd)
     return errors, checked, blocks, glitch_ps, gate_margins(wave, vdd), cpu
 
 
 def accuracy(folder, header, cells, vdd, corner):
-    """The spacing run at the searched codes, at the bench's settings and fine, side by side."""
-    lines = []
-    codes, _, target, _, _, cpu = search(folder, header, cells, vdd, corner, lines.append)
+    """The first spacing run at the predicted codes, at the bench's settings and fine, one after the other."""
+    curves, curve_cpu = array_curves(corner, folder)
+    codes, predicted, _ = trim_codes.equalising_codes(curves, skew_offsets())
+    crossing = sampling_crossing(float(np.mean(predicted)))
     # One run at a time, so the check can run beside a top run within three simulations.
-    normal_error, normal_spacings, normal_cpu, _ = spacing_run(folder, header, cells, vdd, codes, target)
-    fine_error, fine_spacings, fine_cpu, _ = spacing_run(folder, header, cells, vdd, codes, target, True, "spacing_fine")
-    for line in lines:
-        print(line)
+    normal_error, normal_spacings, normal_cpu, _ = spacing_run(folder, header, cells, vdd, codes, crossing)
+    fine_error, fine_spacings, fine_cpu, _ = spacing_run(folder, header, cells, vdd, codes, crossing, True,
+                                                         "spacing_fine")
+    print(f"predicted_codes = {' '.join(map(str, codes))}")
     print("spacings_ps = " + " ".join(f"{value * 1e12:.2f}" for value in normal_spacings))
     print("fine_spacings_ps = " + " ".join(f"{value * 1e12:.2f}" for value in fine_spacings))
-    print(f"cpu_s = {cpu + normal_cpu:.1f} and {fine_cpu:.1f} fine")
+    print(f"cpu_s = {curve_cpu + normal_cpu:.1f} and {fine_cpu:.1f} fine")
     print(f"spacing_error_ps = {normal_error * 1e12:.4f}")
     print(f"fine_spacing_error_ps = {fine_error * 1e12:.4f}")
     print(f"accuracy_difference_ps = {(normal_error - fine_error) * 1e12:.4f}")
@@ -258,48 +309,27 @@ def accuracy(folder, header, cells, vdd, corner):
 
 
 def main():
-    header, cells = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-    folder = pathlib.Path(environment("SIGNOFF_DIR"))
-    vdd = float(environment("SIGNOFF_VDD"))
-    corner = environment("SIGNOFF_CORNER")
+    corner = characterise.Corner()
+    header, cells, folder, vdd = corner.header, corner.netlist, corner.folder, corner.vdd
     if os.environ.get("TOP_ACCURACY"):
         accuracy(folder, header, cells, vdd, corner)
         return
     started = time.monotonic()
     lines = []
 
+    # The curves set both the first codes and the decision run's signal phase, so they come first.
+    curves, cpu_curves = array_curves(corner, folder)
+    lines.append("array_delay_64_ps = " + " ".join(f"{row[64] * 1e12:.1f}" for row in curves))
     # The decision run needs no searched codes, so it runs beside the search.
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        decision = pool.submit(decision_part, folder, header, cells, vdd, corner)
-        codes, predicted, target, confirm_wave, points, cpu_search = search(folder, header, cells, vdd, corner,
-                                                                              lines.append)
-        if codes == predicted:
-            # no code moved, so the confirming run is the spacing run
-            crossing = whole.CLOCK_START + 2e-9 + target
-            error, spacings = spacing.spacing_error(residuals_at(confirm_wave, vdd, crossing, codes))
-            cpu_spacing = 0.0
-            lines.append("spacing_run = confirm")
-        else:
-            error, spacings, cpu_spacing, residuals = spacing_run(folder, header, cells, vdd, codes, target)
-            lines.append("spacing_run = spacing")
-            # The bank's delay is not straight over a few codes on every channel, so the codes are
-            # corrected once more from the spacing run's own point, and that run stands if none moves.
-            points = [channel + [(code, residual)] for channel, code, residual in zip(points, codes, residuals)]
-            try:
-                again, _ = spacing.corrected_codes(points)
-            except ValueError as error_text:
-                lines.append(f"second_correction = none, {error_text}")
-                again = codes
-            lines.append(f"second_corrected_codes = {' '.join(map(str, again))}")
-            if again != codes:
-                error, spacings, more_cpu, _ = spacing_run(folder, header, cells, vdd, again, target, name="spacing2")
-                cpu_spacing += more_cpu
-                codes = again
-                lines.append("spacing_run = spacing2")
+        decision = pool.submit(decision_part, folder, header, cells, vdd, glitch_crossing(curves))
+        codes, error, spacings, runs = search(folder, header, cells, vdd, curves, lines.append)
         errors, checked, blocks, glitch_ps, margins, cpu_decision = decision.result()
+    cpu_search = sum(runs.values())
 
     for line in lines:
         print(line)
+    print(f"codes = {' '.join(map(str, codes))}")
     print("spacings_ps = " + " ".join(f"{value * 1e12:.2f}" for value in spacings))
     for line in errors:
         print("decision error:", line)
@@ -308,14 +338,15 @@ def main():
     for j, (before, after) in margins.items():
         print(f"gate_margin_ps channel {j} = {before * 1e12:.0f} before, {after * 1e12:.0f} after")
     print(f"gate_margin_min_ps = {min(min(pair) for pair in margins.values()) * 1e12:.0f}")
-    print(f"cpu_search_s = {cpu_search:.1f}")
-    print(f"cpu_spacing_s = {cpu_spacing:.1f}")
+    print(f"cpu_curves_s = {cpu_curves:.1f}")
+    for name, cpu in runs.items():
+        print(f"cpu_{name}_s = {cpu:.1f}")
     print(f"cpu_decision_s = {cpu_decision:.1f}")
     print(f"wall_s = {time.monotonic() - started:.0f}")
     print(f"spacing_error_ps = {error * 1e12:.4f}")
     print(f"decision_errors = {len(errors)}")
     print(f"glitch_ps = {glitch_ps * 1e12:.4f}")
-    print(f"cpu_s = {cpu_search + cpu_spacing + cpu_decision:.1f}")
+    print(f"cpu_s = {cpu_curves + cpu_search + cpu_decision:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,94 @@
+"""Tests of the top bench's settling check and crossing miss on synthetic whole-circuit waves."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "bench")]
+
+import top  # noqa: E402
+import whole  # noqa: E402
+from tools.waves import Waves  # noqa: E402
+
+PS = 1e-12
+VDD = 1.8
+STEP = 5e-12
+STOP = 76e-9
+CODES = (40, 89, 51, 75)
+CROSSING = whole.CLOCK_START + 2e-9 + 850e-12
+
+
+def synthetic(offsets_ps, drift_ps=(0, 0, 0, 0), stop=STOP, aperture=40e-12):
+    """A pin run whose channel j samples offsets_ps[j] after the crossing, drifting linearly to drift_ps[j] at the stop."""
+    time = np.arange(0, stop + STEP / 2, STEP)
+    columns = {"time": time}
+    for j in range(1, 5):
+        first = CROSSING + (j - 1) * 1e-9
+        instants = np.arange(first, stop - 1e-9, 4e-9)
+        instants = instants + (offsets_ps[j - 1] + drift_ps[j - 1] * instants / stop) * PS
+        edges = instants - aperture
+        cks = np.full_like(time, VDD)
+        held = np.zeros_like(time)
+        for edge, instant in zip(edges, instants):
+            low = (time >= edge) & (time < edge + 2e-9)
+            cks[low] = 0.0
+            # a straight 20 ps fall into each edge, so the crossing lies on the edge
+            ramp = (time > edge - 10e-12) & (time < edge + 10e-12)
+            cks[ramp] = VDD * (edge + 10e-12 - time[ramp]) / 20e-12
+            value = whole.SIGNAL_AMPLITUDE * np.sin(2 * np.pi * whole.SIGNAL_HZ * (instant - CROSSING))
+            held[time >= instant] = value
+        columns[f"v(cks{j})"] = cks
+        columns[f"v(holdp{j},holdn{j})"] = held
+        for bit in range(7):
+            columns[f"v(xdut.b{j}_{bit})"] = np.full_like(time, VDD if (CODES[j - 1] >> bit) & 1 else 0.0)
+    names = list(columns)
+    return Waves(names, np.column_stack([columns[name] for name in names]))
+
+
+def test_steady_run_reads_its_offsets():
+    offsets = (3.0, -2.0, 0.5, 1.0)
+    wave = synthetic(offsets)
+    residuals = np.array(top.residuals_at(wave, VDD, CROSSING, CODES))
+    expected = (CROSSING % 4e-9) + np.array(offsets) * PS
+    assert residuals - expected == pytest.approx(np.zeros(4), abs=0.05 * PS)
+    assert top.halves_drift(wave, VDD, CROSSING, CODES, top.SETTLED, STOP) < 0.05 * PS
+
+
+@pytest.mark.parametrize("channel", [0, 3])
+def test_drift_of_one_channel_is_caught(channel):
+    # 4 ps across the run is about 0.6 ps between the window's halves, on either end of the ring.
+    drift = [0, 0, 0, 0]
+    drift[channel] = 4.0
+    value = top.halves_drift(synthetic((0, 0, 0, 0), drift), VDD, CROSSING, CODES, top.SETTLED, STOP)
+    assert value == pytest.approx(4.0 * 12e-9 / STOP * PS, rel=0.25)
+    assert value > top.SETTLE_LIMIT
+    drift[channel] = -4.0
+    assert top.halves_drift(synthetic((0, 0, 0, 0), drift), VDD, CROSSING, CODES, top.SETTLED, STOP) > top.SETTLE_LIMIT
+
+
+def test_short_window_fails():
+    wave = synthetic((0, 0, 0, 0), stop=60e-9)
+    with pytest.raises(SystemExit):
+        top.residuals_at(wave, VDD, CROSSING, CODES)
+
+
+def test_wrong_code_fails():
+    wave = synthetic((0, 0, 0, 0))
+    with pytest.raises(SystemExit):
+        top.residuals_at(wave, VDD, CROSSING, (40, 89, 51, 74))
+
+
+def test_crossing_miss_sign_and_wrap():
+    base = CROSSING % 4e-9
+    assert top.crossing_miss(np.full(4, base + 10 * PS), CROSSING) == pytest.approx(10 * PS)
+    assert top.crossing_miss(np.full(4, base - 25 * PS), CROSSING) == pytest.approx(-25 * PS)
+    # one signal period away is the same crossing
+    assert top.crossing_miss(np.full(4, base + 2e-9 + 5 * PS), CROSSING) == pytest.approx(5 * PS)
+    assert top.crossing_miss(np.array([base, base, base, base + 40 * PS]), CROSSING) == pytest.approx(10 * PS)
+    with pytest.raises(ValueError):
+        top.crossing_miss(np.array([base, np.nan, base, base]), CROSSING)
+    with pytest.raises(ValueError):
+        top.crossing_miss(np.full(3, base), CROSSING)
