@@ -44,7 +44,7 @@ SPACING_STEP = 10e-12
 SPACING_RELTOL = 1e-4
 # The first spacing run's codes come from the array's delay at every code. A correction run at
 # codes moved by the whole circuit's own offsets follows only when that run errs by more than this.
-CORRECT_ABOVE = 2e-12
+CORRECT_ABOVE = 2.5e-12
 CROSSING_LIMIT = 30e-12     # sampled this far from the signal's zero crossing at most
 
 # Decision run: the logic from reset with fixed codes through the override, which reach the

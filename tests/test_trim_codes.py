@@ -79,3 +79,10 @@ def test_garbled_input_fails():
     with pytest.raises(ValueError):
         # ranges that no common residual reaches
         trim_codes.equalising_codes(linear([1.0] * 4), np.array([0, 500, 0, 0]) * PS)
+
+
+def test_mean_code_not_pulled_by_rounding():
+    # Uneven steps let a far target round luckily; the codes stay about the mean code instead.
+    curves = linear([1.0, 1.3, 0.9, 1.1])
+    codes, _, _ = trim_codes.equalising_codes(curves, np.array([25, -25, 10, -10]) * PS)
+    assert abs(np.mean(codes) - 64) <= trim_codes.MEAN_SLACK

@@ -6,7 +6,8 @@ from tools import spacing
 
 CODES = 128
 TARGET_STEP = 0.05e-12      # target grid, well below the trim step
-NEAR_BEST = 0.25e-12        # spacing errors this close to the best count as equal
+MEAN_SLACK = 2              # mean code held within this of its target
+TIE = 0.05e-12              # spacing errors this close count as equal, and the mean code decides
 
 
 def _curves(curves):
@@ -34,8 +35,9 @@ def equalising_codes(curves, offsets, mean_code=64):
 
     curves: each channel's delay at codes 0 to 127, seconds. offsets: each channel's residual
     less its delay, so that channel j's residual at code c is offsets[j] + curves[j][c].
-    Among targets whose spacing error lies within NEAR_BEST of the least, the one whose mean code
-    lies nearest mean_code is taken. Returns (codes, predicted residuals, predicted error).
+    Among targets whose mean code lies within MEAN_SLACK of mean_code, the one with the least
+    spacing error is taken (the nearest mean among near ties), so that a lucky rounding far from
+    the mean does not pull the codes away from it. Returns (codes, predicted residuals, predicted error).
     """
     curves, offsets = _curves(curves), _offsets(offsets)
     residuals = offsets[:, None] + curves
@@ -49,9 +51,10 @@ def equalising_codes(curves, offsets, mean_code=64):
         predicted = residuals[np.arange(4), codes]
         error, _ = spacing.spacing_error(predicted)
         candidates.append((error, abs(float(codes.mean()) - mean_code), tuple(int(c) for c in codes), predicted))
-    least = min(candidate[0] for candidate in candidates)
-    near = [candidate for candidate in candidates if candidate[0] <= least + NEAR_BEST]
-    error, _, codes, predicted = min(near, key=lambda candidate: (candidate[1], candidate[0]))
+    near = [candidate for candidate in candidates if candidate[1] <= MEAN_SLACK] or candidates
+    least = min(candidate[0] for candidate in near)
+    tied = [candidate for candidate in near if candidate[0] <= least + TIE]
+    error, _, codes, predicted = min(tied, key=lambda candidate: (candidate[1], candidate[0]))
     return list(codes), predicted, error
 
 
