@@ -42,6 +42,10 @@ LATE_STOP = 102e-9
 # sample on the rising and the falling signal.
 SPACING_STEP = 10e-12
 SPACING_RELTOL = 1e-4
+# The whole circuit's instants depart from the array deck's delays by about a picosecond a
+# channel, the same at tt and at ff, -40 C (channel 3 later, channel 4 earlier, about their mean),
+# so the first codes allow for it.
+WHOLE_OFFSETS_PS = (0.1, 0.0, 1.0, -1.1)
 # The first spacing run's codes come from the array's delay at every code. A correction run at
 # codes moved by the whole circuit's own offsets follows only when that run errs by more than this.
 CORRECT_ABOVE = 2.5e-12
@@ -134,6 +138,12 @@ def halves_drift(wave, vdd, crossing, codes, after, stop):
     return float(np.max(np.abs(late - early)))
 
 
+def first_codes(curves):
+    """Codes predicted from the array's curves, and their residuals less the sampler's delay."""
+    codes, predicted, _ = trim_codes.equalising_codes(curves, skew_offsets() + np.array(WHOLE_OFFSETS_PS) * 1e-12)
+    return codes, predicted
+
+
 def spacing_run(folder, header, cells, vdd, codes, crossing, fine=False, name="spacing", log=print):
     """Codes on the pins from the start, read once the bias has settled. Returns (error, spacings, cpu, residuals)."""
     cpu = 0.0
@@ -167,8 +177,7 @@ def search(folder, header, cells, vdd, curves, log):
 
     Returns the final codes, their spacing error and spacings, and the CPU seconds of each run.
     """
-    offsets = skew_offsets()
-    codes, predicted, _ = trim_codes.equalising_codes(curves, offsets)
+    codes, predicted = first_codes(curves)
     crossing = sampling_crossing(float(np.mean(predicted)))
     log(f"predicted_codes = {' '.join(map(str, codes))}")
     error, spacings, cpu, residuals = spacing_run(folder, header, cells, vdd, codes, crossing, name="confirm", log=log)
@@ -292,7 +301,7 @@ def decision_part(folder, header, cells, vdd, crossing):
 def accuracy(folder, header, cells, vdd, corner):
     """The first spacing run at the predicted codes, at the bench's settings and fine, one after the other."""
     curves, curve_cpu = array_curves(corner, folder)
-    codes, predicted, _ = trim_codes.equalising_codes(curves, skew_offsets())
+    codes, predicted = first_codes(curves)
     crossing = sampling_crossing(float(np.mean(predicted)))
     # One run at a time, so the check can run beside a top run within three simulations.
     normal_error, normal_spacings, normal_cpu, _ = spacing_run(folder, header, cells, vdd, codes, crossing)

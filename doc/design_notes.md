@@ -930,3 +930,55 @@ final CI run on commit 0026c2d. The worst draws combine channels whose replica o
 to 5 ps, which the calibration cannot see (design review T2). The row gates nothing and no change
 was tried for it. Larger sampling switches, or a closer match of the replica's and the signal
 sampler's hold loads, would narrow the replica offset.
+
+## Top bench over its CPU share
+
+The four top runs took 2,555 to 3,621 CPU-s each in the final CI run, against 900 CPU-s a corner.
+Profiled at tt on commit 7505b1a (`signoff sim signoff/mudsit.toml top --corner tt_1v80_27c`,
+stopped after its confirming run, CPU time of each ngspice process), the search's two-code run of
+138 ns at a 20 ps step took 351 CPU-s and its confirming run of 102 ns at a 10 ps step and
+reltol 1e-4 took 549 CPU-s. Each spacing run after it has the confirming run's length and
+settings, and the decision run of 615 ns with the logic runs beside them. The bench took 4 or 5
+whole-circuit runs, and 350 of the 615 ns of the search's runs were spent waiting for the
+pins' codes to be latched and the bias to settle.
+
+The bench now predicts the codes from the array alone. An eight-code delay deck of the mirror and
+the delay array (`characterise.delay_deck`, 262 ns) gives each channel's bit weights, their
+superposed delay at every code gives the codes that cancel the bench skews with the mean code held
+within 2 of 64, and the array's delay at those codes sets the signal's phase. One whole-circuit
+spacing run at those codes follows. Its residuals less the array's delays give each channel's
+whole-circuit offset, and when that run errs by more than 2.5 ps, or sampled more than 30 ps from
+the signal's zero crossing, a second run takes the codes that the offsets predict and the better of
+the two stands. The spacing runs read from 52 ns to 76 ns in place of 80 ns to 102 ns. At tt the
+spacings moved by under 0.3 ps after the first capture at 44 ns, and a run whose spacings in the
+two halves of its window differ by more than 0.5 ps is run again and read from 80 ns to 102 ns.
+The fixed delay table and mean trim step of each corner are gone.
+
+The first tt run used a rule that let the mean code drift to 75 for a lucky rounding of the
+array's prediction (codes 54, 97, 64, 85), and corrected at 2.0 ps. The rule now keeps the mean
+code within 2 of 64, and at tt it gives 43, 86, 53, 74 from the same curves.
+
+| Corner | Commit | Codes, first run | Error, first run | Codes, second run | Error, second run | Glitch | Decision errors |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | ca03feb | 54 97 64 85 | 2.016 ps | 55 98 64 87 | 0.218 ps | 0.266 ps | 0 |
+
+| Corner | Commit | Array deck | First spacing run | Second spacing run | Decision run | cpu_s |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | ca03feb | 41 | 368 | 402 | 1,629 | 2,441 |
+
+Each row is one `signoff sim signoff/mudsit.toml top --corner C` run, with the bench's own CPU
+seconds of each ngspice run. The whole-circuit offsets against the array were 0.00, 0.25, 0.95 and
+-1.20 ps at tt, and the second run's codes came within 0.22 ps. The search's share fell from about
+1,450 to 811 CPU-s at tt. The decision run now sets two thirds of the bench's CPU time and the
+900 CPU-s target is not met. The logic's fixed block schedule puts the 1 to 2 block boundary about
+590 ns after reset, so the run cannot end sooner without a change to the logic.
+
+## Decision run at a larger step stopped on time reversal
+
+A decision run at a 50 ps largest step at tt stopped with "time reversal in Icarus Shim VPI"
+three times between 380 and 445 ns, where the override toggles, after 1,070 CPU-s. That run and an
+80 ns piece of the decision deck profiled beside it (5,046 timepoints in 80 ns, 4.2 Newton
+iterations a timepoint, 71% of the analysis in device evaluation, 219 CPU-s) ran outside signoff,
+without the kit's `ngbehavior=hsa`, where the array's delay at code 64 read 806 ps in place of
+889 ps, so their figures are not the bench's. The piece took the same CPU time at reltol 3e-3 and
+trtol 20 as at the bench's settings. The decision run keeps its 20 ps step.
