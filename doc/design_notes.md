@@ -961,17 +961,25 @@ code within 2 of 64, and at tt it gives 43, 86, 53, 74 from the same curves.
 | Corner | Commit | Codes, first run | Error, first run | Codes, second run | Error, second run | Glitch | Decision errors |
 |---|---|---|---|---|---|---|---|
 | tt, 1.8 V, 27 C | ca03feb | 54 97 64 85 | 2.016 ps | 55 98 64 87 | 0.218 ps | 0.266 ps | 0 |
+| ff, 1.98 V, -40 C | 241b0bb | 45 88 56 75 | 2.710 ps | 42 85 52 73 | 0.384 ps | 0.174 ps | 0 |
 
 | Corner | Commit | Array deck | First spacing run | Second spacing run | Decision run | cpu_s |
 |---|---|---|---|---|---|---|
 | tt, 1.8 V, 27 C | ca03feb | 41 | 368 | 402 | 1,629 | 2,441 |
+| ff, 1.98 V, -40 C | 241b0bb | 46 | 379 | 368 | 1,722 | 2,514 |
 
 Each row is one `signoff sim signoff/mudsit.toml top --corner C` run, with the bench's own CPU
-seconds of each ngspice run. The whole-circuit offsets against the array were 0.00, 0.25, 0.95 and
--1.20 ps at tt, and the second run's codes came within 0.22 ps. The search's share fell from about
-1,450 to 811 CPU-s at tt. The decision run now sets two thirds of the bench's CPU time and the
-900 CPU-s target is not met. The logic's fixed block schedule puts the 1 to 2 block boundary about
-590 ns after reset, so the run cannot end sooner without a change to the logic.
+seconds of each ngspice run. Both corners took a second spacing run, which came within 0.4 ps.
+The spacings in the two halves of each window differed by 0.09 to 0.24 ps. The whole-circuit
+offsets against the array, about their mean, were 0.00, 0.25, 0.95 and -1.20 ps at tt and 0.23,
+-0.30, 1.13 and -1.06 ps at ff, -40 C, so the first codes now allow for 0.1, 0.0, 1.0 and -1.1 ps
+(commit 61d9197). From the ff curves that gives 42, 85, 52, 73, the codes of its second run.
+
+The search's share fell from 1,449 CPU-s (three runs at tt, more with a second spacing run) to
+about 800. The decision run now sets two thirds of the bench's CPU time, 1,629 to 1,722 CPU-s, and
+the 900 CPU-s target is not met at either corner. The logic's fixed block schedule puts the 1 to 2
+block boundary about 590 ns after reset, so the run cannot end sooner without a change to the
+logic, and it keeps its 20 ps step (below).
 
 ## Decision run at a larger step stopped on time reversal
 
