@@ -975,8 +975,8 @@ offsets against the array, about their mean, were 0.00, 0.25, 0.95 and -1.20 ps 
 -0.30, 1.13 and -1.06 ps at ff, -40 C, so the first codes now allow for 0.1, 0.0, 1.0 and -1.1 ps
 (commit 61d9197). From the ff curves that gives 42, 85, 52, 73, the codes of its second run.
 
-The search's share fell from 1,449 CPU-s (three runs at tt, more with a second spacing run) to
-about 800. The decision run now sets two thirds of the bench's CPU time, 1,629 to 1,722 CPU-s, and
+At tt the search's share fell from about 1,450 CPU-s (the two runs measured above and one
+spacing run at the confirming run's cost, more with a second spacing run) to 811. The decision run now sets two thirds of the bench's CPU time, 1,629 to 1,722 CPU-s, and
 the 900 CPU-s target is not met at either corner. The logic's fixed block schedule puts the 1 to 2
 block boundary about 590 ns after reset, so the run cannot end sooner without a change to the
 logic, and it keeps its 20 ps step (below).
