@@ -974,8 +974,8 @@ The spacings in the two halves of each window differed by 0.09 to 0.24 ps. The w
 offsets against the array, about their mean, were 0.00, 0.25, 0.95 and -1.20 ps at tt and 0.23,
 -0.30, 1.13 and -1.06 ps at ff, -40 C, so the first codes now allow for 0.1, 0.0, 1.0 and -1.1 ps
 (commit 61d9197). From the ff curves that gives 42, 85, 52, 73, the codes of its second run.
-At ss, 1.6 V, -40 C with the bench of commit 61d9197 the first run at 44, 84, 53, 74 erred by 1.27 ps
-(spacings 1000.68, 1000.98, 998.73 and 999.62 ps), sampled 18 ps from the crossing and took no
+At ss, 1.6 V, -40 C with the bench of commit 61d9197 the first run at 44, 84, 53, 74 erred by 1.27
+ps (spacings 1000.68, 1000.98, 998.73 and 999.62 ps), sampled 18 ps from the crossing and took no
 second run, with the offsets at -0.24, 0.19, 1.59 and -1.54 ps. Its array deck took 42 CPU-s and
 its spacing run 308 CPU-s.
 
