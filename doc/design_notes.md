@@ -962,11 +962,13 @@ code within 2 of 64, and at tt it gives 43, 86, 53, 74 from the same curves.
 |---|---|---|---|---|---|---|---|
 | tt, 1.8 V, 27 C | ca03feb | 54 97 64 85 | 2.016 ps | 55 98 64 87 | 0.218 ps | 0.266 ps | 0 |
 | ff, 1.98 V, -40 C | 241b0bb | 45 88 56 75 | 2.710 ps | 42 85 52 73 | 0.384 ps | 0.174 ps | 0 |
+| ss, 1.6 V, -40 C | 61d9197 | 44 84 53 74 | 1.273 ps | none | | 1.002 ps | 0 |
 
 | Corner | Commit | Array deck | First spacing run | Second spacing run | Decision run | cpu_s |
 |---|---|---|---|---|---|---|
 | tt, 1.8 V, 27 C | ca03feb | 41 | 368 | 402 | 1,629 | 2,441 |
 | ff, 1.98 V, -40 C | 241b0bb | 46 | 379 | 368 | 1,722 | 2,514 |
+| ss, 1.6 V, -40 C | 61d9197 | 44 | 310 | none | 1,465 | 1,819 |
 
 Each row is one `signoff sim signoff/mudsit.toml top --corner C` run, with the bench's own CPU
 seconds of each ngspice run. Both corners took a second spacing run, which came within 0.4 ps.
@@ -977,11 +979,11 @@ offsets against the array, about their mean, were 0.00, 0.25, 0.95 and -1.20 ps 
 At ss, 1.6 V, -40 C with the bench of commit 61d9197 the first run at 44, 84, 53, 74 erred by 1.27
 ps (spacings 1000.68, 1000.98, 998.73 and 999.62 ps), sampled 18 ps from the crossing and took no
 second run, with the offsets at -0.24, 0.19, 1.59 and -1.54 ps. Its array deck took 42 CPU-s and
-its spacing run 308 CPU-s.
+its spacing run 310 CPU-s.
 
 At tt the search's share fell from about 1,450 CPU-s (the two runs measured above and one
-spacing run at the confirming run's cost, more with a second spacing run) to 811. The decision run now sets two thirds of the bench's CPU time, 1,629 to 1,722 CPU-s, and
-the 900 CPU-s target is not met at either corner. The logic's fixed block schedule puts the 1 to 2
+spacing run at the confirming run's cost, more with a second spacing run) to 811. The decision run now sets two thirds or more of the bench's CPU time, 1,465 to 1,722 CPU-s, and
+the 900 CPU-s target is not met at any of the three corners run. ss, 1.6 V, 85 C was not run. The logic's fixed block schedule puts the 1 to 2
 block boundary about 590 ns after reset, so the run cannot end sooner without a change to the
 logic, and it keeps its 20 ps step (below).
 
