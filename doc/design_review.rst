@@ -4,7 +4,8 @@ MUDSIT design review
 The plan was reviewed before design work by reviewers who took no part in it, working from the
 requirements and the plan alone. Each finding below has its failing case, its severity, the fix
 that the design carries, and the test or run that covers it. A finding whose part is not built yet
-named that part while it stood on ``signoff/pending``. Every part is now built.
+named that part while it stood on ``signoff/pending``. The findings of the review of the built
+specification that are not built yet say so.
 
 Findings of the plan
 --------------------
@@ -293,3 +294,136 @@ Findings while building the model and its benches
        against 3 ps in the final CI run), and the stretch row at tt, 1.8 V reads 1.55 ps against
        1.5 ps.
      - ``model`` bench at every corner at 1.6 V.
+
+Findings of the review of the built specification
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - On a fixed 32 ns frame grid, tones near a simple fraction of the frame rate (230.03472,
+       230.46875, 229.1667 and 230.0 MHz) settle the search on wrong codes, 18 to 72 ps rms.
+     - critical
+     - Not built yet. Every bench still uses 230.0325 MHz, and the datasheet's keep-out bands
+       stand as before.
+     - Not covered yet. The tone map and the drawn tones of the model bench are the next piece
+       of work.
+   * - A2
+     - The 200 model draws refilled four channels from a pool of 16, so the 198th draw read the
+       pool's tail.
+     - serious
+     - Every channel of every draw takes d0, weights, rho and the comparator offset from normals
+       fitted to the bench's own 16 seeded channels, each sigma at its 90% chi-square bound, and a
+       hold load within 2 fF.
+     - ``model`` bench (prints the sigmas and the sample count), ``tests/test_statistics.py``,
+       ``tests/test_calibration_benches.py``, and ``make population`` (48 samples at ss, -40 C).
+   * - A3
+     - Each ``th`` made its own sampling edge and only the replica drove a comparator, so the
+       replica sampled 2.1 to 2.2 ps early with 1.1 to 1.8 ps sigma.
+     - serious
+     - ``th`` is the channel's pair on one local clock, with a dummy comparator input on the
+       signal hold nodes, and every top-level net carries a route load from the floorplan in the
+       design notes.
+     - ``replica_offset_sigma`` row of ``signoff/mudsit.toml`` from the ``model`` bench's seeded
+       sampler decks.
+   * - A4
+     - Alternating 3-sigma comparator offsets keep the search from settling.
+     - serious
+     - Not built yet.
+     - Not covered yet.
+   * - A5
+     - With the tone absent, synchronous or out of band the codes run away, and ``cal_done``
+       rises with a 250 MHz tone.
+     - serious
+     - Not built yet.
+     - Not covered yet.
+   * - A6
+     - Channels 3 and 4 can be judged on a long window against the start threshold.
+     - moderate
+     - Not built yet.
+     - Not covered yet.
+   * - A7
+     - The mirror bank was not cascoded, its sink read 405 to 461 uA against the 500 uA written
+       beside it, and the channels coupled through the shared diode.
+     - moderate
+     - A cascoded reference and one cascoded 40 uA leg a buffer into its own diode, the sink's
+       current written from a DC run.
+     - ``trim`` bench (steps, ranges and ``code64_supply_ps_per_v`` at every corner), and the
+       bank's DC figures and headroom in the design notes.
+   * - A8
+     - Each starved trunk is 0.86 mm of 0.3 um metal 2, about 360 Ohm that no bench sees.
+     - moderate
+     - Not built yet.
+     - Not covered yet.
+   * - A9
+     - ``spacing_error`` printed a folded spacing of -2.995 ns as 3,995 ps, and the mirror
+       fault's header quoted another channel's move.
+     - moderate
+     - Spacings outside 0 to 2 slots fail as garbled input, and the fault's header states the
+       planted channel's own move from a run.
+     - ``tests/test_spacing.py``, and the ``mirror_leg_quarter`` fault caught by its figure.
+   * - A10
+     - A whole CI run took 427 CPU minutes.
+     - serious
+     - The top bench's search starts from codes predicted by an array-only deck, the delay decks
+       read from cycle 10 on the cascoded bank. The decision run is unchanged.
+     - The README's CPU table of the final CI run.
+   * - A11
+     - Start-up of the whole circuit is not shown in CI.
+     - moderate
+     - Not built yet.
+     - Not covered yet.
+   * - A12
+     - The datasheet cannot be used to integrate ``mudsit_cal``.
+     - moderate
+     - Not built yet.
+     - Not covered yet.
+
+Findings of the review of the revision
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - No frame lag fills the phases of a tone locked to the clock.
+     - critical
+     - Not built yet.
+     - Not covered yet.
+   * - W2
+     - A 28 ns lag lowers the band's upper edge, and one-sided offsets bias the loop near both
+       edges.
+     - serious
+     - Not built yet.
+     - Not covered yet.
+   * - W3
+     - A valid range taken at equal spacing freezes a valid start.
+     - moderate
+     - Not built yet.
+     - Not covered yet.
+   * - W4
+     - The CI table broke its cap, and 48 seeded samples at four corners would cost 310 CPU
+       minutes more.
+     - serious
+     - The model bench fits its sigmas to its own four seeded samples at their 90% bound, and the
+       48-sample population is a make target outside CI.
+     - ``model`` bench, ``make population``, and the README's CPU table.
+   * - W5
+     - The hold loads are equal only on the IP's side; 10 fF of route moves a channel by 1 ps.
+     - serious
+     - The datasheet asks for each channel's hold load, route included, within 2 fF of the others,
+       and the model draws carry that term with the sensitivity that each run measures.
+     - ``model`` bench (prints the hold-load sensitivity and the loads of its worst draw).
