@@ -129,7 +129,8 @@ The starved stage carries nearly all of it.
 | code[27:0], cal_done | output | codes and settled flag |
 
 The calibration equalises the replica samplers' instants, and each signal sampler follows its
-replica on the same edge. A signal sampler's hold load is the sub-ADC's, outside the IP, and each
+replica, because both samplers of a channel end tracking on one local clock and see equal hold
+loads inside the IP. A signal sampler's hold load is the sub-ADC's, outside the IP, and each
 femtofarad of it moves that channel's instant about 0.1 ps earlier (the held value lags the input
 by the switch's on-resistance times the load), which the calibration cannot see.
 Each channel's hold load, route included, must therefore match the other three within 2 fF on
@@ -161,9 +162,9 @@ kit's OpenROAD flow, it meets setup and hold at the slow (ss, 100 C, 1.6 V) and 
 
 | Cell | Contents |
 |---|---|
-| mirror | one shared NMOS diode from iref and a 2 kOhm, 2 pF filter to each buffer's sink |
+| mirror | cascoded NMOS and PMOS references from iref and one cascoded 40 uA leg a buffer into that buffer's own diode |
 | dlyarray | four starved buffers, each with a 7-bit bank of MOS gate capacitors and a track-start path, drawn as one interleaved array |
-| th | differential bootstrapped NMOS sampling switch pair, used eight times |
+| th | one channel's sampler pair: differential bootstrapped NMOS track-and-holds on the signal and the reference tone, on one local clock, with a dummy comparator input on the signal hold nodes; used four times |
 | comp | StrongARM comparator with a NAND SR latch |
 | seq | kit standard cells: divider, decodes, code and late latches, comparator clock gates |
 | mudsit | the analog top that connects them; the logic attaches at its ports |
