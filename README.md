@@ -69,6 +69,10 @@ Tests alone:
 
     make test
 
+One test is a listed miss and does not fail the run: `tests/test_crossing.py` compares the trim
+deck's 15 ps step with a 1 ps run, and with the cascoded bank's unfiltered bias it reads edges up
+to 0.32 ps apart against 0.3 ps (design notes, "Interpolation check fails with the new bank").
+
 `make` builds the sizing tables under `build/sizing/`, the logic (co-simulation image and
 kit-cell netlist) under `build/rtl/` and `build/logic/`, the drawn delay array with its merged
 extraction under `build/layout/`, and the real-number model's Verilator image under
@@ -84,6 +88,7 @@ and record their results in `doc/design_notes.md`.
 | `make model-counts` | the model's ZCD2 count statistics, which set the logic's windows and thresholds |
 | `make powerup` | the bias power-up time at the four corners |
 | `make jitter` | the delay buffer's jitter estimate from `.noise` at the four corners |
+| `make population` | 48 seeded samples of the model bench's characterisation at ss, -40 C, against the bench's fitted bounds |
 | `make layout-picture` | the array's picture for the datasheet |
 
 The datasheet's plots come from `python3 doc/plots.py` and its results table from
