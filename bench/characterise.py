@@ -25,17 +25,18 @@ FIRST_RISE = 1e-9           # ck1 starts rising
 EDGE = 50e-12
 HIGH = 1.95e-9              # pulse width, so each phase is high for 2 ns at half swing
 BIT_MOVE = 0.5e-9           # code bits move this long after the channel's phase rises
-EIGHT_CODES = (0, 1, 2, 4, 8, 16, 32, 64)
+# Single bits give the weights, and code 127 the whole span that they are scaled to.
+WEIGHT_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 127)
 RHO_CODES = (0, 64, 127)
 # Each channel's own cascoded leg settles with a time constant of 4 to 6 ns after the operating
 # point, so a delay at cycle 10 lies within 0.01 ps of its settled value at every corner.
 START_CYCLE = 10
 # A channel's bias follows its own bank charge over the last 20 ns or so, so a code read for one
 # cycle after another code is read at the wrong bias. Even channels run each code's complement,
-# which holds the array's bank charge near its calibrated mean, and each code of the eight-code
-# deck is held for EIGHT_HOLD cycles.
+# which holds the array's bank charge near its calibrated mean, and each code of the weight deck
+# is held for WEIGHT_HOLD cycles.
 COMPLEMENTED = (False, True, False, True)
-EIGHT_HOLD = 3
+WEIGHT_HOLD = 3
 
 # Steep input for the instants: 500 MHz at 0.8 Vpp differential is 1.26 mV/ps at each zero
 # crossing. Each block of cycles shifts the wave so that a crossing lands on the expected
@@ -231,23 +232,30 @@ def by_own_code(delays):
     return np.array([row[::-1] if COMPLEMENTED[j] else row for j, row in enumerate(delays)])
 
 
-def weights_from_eight(delays):
-    """d0 and the seven bit weights of each channel from an eight-code deck (channels x 8).
+def weights_from_codes(delays):
+    """d0 and the seven bit weights of each channel from a weight deck (channels x 9).
 
-    Odd channels ran codes 0, 1, 2, 4, ..., 64 and even ones 127, 126, 125, 123, ..., 63, so bit i
-    weighs delay(2^i) - delay(0) on the first and delay(127) - delay(127 - 2^i) on the second.
+    Odd channels ran codes 0, 1, 2, 4, ..., 64, 127 and even ones their complements 127, 126, 125,
+    123, ..., 63, 0, so bit i weighs delay(2^i) - delay(0) on the first and delay(127) -
+    delay(127 - 2^i) on the second. The delay is not quite linear in the bank's capacitance, so
+    single bits read at one end of the range sum to a span up to 1.7 ps off the measured
+    delay(127) - delay(0) on the cascoded bank. The weights are scaled to that span, which cuts the
+    worst error to about a third and moves it to mid-range.
     """
     delays = np.asarray(delays, dtype=float)
-    if delays.shape != (CHANNELS, len(EIGHT_CODES)) or not np.all(np.isfinite(delays)):
-        raise ValueError(f"expected {CHANNELS} x {len(EIGHT_CODES)} finite delays, got shape {delays.shape}")
+    if delays.shape != (CHANNELS, len(WEIGHT_CODES)) or not np.all(np.isfinite(delays)):
+        raise ValueError(f"expected {CHANNELS} x {len(WEIGHT_CODES)} finite delays, got shape {delays.shape}")
     d0, weights = np.zeros(CHANNELS), np.zeros((CHANNELS, BITS))
     for j in range(CHANNELS):
         if COMPLEMENTED[j]:
-            weights[j] = delays[j, 0] - delays[j, 1:]
-            d0[j] = delays[j, 0] - weights[j].sum()
+            single = delays[j, 0] - delays[j, 1:-1]
+            d0[j], top = delays[j, -1], delays[j, 0]
         else:
-            weights[j] = delays[j, 1:] - delays[j, 0]
-            d0[j] = delays[j, 0]
+            single = delays[j, 1:-1] - delays[j, 0]
+            d0[j], top = delays[j, 0], delays[j, -1]
+        if not (top > d0[j] and single.sum() > 0):
+            raise ValueError(f"channel {j + 1}: delay does not rise from code 0 to code 127")
+        weights[j] = single * (top - d0[j]) / single.sum()
     return d0, weights
 
 
@@ -508,17 +516,17 @@ class Parameters:
 
 
 def characterise(corner, folder, seed=None, log=print):
-    """The whole characterisation of one sample: delays at eight codes, samplers at three codes, comparators.
+    """The whole characterisation of one sample: delays at nine codes, samplers at three codes, comparators.
 
     d0 is the signal sampling instant after the phase's falling edge at code 0, from the sampler
-    deck, and the bit weights come from the eight-code delay deck. Returns (Parameters, CPU seconds).
+    deck, and the bit weights come from the weight deck. Returns (Parameters, CPU seconds).
     """
     folder = pathlib.Path(folder)
     tag = "" if seed is None else f"_{seed}"
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         comparators = pool.submit(characterise_comparators, corner, folder, seed, f"comp{tag}")
-        delays, cpu_delay = characterise_delays(corner, EIGHT_CODES, folder, seed, f"delay{tag}", EIGHT_HOLD)
-        d0, weights = weights_from_eight(delays)
+        delays, cpu_delay = characterise_delays(corner, WEIGHT_CODES, folder, seed, f"delay{tag}", WEIGHT_HOLD)
+        d0, weights = weights_from_codes(delays)
         mean_d0, mean_weights = d0.mean(), weights.mean(axis=0)
 
         def expected(code):

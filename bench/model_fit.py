@@ -47,10 +47,10 @@ def main():
     folder = corner.folder
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         truth_run = pool.submit(ch.characterise_delays, corner, ALL_CODES, folder, None, "truth")
-        eight, cpu_eight = ch.characterise_delays(corner, ch.EIGHT_CODES, folder, None, "eight", ch.EIGHT_HOLD)
+        coded, cpu_weights = ch.characterise_delays(corner, ch.WEIGHT_CODES, folder, None, "weights", ch.WEIGHT_HOLD)
         truth, cpu_truth = truth_run.result()
     truth = ch.by_own_code(truth)
-    d0, weights = ch.weights_from_eight(eight)
+    d0, weights = ch.weights_from_codes(coded)
     table = model_table(d0 * 1e12, weights * 1e12, folder)
     error, channel, code = worst_error(table, truth * 1e12)
     own = np.abs(ch.superposed(d0, weights) - truth).max() * 1e12
@@ -61,12 +61,12 @@ def main():
     print(f"worst_channel = {channel}")
     print(f"worst_code = {code}")
     print(f"superposition_error_ps = {own:.4f}")
-    print(f"cpu_eight_s = {cpu_eight:.1f}")
+    print(f"cpu_weights_s = {cpu_weights:.1f}")
     print(f"cpu_truth_s = {cpu_truth:.1f}")
     print(f"wall_s = {time.monotonic() - started:.0f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_children_s = {usage.ru_utime + usage.ru_stime:.1f}")
-    print(f"cpu_s = {cpu_eight + cpu_truth:.1f}")
+    print(f"cpu_s = {cpu_weights + cpu_truth:.1f}")
     print(f"delay_error_ps = {error:.4f}")
 
 

@@ -119,11 +119,11 @@ def residuals_at(wave, vdd, crossing, codes, after=SETTLED, before=np.inf, least
 def array_curves(corner, folder):
     """Each channel's cks delay at codes 0 to 127 from the mirror and delay array alone (4 x 128 s) and the CPU seconds.
 
-    The delays come from the bit weights of an eight-code deck, superposed.
+    The delays come from the bit weights of the weight deck, superposed.
     """
-    delays, cpu = characterise.characterise_delays(corner, characterise.EIGHT_CODES, folder, name="curves",
-                                                   hold=characterise.EIGHT_HOLD)
-    return characterise.superposed(*characterise.weights_from_eight(delays)), cpu
+    delays, cpu = characterise.characterise_delays(corner, characterise.WEIGHT_CODES, folder, name="curves",
+                                                   hold=characterise.WEIGHT_HOLD)
+    return characterise.superposed(*characterise.weights_from_codes(delays)), cpu
 
 
 def skew_offsets():

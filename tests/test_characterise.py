@@ -98,19 +98,20 @@ def test_rho_figures_take_medians_and_signs():
         ch.rho_figures({0: [[math.nan] * 3] * 4}, {0: replica[0]}, {0: edges[0]})
 
 
-def eight_code_rows(d0, weights):
-    """Delays an eight-code deck gives: odd channels at 0, 1, 2, ..., 64, even ones at 127, 126, ..., 63."""
-    table = ch.superposed(d0, weights)
-    return np.array([table[j, [ch.channel_code(code, j + 1) for code in ch.EIGHT_CODES]] for j in range(4)])
+def weight_code_rows(table):
+    """Delays a weight deck gives from a channels x 128 table: odd channels at 0, 1, 2, ..., 64, 127,
+    even ones at 127, 126, ..., 63, 0."""
+    return np.array([table[j, [ch.channel_code(code, j + 1) for code in ch.WEIGHT_CODES]] for j in range(4)])
 
 
-def test_weights_from_eight_codes():
+def test_weights_from_codes():
     d0 = np.array([800.0, 805.0, 790.0, 812.0]) * PS
     weights = np.outer([1.0, 1.1, 0.9, 1.2], 2.0 ** np.arange(7)) * PS
-    delays = eight_code_rows(d0, weights)
-    # an even channel's first delay is its code 127, every bit set
+    delays = weight_code_rows(ch.superposed(d0, weights))
+    # an even channel's first delay is its code 127, every bit set, and its last code 0
     assert delays[1, 0] == pytest.approx(d0[1] + 127 * 1.1 * PS)
-    found_d0, found_weights = ch.weights_from_eight(delays)
+    assert delays[1, -1] == pytest.approx(d0[1])
+    found_d0, found_weights = ch.weights_from_codes(delays)
     assert np.allclose(found_d0, d0) and np.allclose(found_weights, weights)
     table = ch.superposed(found_d0, found_weights)
     assert table.shape == (4, 128)
@@ -118,10 +119,28 @@ def test_weights_from_eight_codes():
     assert np.allclose(table[:, 5], d0 + weights[:, 0] + weights[:, 2])
     assert np.allclose(table[:, 127] - table[:, 0], [127 * PS, 139.7 * PS, 114.3 * PS, 152.4 * PS])
     with pytest.raises(ValueError):
-        ch.weights_from_eight(delays[:, :7])
+        ch.weights_from_codes(delays[:, :8])
+    flipped = delays.copy()
+    flipped[0] = flipped[0, ::-1]
+    with pytest.raises(ValueError):
+        ch.weights_from_codes(flipped)
     delays[2, 3] = math.nan
     with pytest.raises(ValueError):
-        ch.weights_from_eight(delays)
+        ch.weights_from_codes(delays)
+
+
+def test_weights_scaled_to_the_measured_span():
+    # delay bends upward with the bank's capacitance: single bits read at code 0 sum short of the
+    # span on odd channels, and read at code 127 sum long on even ones
+    codes = np.arange(128)
+    table = np.array([800e-12 + codes * 1e-12 + 2e-12 * (codes / 127) ** 2 for _ in range(4)])
+    d0, weights = ch.weights_from_codes(weight_code_rows(table))
+    assert np.allclose(d0, 800e-12)
+    assert np.allclose(weights.sum(axis=1), 129e-12)
+    error = np.abs(ch.superposed(d0, weights) - table)
+    assert error[:, 0].max() < 1e-18 and error[:, 127].max() < 1e-18
+    # unscaled, the odd channels would miss code 127 by the whole 2 ps bend
+    assert error.max() < 0.7e-12
 
 
 def test_schedule_complements_even_channels_and_holds_codes():
@@ -189,8 +208,8 @@ def test_corner_needs_signoff():
 def test_decks_carry_seed_and_mismatch_switch():
     corner = ch.Corner({"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_DIR": "/tmp",
                         "SIGNOFF_VDD": "1.6", "SIGNOFF_CORNER": "tt_1v80_27c"})
-    plain = ch.delay_deck(corner, ch.EIGHT_CODES)
-    seeded = ch.delay_deck(corner, ch.EIGHT_CODES, seed=7)
+    plain = ch.delay_deck(corner, ch.WEIGHT_CODES)
+    seeded = ch.delay_deck(corner, ch.WEIGHT_CODES, seed=7)
     assert "mc_mm_switch" not in plain and "seed=" not in plain
     # the seed comes before the header's own, the switch after the header's
     assert seeded.index(".option seed=7") < seeded.index('.include "h.spice"') < seeded.index("mc_mm_switch=1")
