@@ -1422,3 +1422,15 @@ iterations a timepoint, 71% of the analysis in device evaluation, 219 CPU-s) ran
 without the kit's `ngbehavior=hsa`, where the array's delay at code 64 read 806 ps in place of
 889 ps, so their figures are not the bench's. The piece took the same CPU time at reltol 3e-3 and
 trtol 20 as at the bench's settings. The decision run keeps its 20 ps step.
+
+## Model against transistors missed at ff on the cascoded bank
+
+With the cascoded bank the model bench's `model_fit` figure read 1.656 ps at ff, -40 C against its
+1.5 ps limit (`signoff sim signoff/mudsit.toml model_fit --corner ff_1v98_m40c` on commit 4403179),
+worst on channel 1 at code 127. Without a capacitor on `vbn` the delay bends a little with the
+bank's capacitance, so the single-bit weights that odd channels read at code 0 summed 1.66 ps short
+of their measured span, and those that even channels read at code 127 summed long. The weight
+deck now also runs code 127 (code 0 on the even channels), and each channel's weights are scaled to
+its measured span from code 0 to code 127, which leaves the worst error at mid-range. On commit
+365a117 the same bench read 0.455 ps (tt), 0.636 ps (ss, 85 C), 0.460 ps (ss, -40 C) and 0.876 ps
+(ff, -40 C), each one run a corner, with the deck three cycles longer.
