@@ -2,8 +2,8 @@
 
 * Input 31/32 of 250 MHz, so each channel's 32 samples hold 31 whole periods. The clock phases
 * are offset by t0 so that every held value is read on the 1 ns linearize grid, 0.1 ns before its
-* channel's next clock rise. The SFDR run records from the 25th clock cycle on, because the
-* sampling edges drift by about 5 ps while the delay buffers' bias settles over the first 100 ns.
+* channel's next clock rise. The sampling edges drift by about 5 ps while the delay buffers' bias
+* settles over the first 100 ns, so the post moves every sample along its own cks edge in both runs.
 .param t0=0.1n
 .param fin={31/32*250e6}
 .param amplitude={0.4*10**(-1/20)}
@@ -97,15 +97,17 @@ Xdelay vdd 0 ck1 ck2 ck3 ck4 vbn1 vbn2 vbn3 vbn4
 * route loads of the top netlist
 .include ../netlist/mudsit.spice
 
-* reference tone on the replicas, 0.8 Vpp differential through 50 ohm per side
-Vrefp refps 0 dc 0.8 sin(0.8 0.2 230.0325meg 0 0 0)
-Vrefn refns 0 dc 0.8 sin(0.8 -0.2 230.0325meg 0 0 0)
-Rrefp refps refp 50
-Rrefn refns refn 50
+* replica inputs at the tone's common mode through 50 ohm per side
+* The replica sides stay for their load on the shared clock. A quiet input spares the solver a
+* second tone, and the replica's kicks land on its own source as on the chip.
+Vref refs 0 dc 0.8
+Rrefp refs refp 50
+Rrefn refs refn 50
 
 * sampler pairs as in the top netlist
 * Each signal side is loaded by the sub-ADC's 128 fF and the pair's own dummy comparator input,
-* each replica side by its 128 fF and its comparator, held in reset here.
+* each replica side by its 128 fF alone. The comparators are left out, because at rest they only
+* load the replica nodes, which the signal figures do not see.
 Vcclk cclk 0 0
 Xpair1 vdd 0 cks1 inp inn refp refn outp1 outn1 repp1 repn1 th
 Xpair2 vdd 0 cks2 inp inn refp refn outp2 outn2 repp2 repn2 th
@@ -127,10 +129,6 @@ Xrepp3 repp3 0 sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
 Xrepn3 repn3 0 sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
 Xrepp4 repp4 0 sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
 Xrepn4 repn4 0 sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
-Xcomp1 vdd 0 cclk repp1 repn1 decp1 decn1 comp
-Xcomp2 vdd 0 cclk repp2 repn2 decp2 decn2 comp
-Xcomp3 vdd 0 cclk repp3 repn3 decp3 decn3 comp
-Xcomp4 vdd 0 cclk repp4 repn4 decp4 decn4 comp
 
 * sequencer clock-gate inputs on cks
 Xgaten1 0 cks1 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
@@ -160,9 +158,9 @@ save v(outp1) v(outn1) v(outp2) v(outn2) v(outp3) v(outn3) v(outp4) v(outn4) v(c
 * 1.3 ps delay and 26 uV rms beyond it, which limits the SFDR read here near 77 dBc. A 15 ps step
 * reads within 2 dB of the 3 ps run but costs a third more CPU.
 
-* run 1: all codes at mid-scale, 32 samples a channel after 24 cycles
+* run 1: all codes at mid-scale, 32 samples a channel after 4 cycles
 * Harmonic k of the coherent tone folds to bin k, so 32 samples keep every harmonic to the 15th apart.
-tran 1n 228n 0 20p
+tran 1n 148n 0 20p
 rusage time
 wrdata th_clock_1.txt v(cks1) v(cks2) v(cks3) v(cks4)
 linearize v(outp1) v(outn1) v(outp2) v(outn2) v(outp3) v(outn3) v(outp4) v(outn4)
@@ -173,8 +171,6 @@ let held4 = v(outp4) - v(outn4)
 wrdata th_hold_1.txt held1 held2 held3 held4
 
 * run 2: codes 0, 64, 0, 127, 32 samples a channel after 4 cycles
-* The post moves every sample to a common instant along its own cks edge, so the bias drift
-* needs no long settling here.
 alterparam code1=0
 alterparam code3=0
 alterparam code4=127

@@ -23,7 +23,8 @@ SFDR_SAMPLES = 32
 FREQUENCY = INPUT_CYCLES / (SFDR_SAMPLES * PERIOD)
 
 # records of the two runs: clock cycles skipped, then samples a channel
-SFDR_RECORD = (24, SFDR_SAMPLES)
+# Both runs move each sample along its own cks edge, so neither waits for the bias to settle.
+SFDR_RECORD = (4, SFDR_SAMPLES)
 IMAGE_RECORD = (4, 32)
 
 # A held value is read 0.1 ns before its channel's next clock rise, and the trimmed sampling
@@ -159,8 +160,11 @@ def evaluate(folder):
     figures = {}
 
     # run 1: mid-scale codes, SFDR per channel from a coherent FFT
+    # The samples are moved to a common delay first, which takes out the edges' drift while the
+    # delay buffers' bias settles and leaves the samplers' own distortion.
     held = held_samples(*read_table(folder / "th_hold_1.txt", names_held), SFDR_RECORD)
     delays = sampling_delays(*read_table(folder / "th_clock_1.txt", names_clock), SFDR_RECORD)
+    held = deskewed(held, delays, SFDR_RECORD)
     fundamental = folded_bin(INPUT_CYCLES, SFDR_SAMPLES)
     per_channel = [sfdr_dbc(held[channel], fundamental) for channel in range(CHANNELS)]
     figures["sfdr_dbc"] = min(per_channel)

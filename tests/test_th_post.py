@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import th_post  # noqa: E402
 
 CHANNELS = th_post.CHANNELS
-STOPS = {1: 228e-9, 2: 148e-9}
+STOPS = {1: 148e-9, 2: 148e-9}
 RECORDS = {1: th_post.SFDR_RECORD, 2: th_post.IMAGE_RECORD}
 AMPLITUDE = 0.3565
 TRACK_DELAY = 0.6e-9
@@ -110,6 +110,18 @@ def test_worst_channel_sets_sfdr(tmp_path, worst):
     assert figures["sfdr_dbc"] == pytest.approx(50.0, abs=0.1)
     assert per_channel[worst] == pytest.approx(50.0, abs=0.1)
     assert min(range(CHANNELS), key=lambda c: per_channel[c]) == worst
+
+
+def test_drifting_edges_leave_sfdr(tmp_path):
+    # A bias start-up drift of 10 to 40 ps over the record spreads the raw samples' tone into
+    # spurs near -46 dBc. Moved along their own edges, the -60 dBc third harmonics set the figure.
+    def delays(channel, cycle):
+        return 250e-12 + (channel + 1) * 10e-12 * np.exp(-cycle / 8)
+
+    harmonics = {channel: -60 for channel in range(CHANNELS)}
+    figures, per_channel = th_post.evaluate(run_folder(tmp_path, run1={"delays": delays, "harmonics": harmonics}))
+    assert figures["sfdr_dbc"] == pytest.approx(60.0, abs=0.5)
+    assert max(per_channel) == pytest.approx(60.0, abs=0.5)
 
 
 def test_skew_is_removed_from_image_spur(tmp_path):
