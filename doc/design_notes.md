@@ -1075,12 +1075,13 @@ channels at code 64, with the range of the sigma over codes 0, 64 and 127 in bra
 | tt, 27 C | 1.8 V | -2.35 | 0.80 (0.75 to 0.92) | 0.06 | 0.42 (0.40 to 0.42) |
 | tt, 27 C | 1.6 V | -2.76 | 1.11 (1.11 to 1.16) | 0.17 | 0.51 (0.51 to 0.52) |
 | ss, 85 C | 1.6 V | -3.09 | 1.32 (1.30 to 1.39) | 0.19 | 0.60 (0.59 to 0.60) |
-| ss, -40 C | 1.6 V | -2.55 | 1.77 (1.73 to 1.85) | 0.12 | 0.77 (0.76 to 0.77), 12 channels |
+| ss, -40 C | 1.6 V | -2.55 | 1.77 (1.73 to 1.85) | 0.07 | 0.70 (0.69 to 0.70) |
 | ff, -40 C | 1.6 V | -2.16 | 1.01 (0.93 to 1.06) | 0.05 | 0.45 (0.44 to 0.50) |
 
-The sigma meets the project's 0.6 ps at tt and ff. It misses it at ss, -40 C (0.77 ps) and lies
-on it at ss, 85 C (0.601 ps at code 0, 0.598 ps at code 64). At ss, -40 C seed 4 was not read, so
-that row holds 12 channels. A run of seed 2 at ss, -40 C with a 2 ps step, reltol 1e-5 and no
+The sigma meets the project's 0.6 ps at tt and ff. It misses it at ss, -40 C (0.70 ps) and lies
+on it at ss, 85 C (0.601 ps at code 0, 0.598 ps at code 64). The ss, -40 C row was read on commit
+8904e34, whose `th` is that of commit 7840aaa, with seeds 1 to 4. Seeds 1 to 3 alone read 0.77 ps,
+and their twelve offsets agree with those of commit 7840aaa to the printed 0.001 ps. A run of seed 2 at ss, -40 C with a 2 ps step, reltol 1e-5 and no
 device bypass (322 s of analysis) read the same four offsets within 0.02 ps, so the figure is the
 circuit's and not the simulator's. At tt and ff, code 127 reads up to 1.2 ps away from codes 0
 and 64 on some channels, and at ss, 85 C code 0 reads up to 1.1 ps away from codes 64 and 127,
@@ -1099,6 +1100,31 @@ smaller than channels 2 and 4 and channel 3 (code 0) one 2.5% smaller, where the
 of commit 7505b1a agree within 0.5%. So the error comes from the pair itself, its shared clock or
 the route loads, and hits the early channels. It was not traced further. The SFDR row is met at
 every corner.
+
+Three changes to the tracking start, and the dummy input left out, were tried on scratch copies at
+ss, -40 C (`signoff sim signoff/mudsit.toml th --corner ss_1v60_m40c`), each with the replica sides
+on a quiet input and without comparators as in commit 8904e34. The first column
+of amplitudes is run 1 (all codes 64), the second is channel 3 in run 2 (code 0 after code 64).
+"Earlier" takes `Xpstart` and a second PMOS in series with `Xpoff` onto `trk` itself, so tracking
+starts two gates sooner and the sampling edge still follows `trklocal`. "Later" puts a second NMOS
+in series with `Xpstart`, gated by `trkd`, so the top plate reaches the gate only after `trkb` has
+turned the gate pull-down off. The first four rows ran run 1 over 228 ns with 24 cycles skipped,
+the last two over 148 ns with 4 cycles skipped and the samples moved along their own edges.
+
+| Tracking start | SFDR (dBc) | Image spur (dBc) | Held amplitude, run 1 (mV) | Channel 3, run 2 (mV) |
+|---|---|---|---|---|
+| `trklocal`, as built | 67.88 | -30.07 | 340 to 344 | 322 |
+| earlier, on `trk` | 54.97 | -37.17 | 328 to 330 | 349 |
+| later, behind `trkd` | 58.95 | -34.77 | 325 to 332 | 352 |
+| later, `trkd` driver twice as wide | 53.58 | -38.51 | 322 to 323 | 348 |
+| `trklocal`, as built | 65.52 | -30.07 | 340 to 344 | 322 |
+| `trklocal`, no dummy comparator input | 65.61 | -30.25 | 341 to 344 | 322 |
+
+Commit 7505b1a held 350 to 352 mV on every channel in both runs at ss, -40 C. Moving the tracking start either way
+shrinks the sine on all four channels in run 1 and worsens the third harmonic, while it moves the
+image spur by at most 8 dB, so the tracking start is not the cause by itself and `trklocal` was
+kept. The dummy comparator input changes nothing. Every channel holds a sine 2 to 3% small at
+code 64 with the pair, where it held none before, and this loss has not been traced.
 
 ## Bench results of the pair
 
@@ -1120,3 +1146,65 @@ sides and the four comparators in the deck. Neither was looked into. The power b
 (`signoff sim signoff/mudsit.toml power --corner tt_1v80_27c`) read 3.95 mW (3.79 mW analog,
 0.16 mW logic, 737 s), against 3.46 mW in the last CI run, with the route loads and the pairs'
 wider clock drivers.
+
+## Cost of the th bench
+
+The th bench took 268 to 373 s of analysis a corner with the pairs, against 89 to 105 s with the
+former separate samplers. Three changes bring it down without touching what it shows, the signal
+samplers' SFDR and image spur with their own clock load and the replica sides on the shared clock.
+
+| Change | Reason it keeps the figures |
+|---|---|
+| Comparators on the replica nodes left out | At rest they only load the replica hold nodes. |
+| Replica inputs on a 0.8 V source through 50 ohm in place of the tone | The replica's kicks land on its own source, as on the chip. |
+| SFDR run over 148 ns with 4 cycles skipped, in place of 228 ns with 24 | The post moves each sample along its own cks edge, as it did for the image run. |
+
+The first two changes left the image spur at ss, -40 C at -30.07 dBc and moved the SFDR from
+68.34 to 67.88 dBc, with the analysis time at 192 s against 333 s (scratch copy of commit 7840aaa
+with the new deck). The third moved the SFDR to 65.52 dBc and the analysis time to 174 s on a like
+copy. The post's test `test_drifting_edges_leave_sfdr` gives each channel an edge that settles by 10
+to 40 ps over the record and a third harmonic at -60 dBc. The post reads 60.0 dBc, and 45.7 dBc
+with the move left out.
+
+## Bench results of the pair on the cheaper bench
+
+The th bench of commit 8904e34 (`signoff sim signoff/mudsit.toml th --corner C`, on the worktree
+at that commit, the ss, 85 C run with `--out build/signoff/mudsit.sim.th85`) gave the following.
+
+| Corner | SFDR (dBc) | Image spur, codes 0, 64, 0, 127 (dBc) | Analysis CPU (s) |
+|---|---|---|---|
+| tt, 1.8 V, 27 C | 70.87 | -54.79 | 133.8 |
+| ss, 1.6 V, 85 C | 67.99 | -34.79 | 129.0 |
+| ss, 1.6 V, -40 C | 65.52 | -30.07 | 153.3 |
+| ff, 1.98 V, -40 C | 49.56 | -55.55 | 247.1 |
+
+The planted fault `bootstrap_cap_tenth` applies cleanly to a scratch copy of commit 8904e34 and
+reads 20.16 dBc of SFDR at tt, 1.8 V, 27 C (129 s), so it still fails the SFDR row. The ff corner
+stays the dearest, with 10,721 time points in its SFDR run against the 7,400 that
+the 20 ps step alone gives over 148 ns, and it remains above the 150 s aimed at. The SFDR row holds at every corner. The image spur at the
+slow corners is as it was and stays open.
+
+## Replica offset at ss, -40 C
+
+Read as in "Replica offset of the pair" at ss, -40 C, 1.6 V on seeds 1 to 4 (16 channels), with
+codes 0, 64 and 127.
+
+| Netlist | Mean at code 64 (ps) | Sigma at codes 0, 64, 127 (ps) |
+|---|---|---|
+| `th` of commit 8904e34 | 0.070 | 0.703, 0.698, 0.694 |
+| as above, `trklocal` and `trkb` drivers twice as wide | -0.070 | 0.877, 0.865, 0.865 |
+
+The wider drivers square the pull-down edge further, the remedy that the sensitivity run above
+points to for the pull-down thresholds, but the sigma grew and the signal sampler's delay after its
+cks edge grew by about 22 ps at code 64, so they were not kept. The sigma stays over 0.6 ps at ss, -40 C.
+
+## Worst-channel SFDR at ff, -40 C
+
+The worst channel's SFDR at ff, -40 C fell from 72.2 dBc in the last CI run to 54.13 dBc with the
+pair, and reads 49.56 dBc on the bench of commit 8904e34. The drop is the simulator's and not the
+sampler's. On that run channel 4's held samples differ from a fitted sine by a sawtooth of about
+3 mV peak to peak, ramps of about 0.4 mV a sample broken by steps of 2 mV wherever the held
+differential crosses about 0.2 V, and its third harmonic reads -49 dBc. The other three channels
+read 64.7 to 67.4 dBc. The same deck's SFDR run at a 5 ps maximum step, in place of 20 ps
+(`ngspice -b` on a copy of the run folder, 180 s), leaves channel 4 within 0.5 mV of its sine and
+reads 68.6 to 78.1 dBc on the four channels, worst channel 68.59 dBc.
