@@ -156,11 +156,12 @@ save v(outp1) v(outn1) v(outp2) v(outn2) v(outp3) v(outn3) v(outp4) v(outn4) v(c
 
 * At a 20 ps maximum step the held values of one sampler differ from a 3 ps run by a common
 * 1.3 ps delay and 26 uV rms beyond it, which limits the SFDR read here near 77 dBc. A 15 ps step
-* reads within 2 dB of the 3 ps run but costs a third more CPU.
+* reads within 2 dB of the 3 ps run. The SFDR run takes 15 ps, because at ff, -40 C a 20 ps step
+* left one channel's samples with 2 mV steps and read 49.6 dBc against 68.6 dBc at 5 ps.
 
 * run 1: all codes at mid-scale, 32 samples a channel after 4 cycles
 * Harmonic k of the coherent tone folds to bin k, so 32 samples keep every harmonic to the 15th apart.
-tran 1n 148n 0 20p
+tran 1n 148n 0 15p
 rusage time
 wrdata th_clock_1.txt v(cks1) v(cks2) v(cks3) v(cks4)
 linearize v(outp1) v(outn1) v(outp2) v(outn2) v(outp3) v(outn3) v(outp4) v(outn4)

@@ -1206,5 +1206,5 @@ sampler's. On that run channel 4's held samples differ from a fitted sine by a s
 3 mV peak to peak, ramps of about 0.4 mV a sample broken by steps of 2 mV wherever the held
 differential crosses about 0.2 V, and its third harmonic reads -49 dBc. The other three channels
 read 64.7 to 67.4 dBc. The same deck's SFDR run at a 5 ps maximum step, in place of 20 ps
-(`ngspice -b` on a copy of the run folder, 180 s), leaves channel 4 within 0.5 mV of its sine and
+(`ngspice -b` on a copy of the run folder, 180 s), leaves channel 4 within 0.52 mV of its sine and
 reads 68.6 to 78.1 dBc on the four channels, worst channel 68.59 dBc.
