@@ -1181,8 +1181,8 @@ at that commit, the ss, 85 C run with `--out build/signoff/mudsit.sim.th85`) gav
 The planted fault `bootstrap_cap_tenth` applies cleanly to a scratch copy of commit 8904e34 and
 reads 20.16 dBc of SFDR at tt, 1.8 V, 27 C (129 s), so it still fails the SFDR row. The ff corner
 stays the dearest, with 10,721 time points in its SFDR run against the 7,400 that
-the 20 ps step alone gives over 148 ns, and it remains above the 150 s aimed at. The SFDR row holds at every corner. The image spur at the
-slow corners is as it was and stays open.
+the 20 ps step alone gives over 148 ns, and it remains above the 150 s aimed at. The SFDR row
+holds at every corner. The image spur at the slow corners is as it was and stays open.
 
 ## Replica offset at ss, -40 C
 
@@ -1196,7 +1196,8 @@ codes 0, 64 and 127.
 
 The wider drivers square the pull-down edge further, the remedy that the sensitivity run above
 points to for the pull-down thresholds, but the sigma grew and the signal sampler's delay after its
-cks edge grew by about 22 ps at code 64, so they were not kept. The sigma stays over 0.6 ps at ss, -40 C.
+cks edge grew by about 22 ps at code 64, so they were not kept. The sigma stays over 0.6 ps at
+ss, -40 C.
 
 ## Worst-channel SFDR at ff, -40 C
 
@@ -1208,3 +1209,27 @@ differential crosses about 0.2 V, and its third harmonic reads -49 dBc. The othe
 read 64.7 to 67.4 dBc. The same deck's SFDR run at a 5 ps maximum step, in place of 20 ps
 (`ngspice -b` on a copy of the run folder, 180 s), leaves channel 4 within 0.52 mV of its sine and
 reads 68.6 to 78.1 dBc on the four channels, worst channel 68.59 dBc.
+
+The SFDR run now takes a 15 ps maximum step in place of 20 ps. At ff, -40 C copies of the run
+folder read 67.03 dBc on the worst channel at 15 ps (111 s of analysis for the SFDR run) and
+64.81 dBc at 10 ps (132 s), against 49.56 dBc in 128 s at 20 ps.
+
+## Bench results at a 15 ps SFDR step
+
+The th bench of commit 7dd713f (`signoff sim signoff/mudsit.toml th --corner C` on the worktree,
+some runs with `--out` to a second folder so that two corners run at once) gave the following.
+
+| Corner | SFDR (dBc) | Image spur, codes 0, 64, 0, 127 (dBc) | Analysis CPU (s) |
+|---|---|---|---|
+| tt, 1.8 V, 27 C | 71.92 | -54.79 | 174.8 |
+| ss, 1.6 V, 85 C | 65.73 | -34.79 | 210.9 |
+| ss, 1.6 V, -40 C | 65.85 | -30.07 | 178.1 |
+| ff, 1.98 V, -40 C | 67.03 | -55.55 | 232.2 |
+
+The worst-channel SFDR now reads 65.7 to 71.9 dBc at every corner. The smaller step costs 41 s of
+the SFDR run at tt, so the bench sits at 175 to 232 s a corner, above the 150 s aimed at but under
+the 268 to 373 s of commit 7840aaa. The analysis times were read with other simulations sharing the
+machine, and at ss, 85 C the deck with a 20 ps step took 129 s twenty minutes earlier, so they
+vary by tens of seconds from run to run. The planted fault `bootstrap_cap_tenth` applies cleanly
+to a scratch copy of commit 7dd713f and reads 20.23 dBc of SFDR at tt, 1.8 V, 27 C (222 s), so it
+still fails the SFDR row. The image spur at the slow corners stays open.
