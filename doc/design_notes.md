@@ -1078,15 +1078,15 @@ channels at code 64, with the range of the sigma over codes 0, 64 and 127 in bra
 | ss, -40 C | 1.6 V | -2.55 | 1.77 (1.73 to 1.85) | 0.07 | 0.70 (0.69 to 0.70) |
 | ff, -40 C | 1.6 V | -2.16 | 1.01 (0.93 to 1.06) | 0.05 | 0.45 (0.44 to 0.50) |
 
-The sigma meets the project's 0.6 ps at tt and ff. It misses it at ss, -40 C (0.70 ps) and lies
-on it at ss, 85 C (0.601 ps at code 0, 0.598 ps at code 64). The ss, -40 C row was read on commit
-8904e34, whose `th` is that of commit 7840aaa, with seeds 1 to 4. Seeds 1 to 3 alone read 0.77 ps,
-and their twelve offsets agree with those of commit 7840aaa to the printed 0.001 ps. A run of seed 2 at ss, -40 C with a 2 ps step, reltol 1e-5 and no
-device bypass (322 s of analysis) read the same four offsets within 0.02 ps, so the figure is the
-circuit's and not the simulator's. At tt and ff, code 127 reads up to 1.2 ps away from codes 0
-and 64 on some channels, and at ss, 85 C code 0 reads up to 1.1 ps away from codes 64 and 127,
-each in both cycles of its block. At ss, -40 C the three codes agree within 0.07 ps. The cause
-of the code dependence was not found.
+The sigma meets the project's 0.6 ps at tt and ff. It misses it at ss, -40 C (0.70 ps) and lies on
+it at ss, 85 C (0.601 ps at code 0, 0.598 ps at code 64). The ss, -40 C row was read on a copy of
+commit 8904e34, whose `th` is that of commit 7840aaa, with seeds 1 to 4. Seeds 1 to 3 alone read 0.77 ps,
+and their twelve offsets repeat the earlier reading to the printed 0.001 ps. A run of seed 2 at ss,
+-40 C with a 2 ps step, reltol 1e-5 and no device bypass (322 s of analysis) read the same four
+offsets within 0.02 ps, so the figure is the circuit's and not the simulator's. At tt and ff, code
+127 reads up to 1.2 ps away from codes 0 and 64 on some channels, and at ss, 85 C code 0 reads up to
+1.1 ps away from codes 64 and 127, each in both cycles of its block. At ss, -40 C the three codes
+agree within 0.07 ps. The cause of the code dependence was not found.
 
 ## Image spur at the slow corners after the pair
 
@@ -1120,11 +1120,11 @@ the last two over 148 ns with 4 cycles skipped and the samples moved along their
 | `trklocal`, as built | 65.52 | -30.07 | 340 to 344 | 322 |
 | `trklocal`, no dummy comparator input | 65.61 | -30.25 | 341 to 344 | 322 |
 
-Commit 7505b1a held 350 to 352 mV on every channel in both runs at ss, -40 C. Moving the tracking start either way
-shrinks the sine on all four channels in run 1 and worsens the third harmonic, while it moves the
-image spur by at most 8 dB, so the tracking start is not the cause by itself and `trklocal` was
-kept. The dummy comparator input changes nothing. Every channel holds a sine 2 to 3% small at
-code 64 with the pair, where it held none before, and this loss has not been traced.
+Commit 7505b1a held 350 to 352 mV on every channel in both runs at ss, -40 C. Moving the tracking
+start either way shrinks the sine on all four channels in run 1 and worsens the third harmonic,
+while it moves the image spur by at most 8 dB, so the tracking start is not the cause by itself and
+`trklocal` was kept. The dummy comparator input changes nothing. Every channel holds a sine 2 to 3%
+small at code 64 with the pair, where it held none before, and this loss has not been traced.
 
 ## Bench results of the pair
 
