@@ -82,19 +82,20 @@ of these keep-out bands was not mapped finely, so the tone should be placed betw
 
 ## Power-up
 
-The bias takes about 2 us to settle after the supply and iref come up, because the 10 uA half of
-iref must pull the mirror's large PMOS gate node down from vdd. The buffers do not sample at all
-for the first 680 to 780 ns. Hold `rst_n` low for at least 2.5 us after the supply and iref
-settle. The table gives the time from the start of a 20 ns supply and iref ramp until every
-sampling delay stays within 1 ps of its final value, at code 64 on the extracted array
-(`make powerup` on commit 8b727e4, which runs `bench/powerup.sp` through `bench/datasheet.toml`).
+The bias settles about 0.5 us after the supply and iref come up. Each buffer's cascoded leg feeds
+its own diode, with no filter capacitor, so each channel's bias settles with a time constant of 4
+to 6 ns once the references have started. Hold `rst_n` low for at least 2.5 us after the supply
+and iref settle, which leaves margin for the whole circuit's start-up, not yet simulated in CI.
+The table gives the time from the start of a 20 ns supply and iref ramp until every sampling delay
+stays within 1 ps of its final value, at code 64 on the extracted array (`make powerup` on commit
+c7925cc, which runs `bench/powerup.sp` through `bench/datasheet.toml`).
 
-| Corner | Within 1 ps | Within 10 ps | Final delay at code 64, channels 1 to 4 |
-|---|---|---|---|
-| tt, 1.8 V, 27 C | 2,108 ns | 1,564 ns | 889.2, 890.6, 893.0, 889.0 ps |
-| ss, 1.6 V, 85 C | 2,238 ns | 1,658 ns | 997.4, 999.7, 1,002, 997.2 ps |
-| ss, 1.6 V, -40 C | 1,902 ns | 1,462 ns | 1,101, 1,103, 1,105, 1,101 ps |
-| ff, 1.98 V, -40 C | 1,932 ns | 1,438 ns | 814.3, 815.5, 817.9, 814.2 ps |
+| Corner | Within 1 ps | Final delay at code 64, channels 1 to 4 |
+|---|---|---|
+| tt, 1.8 V, 27 C | 536 ns | 716.5, 719.1, 720.4, 717.7 ps |
+| ss, 1.6 V, 85 C | 577 ns | 810.6, 814.0, 815.5, 811.8 ps |
+| ss, 1.6 V, -40 C | 536 ns | 895.9, 899.2, 900.5, 897.6 ps |
+| ff, 1.98 V, -40 C | 494 ns | 663.1, 665.3, 666.6, 664.3 ps |
 
 ## Jitter
 
