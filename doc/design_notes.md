@@ -1547,3 +1547,22 @@ machine, and at ss, 85 C the deck with a 20 ps step took 129 s twenty minutes ea
 vary by tens of seconds from run to run. The planted fault `bootstrap_cap_tenth` applies cleanly
 to a scratch copy of commit 7dd713f and reads 20.23 dBc of SFDR at tt, 1.8 V, 27 C (222 s), so it
 still fails the SFDR row. The image spur at the slow corners stays open.
+
+## Model figures after the sampler pair and the cascoded bank
+
+With both samplers of a channel on one local clock and each buffer on its own cascoded leg,
+`signoff sim signoff/mudsit.toml model --corner C --at vdd=1.6` on commit 9143e4e gave the
+figures below, on the same independent draws as before the change. The replica offset, which set
+the worst draws, fell to a third or less, and the residual skew fell by 1.4 to 2.3 ps. The d0
+sigma grew at ss, -40 C, because each channel's bias now carries its own leg's mismatch (about
+0.9% of the sink current) where the old bank shared one diode.
+
+| Corner at 1.6 V | Residual skew, 198th (ps) | Timing spur, 198th (dBc) | rho sigma, worst code (ps) | d0 sigma (ps) | Hold-load sensitivity (ps/fF) |
+|---|---|---|---|---|---|
+| tt, 27 C | 1.23 | -58.4 | 0.33 | 5.01 | 0.140 |
+| ss, 85 C | 1.06 | -59.5 | 0.35 | 5.08 | 0.179 |
+| ss, -40 C | 1.70 | -54.4 | 0.71 | 7.60 | 0.115 |
+| ff, -40 C | 1.24 | -58.6 | 0.31 | 3.08 | 0.097 |
+
+The replica offset still misses the project's 0.6 ps at ss, -40 C and stands in `signoff/pending`.
+The final figures, with the weight deck of the model fit's fix, are those of the final CI run.
