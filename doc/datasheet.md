@@ -102,17 +102,19 @@ c7925cc, which runs `bench/powerup.sp` through `bench/datasheet.toml`).
 ngspice has no periodic noise analysis and its devices are silent in transient, so the buffer's
 jitter is an estimate from `.noise`. Each stage is held at the point where its output crosses
 half the supply, its output noise is integrated over a bandwidth set by the edge and divided by
-the edge's slope, and the stages are summed in power (`make jitter` on commit a34ca0b, schematic
+the edge's slope, and the stages are summed in power (`make jitter` on commit c7925cc, schematic
 buffer at code 64).
 
 | Corner | Jitter estimate (rms) |
 |---|---|
-| tt, 1.8 V, 27 C | 0.296 ps |
-| ss, 1.6 V, 85 C | 0.321 ps |
-| ss, 1.6 V, -40 C | 0.277 ps |
-| ff, 1.98 V, -40 C | 0.278 ps |
+| tt, 1.8 V, 27 C | 0.335 ps |
+| ss, 1.6 V, 85 C | 0.345 ps |
+| ss, 1.6 V, -40 C | 0.345 ps |
+| ff, 1.98 V, -40 C | 0.333 ps |
 
-The starved stage carries nearly all of it.
+The starved stage carries nearly all of it. The estimate lies 0.03 to 0.05 ps over the 0.3 ps
+aimed for, because each buffer's bias now comes from its own unfiltered leg, whose noise reaches
+the sink with no filter capacitor (0.28 to 0.32 ps with the former shared, filtered bias).
 
 ## Ports
 
