@@ -1566,3 +1566,23 @@ sigma grew at ss, -40 C, because each channel's bias now carries its own leg's m
 
 The replica offset still misses the project's 0.6 ps at ss, -40 C and stands in `signoff/pending`.
 The final figures, with the weight deck of the model fit's fix, are those of the final CI run.
+
+## Jitter estimate over its aim with the cascoded bank
+
+`make jitter` on commit c7925cc reads 0.333 to 0.345 ps rms at the four corners, against 0.277 to
+0.321 ps with the former bank and the 0.3 ps aimed for. Each buffer's `vbn` now comes from its own
+leg's diode with no filter capacitor, so the leg's noise reaches the sink over the whole band. A
+capacitor on `vbn` would filter it but slows the bias's recovery (2, 1 and 0.5 pF gave time
+constants of 16, 10.7 and 7.8 ns, section "Cascoded mirror bank"). No change was made.
+
+## Sampling instants of the whole circuit wander by a few picoseconds
+
+In the top bench's decision run at tt (`signoff sim signoff/mudsit.toml top --corner
+tt_1v80_27c` on commit 4403179) the toggled channel's instants at a fixed code wander by 2 to 7 ps
+from sample to sample, and `glitch_ps`, the largest excursion outside the band between codes 63
+and 64, read 2.63 ps against its 3 ps row, where the last CI run read 0.37 ps. The same bench on
+commit e30b28c read 2.37 ps at ss, 85 C and 1.22 ps at ss, -40 C. The wander is no override glitch:
+it comes and goes at fixed codes, in bursts of three to four samples, as at 473 to 486 ns at code
+94. It came with the cascoded bank, whose legs have no filter capacitor, so a disturbance of a
+leg's diode node by the other channels' switching reaches the sink within a few nanoseconds. Its
+source was not traced. The glitch row holds at the corners run so far, with little margin at tt.
