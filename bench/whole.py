@@ -133,6 +133,81 @@ def deck(header, cells, stop, skews_ps, schedule, signal_crossing, saves, output
     return "\n".join(lines)
 
 
+# A whole-circuit operating point draws well under a milliampere. At ff, -40 C, 1.98 V ngspice's
+# gmin stepping ends in a state with the sequencer's nodes near mid-rail, 0.53 A from the supply and
+# the mirror's references off, which the transient then leaves over hundreds of nanoseconds. Such a
+# run takes its operating point by source stepping instead.
+OP_CURRENT_LIMIT = 20e-3
+OP_CHOICES = ("", "gminsteps=0")
+
+
+def operating_point_deck(text, options):
+    """The deck with its transient, saves and control block replaced by an operating point that prints the supply current."""
+    lines, in_control, in_save = [], False, False
+    for line in text.splitlines():
+        if in_control:
+            in_control = not line.startswith(".endc")
+            continue
+        if in_save and line.startswith("+"):
+            continue
+        in_save = line.startswith(".save")
+        if line.startswith(".control"):
+            in_control = True
+        elif not line.startswith((".save", ".tran", ".end")):
+            lines.append(line)
+    if options:
+        lines.append(f".options {options}")
+    return "\n".join(lines + [".control", "set num_threads=1", "op", "print i(vsup)", ".endc", ".end", ""])
+
+
+def transient_op_final(log_text):
+    """Whether the operating point is a transient one. ngspice may start source stepping from a
+    transient op, and only when no stepping completes after it does the transient op stand."""
+    lines = log_text.splitlines()
+    started = [index for index, line in enumerate(lines) if "Transient op" in line]
+    if not started:
+        return False
+    return not any("stepping completed" in line for line in lines[started[-1]:])
+
+
+def operating_point_current(log_text):
+    """Supply current of an operating-point run's log, in amperes; fails on a transient op or no value."""
+    if transient_op_final(log_text):
+        raise ValueError("the operating point fell back to a transient one")
+    found = [line.split("=", 1)[1] for line in log_text.splitlines() if line.strip().startswith("i(vsup) =")]
+    if len(found) != 1:
+        raise ValueError(f"expected one supply current in the log, found {len(found)}")
+    value = float(found[0])
+    if value != value or abs(value) == float("inf"):
+        raise ValueError(f"supply current {found[0].strip()} is not a number")
+    return value
+
+
+def physical_options(text, folder, name):
+    """The first of OP_CHOICES whose operating point draws under OP_CURRENT_LIMIT, and the CPU seconds spent."""
+    folder = pathlib.Path(folder)
+    cpu, seen = 0.0, []
+    for options in OP_CHOICES:
+        probe = f"{name}_op{len(seen)}"
+        try:
+            cpu += simulate(operating_point_deck(text, options), folder, probe, allow_transient_op=True)
+            current = operating_point_current((folder / f"{probe}.log").read_text(errors="replace"))
+        except (RuntimeError, ValueError) as error:
+            seen.append(f"{options or 'default'}: {error}")
+            continue
+        if abs(current) < OP_CURRENT_LIMIT:
+            return options, cpu
+        seen.append(f"{options or 'default'}: {current * 1e3:.1f} mA")
+    raise RuntimeError(f"no operating point of {name} under {OP_CURRENT_LIMIT * 1e3:g} mA: {'; '.join(seen)}")
+
+
+def with_options(text, options):
+    """The deck with one more options line before its transient."""
+    if not options:
+        return text
+    return text.replace("\n.tran ", f"\n.options {options}\n.tran ", 1)
+
+
 def wrap(text, width=110):
     out, line = [], ""
     for word in text.split(" "):
@@ -144,7 +219,7 @@ def wrap(text, width=110):
     return "\n".join(out)
 
 
-def simulate(text, folder, name, timeout=3600):
+def simulate(text, folder, name, timeout=3600, allow_transient_op=False):
     """Run one deck in folder, with the logic beside it if the deck has it. Returns ngspice's CPU seconds.
 
     The CPU time is read from this ngspice process alone, so two runs may go side by side.
@@ -179,6 +254,6 @@ def simulate(text, folder, name, timeout=3600):
     if failed:
         raise RuntimeError(f"ngspice failed in {folder / name}.log (exit {process.returncode})")
     # A failed operating point falls back to a transient one and can leave latches metastable.
-    if "Transient op" in text:
+    if transient_op_final(text) and not allow_transient_op:
         raise RuntimeError(f"the operating point did not converge in {folder / name}.log")
     return usage.ru_utime + usage.ru_stime

@@ -1,0 +1,64 @@
+"""Operating-point check of the whole-circuit decks."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path[:0] = [str(Path(__file__).resolve().parents[1] / "bench")]
+
+import whole  # noqa: E402
+
+LOG = """Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+No. of Data Rows : 1
+i(vsup) = -3.070961023e-04
+Note: Simulation executed from .control section
+"""
+
+
+def test_supply_current_read_with_its_sign():
+    assert whole.operating_point_current(LOG) == pytest.approx(-3.070961023e-04)
+    assert whole.operating_point_current(LOG.replace("-3.07", "5.28").replace("e-04", "e-01")) == pytest.approx(0.528, rel=1e-3)
+
+
+@pytest.mark.parametrize("log", [
+    "Note: Transient op started\nNote: Transient op finished successfully\ni(vsup) = -3e-04\n",
+    "No. of Data Rows : 1\n",
+    LOG + "i(vsup) = -1e-04\n",
+    LOG.replace("-3.070961023e-04", "nan"),
+    LOG.replace("-3.070961023e-04", "garbled"),
+])
+def test_supply_current_refuses_a_transient_op_or_a_garbled_log(log):
+    with pytest.raises(ValueError):
+        whole.operating_point_current(log)
+
+
+def test_operating_point_deck_keeps_the_circuit_and_drops_the_transient():
+    text = whole.deck("h.spice", "c.spice", 100e-9, (25, -25, 10, -10), [(0.0, (64,) * 4)], 1e-9, [], "x.txt",
+                      logic=False)
+    deck = whole.operating_point_deck(text, "gminsteps=0")
+    assert ".tran" not in deck and ".save" not in deck and "wrdata" not in deck
+    assert "Xdut " in deck and "Vsup vdd 0 {vdd}" in deck
+    assert deck.count(".control") == 1 and deck.rstrip().endswith(".end")
+    assert ".options gminsteps=0\n.control\nset num_threads=1\nop\nprint i(vsup)" in deck
+    assert not any(line.startswith("+") and "v(" in line for line in deck.splitlines())
+    assert ".options gminsteps=0" not in whole.operating_point_deck(text, "")
+
+
+def test_options_go_before_the_transient_once():
+    text = whole.deck("h.spice", "c.spice", 100e-9, (0, 0, 0, 0), [(0.0, (64,) * 4)], 1e-9, [], "x.txt", logic=False)
+    changed = whole.with_options(text, "gminsteps=0")
+    assert changed.count(".options gminsteps=0\n.tran ") == 1
+    assert whole.with_options(text, "") == text
+
+
+def test_transient_op_stands_only_without_a_later_stepping():
+    final = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    assert whole.transient_op_final(final)
+    assert not whole.transient_op_final(final + "Note: Starting source stepping\nNote: Source stepping completed\n")
+    assert not whole.transient_op_final(LOG)
+    with pytest.raises(ValueError):
+        whole.operating_point_current(final + "i(vsup) = -3e-04\n")
+    resumed = final + "Note: Source stepping completed\ni(vsup) = -4.19e-04\n"
+    assert whole.operating_point_current(resumed) == pytest.approx(-4.19e-04)

@@ -1586,3 +1586,19 @@ it comes and goes at fixed codes, in bursts of three to four samples, as at 473 
 94. It came with the cascoded bank, whose legs have no filter capacitor, so a disturbance of a
 leg's diode node by the other channels' switching reaches the sink within a few nanoseconds. Its
 source was not traced. The glitch row holds at the corners run so far, with little margin at tt.
+
+## Whole circuit started from a false operating point at ff
+
+The top bench at ff, -40 C (`signoff sim signoff/mudsit.toml top --corner ff_1v98_m40c` on commit
+e30b28c) stopped with "confirm: spacings still move by 3.93 ps between 80 and 102 ns". Every
+channel's cks delay rose from 380 ps at 20 ns to 488 ps at 100 ns, where the mirror and array alone
+hold 663 ps from 16 ns on. The whole circuit's operating point was false: ngspice's dynamic gmin
+stepping failed, its true gmin stepping ended with the sequencer's nodes near mid-rail, the
+mirror's references off (`iref` at 0.26 V, each `vbn` at 1.38 V) and 0.53 A from the supply, and
+the transient left that state only over hundreds of nanoseconds. tt and both ss corners found the
+true point (0.19 to 0.31 mA). A supply ramp finds it too (`make powerup`), so the circuit itself
+starts. Each whole-circuit run of the top bench now first runs its operating point alone and checks
+the supply current (under 20 mA). When the default point fails that check, the run takes its point
+by source stepping (`gminsteps=0`), which at ff passed through a transient op and then completed
+source stepping at 0.42 mA. A transient op that no stepping completes after still fails the run.
+The check costs 5 to 65 CPU-s a run.
