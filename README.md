@@ -20,39 +20,41 @@ of the held replica once every 32 ns, and the calibration logic counts pseudo ze
 
 ## Results
 
-The final whole CI run, `bash .ci/run` on a clean clone of commit 0026c2d with an empty HOME,
-ended in SIGNOFF PASS for both `signoff/dlyarray.toml` and `signoff/mudsit.toml`, with the pending
-list empty. The delay array is simulated from its drawn layout, extracted with capacitance only and
-its fingers merged; the mirror, samplers, comparators and sequencer are schematics. The model rows
-come from the real-number model with parameters that each run characterises on the extracted array.
+Each channel's signal and replica samplers now end tracking on one local clock, and each delay
+buffer takes its starving current from its own cascoded leg of the mirror bank. The model bench
+draws every channel of its 200 draws independently from sigmas fitted to its seeded samples.
 
-| Figure | Limit | Value | Shown on |
-|---|---|---|---|
-| Trim step, largest | at most 3 ps | 1.67 (tt), 1.66 (ss 85 C), 1.55 (ss -40 C), 1.71 ps (ff) | extracted |
-| Trim step, smallest | at least 0 | 0.97 (tt), 0.90 (ss 85 C), 1.00 (ss -40 C), 0.98 ps (ff) | extracted |
-| Trim range below and above code 64 | at least 40 ps each | 70.8 / 69.3 (tt), 68.2 / 66.0 (ss 85 C), 75.2 / 73.8 (ss -40 C), 71.7 / 70.7 ps (ff) | extracted |
-| Trim under mismatch, 10 samples a corner | as above | largest step 2.27 ps, smallest 0.40 ps, ranges at least 64.9 ps | extracted |
-| Starved-node capacitance spread | at most 1 fF (own row) | 0.22 fF | extracted, `signoff/dlyarray.toml` |
-| Track-and-hold SFDR, worst channel | at least 44 dBc | 80.3 (tt) to 72.2 dBc (ff) | extracted array |
-| Comparator offset sigma, 30 samples | at most 10 mV | 3.54 to 4.62 mV | schematic |
-| Phase spacing with the model's codes, worst of two skew sets | at most 5 ps | 2.99 (tt), 2.83 (ss 85 C), 1.79 (ss -40 C), 2.09 ps (ff) | model codes, extracted |
-| Residual skew, 198th of 200 draws at 1.6 V | at most 3 ps | 1.88 (tt), 2.06 (ss 85 C), 2.63 (ss -40 C), 1.47 ps (ff) | model |
-| Timing spur, 198th of 200 draws at 1.6 V | at most -45 dBc | -54.1 (tt), -52.3 (ss 85 C), -50.6 (ss -40 C), -55.1 dBc (ff) | model |
-| Residual skew at tt, 1.8 V (stretch, gates nothing) | at most 1.5 ps | 1.55 ps, missed | model |
-| Model against transistors, every code and channel | at most 1.5 ps | 0.72 (tt), 0.83 (ss 85 C), 0.90 (ss -40 C), 1.01 ps (ff) | model, extracted |
-| Power, logic included | at most 5 mW | 3.46 mW at tt | extracted array |
-| Whole-circuit spacing error | at most 5 ps | 1.65 (tt), 0.71 (ss 85 C), 0.76 (ss -40 C), 1.39 ps (ff) | extracted array |
-| Whole-circuit decision errors | 0 | 0 at every corner | extracted array |
-| Override toggle 63 to 64, glitch | at most 3 ps (own row) | 0.37 (tt), 0.15 (ss 85 C), 1.27 (ss -40 C), 0.18 ps (ff) | extracted array |
-| Logic bench failures, and outputs unknown after reset | 0 | 0 and 0 | RTL and model |
-| Routing violations, setup and hold slack (slow and fast corners, 5% derate) | 0, at least 0 ns | 0, 0.72 ns, 0.16 ns | routed logic |
+A whole CI run (`bash .ci/run` on a clean clone of commit 3de16fa with an empty HOME) was started
+for this state but had not finished when this page was written, so the table takes each figure
+from the run named beside it. `signoff/dlyarray.toml` ended in SIGNOFF PASS in that CI run. The
+delay array is simulated from its drawn layout, extracted with capacitance only and its fingers
+merged; the mirror, samplers, comparators and sequencer are schematics. "sim" is
+`signoff sim signoff/mudsit.toml BENCH --corner C`, one run a corner, on the commit given.
 
-All four planted faults were caught in that run. The bootstrap capacitor at a tenth of its value
-gave 6.9 to 29.6 dBc of SFDR. Channel 2's mirror filter leg drawn at a quarter of its width and
-length gave a phase-spacing error of 93.6 to 3,995 ps, with the model's codes at 1, 127,
-1 to 8 and 25 to 32. Channel 1's step direction inverted in the logic gave 9 logic bench failures.
-Channel 2's bit-6 capacitor drawn one finger short failed `dlyarray` LVS. The datasheet
-(`doc/datasheet.md`) gives the same run's figures with their least, typical and greatest values.
+| Figure | Limit | Value | Run | Shown on |
+|---|---|---|---|---|
+| Trim step, largest | at most 3 ps | 1.26 (tt), 1.20 (ss 85 C), 1.34 (ss -40 C), 1.31 ps (ff) | CI, 3de16fa | extracted |
+| Trim step, smallest | at least 0 | 0.65, 0.56, 0.65, 0.70 ps | CI, 3de16fa | extracted |
+| Trim range below and above code 64 | at least 40 ps each | 51.5 / 51.3, 46.2 / 45.8, 53.1 / 52.9, 56.2 / 56.0 ps | CI, 3de16fa | extracted |
+| Trim under mismatch, 10 samples a corner | as above | largest step 1.48 ps, ranges at least 44.4 ps, smallest step -0.18 ps at ss -40 C (missed, pending) | CI, 3de16fa | extracted |
+| Code-64 delay against supply | none | -129, -293, -384, -99 ps/V | CI, 3de16fa | extracted |
+| Track-and-hold SFDR, worst channel | at least 44 dBc | 71.9, 65.7, 65.9, 67.0 dBc | sim th, 7dd713f | extracted array |
+| Phase spacing with the model's codes | at most 5 ps | 2.02 ps at ss -40 C | sim cal, 4403179 | model codes, extracted |
+| Residual skew, 198th of 200 draws at 1.6 V | at most 3 ps | 1.23, 1.06, 1.70, 1.24 ps | sim model, 9143e4e | model |
+| Timing spur, 198th of 200 draws at 1.6 V | at most -45 dBc | -58.4, -59.5, -54.4, -58.6 dBc | sim model, 9143e4e | model |
+| Replica against signal instant, sigma (own row) | at most 0.6 ps | 0.33, 0.35, 0.71 (missed, pending), 0.31 ps | sim model, 9143e4e | schematic samplers, extracted array |
+| Model against transistors, every code and channel | at most 1.5 ps | 0.46, 0.64, 0.46, 0.88 ps | sim model_fit, 365a117 | model, extracted |
+| Power, logic included | at most 5 mW | 3.95 mW at tt | sim power, 7840aaa | extracted array |
+| Whole-circuit spacing error | at most 5 ps | 0.28 (tt), 0.28 (ss 85 C), 2.48 ps (ss -40 C) | sim top, 4403179 (tt) and 2f5ea2d | extracted array |
+| Whole-circuit decision errors | 0 | 0 at tt and both ss corners | sim top, as above | extracted array |
+| Override toggle 63 to 64, glitch (own row) | at most 3 ps | 2.63 (tt), 2.37 (ss 85 C), 1.22 ps (ss -40 C) | sim top, as above | extracted array |
+
+The top bench at ff, -40 C first stopped on a false operating point (design notes, "Whole circuit
+started from a false operating point at ff"); its run with the fix of commit 3de16fa had not ended
+when this page was written. The residual-skew rows with the model fit's weight scaling, the cal
+bench at tt, ss 85 C and ff, the stretch row at tt, 1.8 V and the planted faults of this state come
+from that CI run and are not given here. The datasheet's results table is that of the last finished
+CI run and has not been made again.
 
 ## Use
 
@@ -113,26 +115,27 @@ the folders of a whole `signoff run` (the plots need matplotlib).
 
 ## CPU time
 
-The final whole CI run, `bash .ci/run` on a clean clone of commit 0026c2d, took 3,886 s of wall
-time and 427.5 user and 2.6 system CPU minutes on the 8-core machine. The CPU seconds below are
-each bench's own figure as it printed it (`cpu_s`, or `cpu_children_s` for the benches that run
-the model), with eight runs side by side.
+The last finished whole CI run, `bash .ci/run` on a clean clone of commit 0026c2d, took 3,886 s
+of wall time and 427.5 user and 2.6 system CPU minutes on the 8-core machine. The figures below
+are this state's, each bench's own `cpu_s` (or `cpu_children_s` for the benches that run the
+model) from the runs named in the results table. The trim runs are the CI run's, with eight runs
+side by side; the others ran one or two at a time beside other work. They add up to about 460 CPU
+minutes a CI run, above the 270 CPU minutes aimed for.
 
-| Bench | Runs | CPU per run (s) | CPU in all (s) |
+| Bench | Runs a CI | CPU per run (s) | CPU in all (s) |
 |---|---|---|---|
-| top | 4 | 2,555 to 3,621 | 12,362 |
-| model | 5 | 808 to 855 | 4,127 |
-| trim | 44 | 85 to 99 | 4,039 |
-| cal | 4 | 212 to 263 | 912 |
-| model_fit | 4 | 179 to 204 | 775 |
-| power | 1 | 729 | 729 |
-| flow | 1 | 486 | 486 |
-| th | 4 | 89 to 105 | 378 |
-| logic | 1 | 13 in the model | |
-| comp | 120 | about 2 (not printed) | |
-| planted faults (th, cal and logic runs) | 9 | | 369 s of wall time |
+| top | 4 | 2,141 to 2,415, the decision run 1,399 to 1,650 of it | about 9,200 |
+| trim | 44 | 134 to 179 | about 6,800 |
+| model | 5 | 1,037 to 1,114 | about 5,400 |
+| cal | 4, and 4 for the mirror fault | 255 | about 2,000 |
+| th | 4, and 4 for the bootstrap fault | 175 to 232 | about 1,600 |
+| model_fit | 4 | 176 to 224 | about 800 |
+| power | 1 | 734 | 734 |
+| flow | 1 | 486 in the last finished run | 486 |
+| comp | 120 | about 2 | about 240 |
+| logic | 1 | 13 in the last finished run | |
 
-Each top run has two ngspice processes side by side for most of its time, the decision run beside
-the search and its spacing runs, and each model run characterises four seeded samples and then
-runs its 200 draws in four model sessions side by side. signoff started the runs in the order of
-the specification's rows, so the top runs started 15 to 25 minutes into the sign-off.
+The decision run sets two thirds of each top run. The logic's fixed block schedule puts the 1 to 2
+block boundary about 590 ns after reset, so that run cannot end sooner without a change to the
+logic, and at a 50 ps step it stopped on a time reversal between the simulator and the logic. The
+trim deck grew by its two supply runs, and the model bench by its hold-load run.

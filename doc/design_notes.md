@@ -1581,7 +1581,7 @@ In the top bench's decision run at tt (`signoff sim signoff/mudsit.toml top --co
 tt_1v80_27c` on commit 4403179) the toggled channel's instants at a fixed code wander by 2 to 7 ps
 from sample to sample, and `glitch_ps`, the largest excursion outside the band between codes 63
 and 64, read 2.63 ps against its 3 ps row, where the last CI run read 0.37 ps. The same bench on
-commit e30b28c read 2.37 ps at ss, 85 C and 1.22 ps at ss, -40 C. The wander is no override glitch:
+commit 2f5ea2d read 2.37 ps at ss, 85 C and 1.22 ps at ss, -40 C. The wander is no override glitch:
 it comes and goes at fixed codes, in bursts of three to four samples, as at 473 to 486 ns at code
 94. It came with the cascoded bank, whose legs have no filter capacitor, so a disturbance of a
 leg's diode node by the other channels' switching reaches the sink within a few nanoseconds. Its
@@ -1590,7 +1590,7 @@ source was not traced. The glitch row holds at the corners run so far, with litt
 ## Whole circuit started from a false operating point at ff
 
 The top bench at ff, -40 C (`signoff sim signoff/mudsit.toml top --corner ff_1v98_m40c` on commit
-e30b28c) stopped with "confirm: spacings still move by 3.93 ps between 80 and 102 ns". Every
+2f5ea2d) stopped with "confirm: spacings still move by 3.93 ps between 80 and 102 ns". Every
 channel's cks delay rose from 380 ps at 20 ns to 488 ps at 100 ns, where the mirror and array alone
 hold 663 ps from 16 ns on. The whole circuit's operating point was false: ngspice's dynamic gmin
 stepping failed, its true gmin stepping ended with the sequencer's nodes near mid-rail, the
