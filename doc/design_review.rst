@@ -290,10 +290,10 @@ Findings while building the model and its benches
      - The replica sampler's offset from the signal sampler spreads 1.1 ps sigma at tt, 1.6 V and
        1.8 ps at ss, -40 C, against 0.8 ps in the budget, and calibration cannot see it.
      - moderate
-     - None yet. The worst draws are set by it, and the row still holds (2.63 ps at ss, -40 C
-       against 3 ps in the final CI run), and the stretch row at tt, 1.8 V reads 1.55 ps against
-       1.5 ps.
-     - ``model`` bench at every corner at 1.6 V.
+     - Both samplers of a channel on one local clock with equal hold loads (A3). The spread fell
+       to 0.31 to 0.35 ps at tt, ss 85 C and ff, and 0.71 ps at ss, -40 C, which stands in
+       ``signoff/pending``.
+     - ``replica_offset_sigma`` row from the ``model`` bench at every corner at 1.6 V.
 
 Findings of the review of the built specification
 -------------------------------------------------
