@@ -460,8 +460,14 @@ def comparator_offsets(log_text):
 # characterisation runs
 
 def run(text, folder, name):
+    """One deck from a checked operating point. Returns the CPU seconds, the check's included.
+
+    At ff, -40 C, 1.98 V the sampler deck's default operating point drew 0.18 A with its nodes in a
+    false state, so every deck first has its point checked as the whole-circuit runs do.
+    """
     folder.mkdir(parents=True, exist_ok=True)
-    return whole.simulate(text, folder, name)
+    options, cpu = whole.physical_options(text, folder, name)
+    return cpu + whole.simulate(whole.with_options(text, options), folder, name)
 
 
 def characterise_delays(corner, codes, folder, seed=None, name="delay", hold=1):

@@ -202,10 +202,13 @@ def physical_options(text, folder, name):
 
 
 def with_options(text, options):
-    """The deck with one more options line before its transient."""
+    """The deck with one more options line before its transient, or before its control block."""
     if not options:
         return text
-    return text.replace("\n.tran ", f"\n.options {options}\n.tran ", 1)
+    for marker in ("\n.tran ", "\n.control"):
+        if marker in text:
+            return text.replace(marker, f"\n.options {options}{marker}", 1)
+    raise ValueError("the deck has neither a .tran line nor a .control block")
 
 
 def wrap(text, width=110):

@@ -62,3 +62,11 @@ def test_transient_op_stands_only_without_a_later_stepping():
         whole.operating_point_current(final + "i(vsup) = -3e-04\n")
     resumed = final + "Note: Source stepping completed\ni(vsup) = -4.19e-04\n"
     assert whole.operating_point_current(resumed) == pytest.approx(-4.19e-04)
+
+
+def test_options_go_before_a_control_block_without_a_tran_line():
+    text = "* deck\nvsup vdd 0 1.8\n.options klu\n.control\ntran 5p 3n\n.endc\n.end\n"
+    assert whole.with_options(text, "gminsteps=0") == ("* deck\nvsup vdd 0 1.8\n.options klu\n.options gminsteps=0\n"
+                                                        ".control\ntran 5p 3n\n.endc\n.end\n")
+    with pytest.raises(ValueError):
+        whole.with_options("* deck\nvsup vdd 0 1.8\n.end\n", "gminsteps=0")
