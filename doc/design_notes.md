@@ -1602,3 +1602,13 @@ the supply current (under 20 mA). When the default point fails that check, the r
 by source stepping (`gminsteps=0`), which at ff passed through a transient op and then completed
 source stepping at 0.42 mA. A transient op that no stepping completes after still fails the run.
 The check costs 5 to 65 CPU-s a run.
+
+## Characterisation decks from a false operating point at ff
+
+In the whole CI run on a clean clone of commit 3de16fa the cal bench read a spacing error of
+38.7 ps at ff, -40 C, 1.98 V (spacings 968.4, 996.5, 996.4 and 1,038.7 ps), where the model's codes
+gave 0.47 ps of residual skew, and 1.7 to 2.2 ps at the other corners. The sampler decks of that
+run (the replica-offset deck and both spacing runs) had the false operating point of the whole
+circuit: run alone, their default operating points drew 0.18 A, where the delay and comparator
+decks drew 0.19 and 0.23 mA. Every characterisation deck (`characterise.run`) now has its point
+checked as the top bench's runs do, and takes it by source stepping when the default fails.
