@@ -38,8 +38,9 @@ merged; the mirror, samplers, comparators and sequencer are schematics. "sim" is
 | Trim range below and above code 64 | at least 40 ps each | 51.5 / 51.3, 46.2 / 45.8, 53.1 / 52.9, 56.2 / 56.0 ps | CI, 3de16fa | extracted |
 | Trim under mismatch, 10 samples a corner | as above | largest step 1.48 ps, ranges at least 44.4 ps, smallest step -0.18 ps at ss -40 C (missed, pending) | CI, 3de16fa | extracted |
 | Code-64 delay against supply | none | -129, -293, -384, -99 ps/V | CI, 3de16fa | extracted |
-| Track-and-hold SFDR, worst channel | at least 44 dBc | 71.9, 65.7, 65.9, 67.0 dBc | sim th, 7dd713f | extracted array |
-| Phase spacing with the model's codes | at most 5 ps | 2.02 ps at ss -40 C | sim cal, 4403179 | model codes, extracted |
+| Track-and-hold SFDR, worst channel | at least 44 dBc | 72.96, 75.65, 67.12, 69.88 dBc | CI, 3de16fa | extracted array |
+| Image spur, codes 0, 64, 0, 127 | none | -50.3, -41.1, -28.0, -64.5 dBc | CI, 3de16fa | extracted array |
+| Phase spacing with the model's codes | at most 5 ps | 1.69, 1.92, 2.17 ps; 38.7 ps at ff from a false operating point, run again below | CI, 3de16fa | model codes, extracted |
 | Residual skew, 198th of 200 draws at 1.6 V | at most 3 ps | 1.23, 1.06, 1.70, 1.24 ps | sim model, 9143e4e | model |
 | Timing spur, 198th of 200 draws at 1.6 V | at most -45 dBc | -58.4, -59.5, -54.4, -58.6 dBc | sim model, 9143e4e | model |
 | Replica against signal instant, sigma (own row) | at most 0.6 ps | 0.33, 0.35, 0.71 (missed, pending), 0.31 ps | sim model, 9143e4e | schematic samplers, extracted array |
@@ -118,8 +119,8 @@ the folders of a whole `signoff run` (the plots need matplotlib).
 The last finished whole CI run, `bash .ci/run` on a clean clone of commit 0026c2d, took 3,886 s
 of wall time and 427.5 user and 2.6 system CPU minutes on the 8-core machine. The figures below
 are this state's, each bench's own `cpu_s` (or `cpu_children_s` for the benches that run the
-model) from the runs named in the results table. The trim runs are the CI run's, with eight runs
-side by side; the others ran one or two at a time beside other work. They add up to about 460 CPU
+model) from the runs named in the results table. The trim, th and cal runs are the CI run's, with
+eight runs side by side; the others ran one or two at a time beside other work. They add up to about 480 CPU
 minutes a CI run, above the 270 CPU minutes aimed for.
 
 | Bench | Runs a CI | CPU per run (s) | CPU in all (s) |
@@ -127,8 +128,8 @@ minutes a CI run, above the 270 CPU minutes aimed for.
 | top | 4 | 2,141 to 2,415, the decision run 1,399 to 1,650 of it | about 9,200 |
 | trim | 44 | 134 to 179 | about 6,800 |
 | model | 5 | 1,037 to 1,114 | about 5,400 |
-| cal | 4, and 4 for the mirror fault | 255 | about 2,000 |
-| th | 4, and 4 for the bootstrap fault | 175 to 232 | about 1,600 |
+| cal | 4, and 4 for the mirror fault | 278 to 379 | about 2,600 |
+| th | 4, and 4 for the bootstrap fault | 238 to 430 | about 2,400 |
 | model_fit | 4 | 176 to 224 | about 800 |
 | power | 1 | 734 | 734 |
 | flow | 1 | 486 in the last finished run | 486 |
