@@ -120,8 +120,8 @@ The last finished whole CI run, `bash .ci/run` on a clean clone of commit 0026c2
 of wall time and 427.5 user and 2.6 system CPU minutes on the 8-core machine. The figures below
 are this state's, each bench's own `cpu_s` (or `cpu_children_s` for the benches that run the
 model) from the runs named in the results table. The trim, th and cal runs are the CI run's, with
-eight runs side by side; the others ran one or two at a time beside other work. They add up to about 480 CPU
-minutes a CI run, above the 270 CPU minutes aimed for.
+eight runs side by side, and the others ran one or two at a time beside other work. They add up
+to about 480 CPU minutes a CI run, above the 270 CPU minutes aimed for.
 
 | Bench | Runs a CI | CPU per run (s) | CPU in all (s) |
 |---|---|---|---|
