@@ -136,9 +136,10 @@ def deck(header, cells, stop, skews_ps, schedule, signal_crossing, saves, output
 # A whole-circuit operating point draws well under a milliampere. At ff, -40 C, 1.98 V ngspice's
 # gmin stepping ends in a state with the sequencer's nodes near mid-rail, 0.53 A from the supply and
 # the mirror's references off, which the transient then leaves over hundreds of nanoseconds. Such a
-# run takes its operating point by source stepping instead.
+# run takes its operating point by source stepping instead. Where source stepping also fails (the
+# sampler deck at ff), ngspice's transient op, a ramp of every source, stands if its current passes.
 OP_CURRENT_LIMIT = 20e-3
-OP_CHOICES = ("", "gminsteps=0")
+OP_CHOICES = (("", False), ("gminsteps=0", False), ("gminsteps=0", True))
 
 
 def operating_point_deck(text, options):
@@ -170,9 +171,9 @@ def transient_op_final(log_text):
     return not any("stepping completed" in line for line in lines[started[-1]:])
 
 
-def operating_point_current(log_text):
+def operating_point_current(log_text, allow_transient_op=False):
     """Supply current of an operating-point run's log, in amperes; fails on a transient op or no value."""
-    if transient_op_final(log_text):
+    if transient_op_final(log_text) and not allow_transient_op:
         raise ValueError("the operating point fell back to a transient one")
     found = [line.split("=", 1)[1] for line in log_text.splitlines() if line.strip().startswith("i(vsup) =")]
     if len(found) != 1:
@@ -184,19 +185,23 @@ def operating_point_current(log_text):
 
 
 def physical_options(text, folder, name):
-    """The first of OP_CHOICES whose operating point draws under OP_CURRENT_LIMIT, and the CPU seconds spent."""
+    """The first of OP_CHOICES whose operating point draws under OP_CURRENT_LIMIT.
+
+    Returns the options, whether the point is a transient op, and the CPU seconds spent.
+    """
     folder = pathlib.Path(folder)
     cpu, seen = 0.0, []
-    for options in OP_CHOICES:
+    for options, transient in OP_CHOICES:
         probe = f"{name}_op{len(seen)}"
         try:
             cpu += simulate(operating_point_deck(text, options), folder, probe, allow_transient_op=True)
-            current = operating_point_current((folder / f"{probe}.log").read_text(errors="replace"))
+            log_text = (folder / f"{probe}.log").read_text(errors="replace")
+            current = operating_point_current(log_text, allow_transient_op=transient)
         except (RuntimeError, ValueError) as error:
             seen.append(f"{options or 'default'}: {error}")
             continue
         if abs(current) < OP_CURRENT_LIMIT:
-            return options, cpu
+            return options, transient and transient_op_final(log_text), cpu
         seen.append(f"{options or 'default'}: {current * 1e3:.1f} mA")
     raise RuntimeError(f"no operating point of {name} under {OP_CURRENT_LIMIT * 1e3:g} mA: {'; '.join(seen)}")
 

@@ -70,3 +70,12 @@ def test_options_go_before_a_control_block_without_a_tran_line():
                                                         ".control\ntran 5p 3n\n.endc\n.end\n")
     with pytest.raises(ValueError):
         whole.with_options("* deck\nvsup vdd 0 1.8\n.end\n", "gminsteps=0")
+
+
+def test_transient_op_current_read_only_when_allowed():
+    final = "Note: Transient op started\nNote: Transient op finished successfully\ni(vsup) = -1.96e-04\n"
+    with pytest.raises(ValueError):
+        whole.operating_point_current(final)
+    assert whole.operating_point_current(final, allow_transient_op=True) == pytest.approx(-1.96e-04)
+    assert whole.OP_CHOICES[-1] == ("gminsteps=0", True)
+    assert all(not allowed for _, allowed in whole.OP_CHOICES[:-1])

@@ -1612,3 +1612,7 @@ run (the replica-offset deck and both spacing runs) had the false operating poin
 circuit: run alone, their default operating points drew 0.18 A, where the delay and comparator
 decks drew 0.19 and 0.23 mA. Every characterisation deck (`characterise.run`) now has its point
 checked as the top bench's runs do, and takes it by source stepping when the default fails.
+The replica-offset deck at ff found no point by source stepping either: ngspice fell back to its
+transient op, a ramp of every source, which drew 0.19 mA. Such a point now stands as the last
+choice when its supply current passes the same check, and the run says so in its log by the
+operating-point probe it keeps.
