@@ -26,7 +26,10 @@ draws every channel of its 200 draws independently from sigmas fitted to its see
 
 A whole CI run (`bash .ci/run` on a clean clone of commit 3de16fa with an empty HOME) was started
 for this state but had not finished when this page was written, so the table takes each figure
-from the run named beside it. `signoff/dlyarray.toml` ended in SIGNOFF PASS in that CI run. The
+from the run named beside it. That run's cal bench read 38.7 ps at ff, -40 C from a false
+operating point of its sampler decks, which commits 3a67b87 and 297b481 fix (design notes,
+"Characterisation decks from a false operating point at ff"), so it would have failed; no whole
+CI run of the final commit was made. `signoff/dlyarray.toml` ended in SIGNOFF PASS in that CI run. The
 delay array is simulated from its drawn layout, extracted with capacitance only and its fingers
 merged; the mirror, samplers, comparators and sequencer are schematics. "sim" is
 `signoff sim signoff/mudsit.toml BENCH --corner C`, one run a corner, on the commit given.
@@ -40,7 +43,8 @@ merged; the mirror, samplers, comparators and sequencer are schematics. "sim" is
 | Code-64 delay against supply | none | -129, -293, -384, -99 ps/V | CI, 3de16fa | extracted |
 | Track-and-hold SFDR, worst channel | at least 44 dBc | 72.96, 75.65, 67.12, 69.88 dBc | CI, 3de16fa | extracted array |
 | Image spur, codes 0, 64, 0, 127 | none | -50.3, -41.1, -28.0, -64.5 dBc | CI, 3de16fa | extracted array |
-| Phase spacing with the model's codes | at most 5 ps | 1.69, 1.92, 2.17 ps; 38.7 ps at ff from a false operating point, run again below | CI, 3de16fa | model codes, extracted |
+| Phase spacing with the model's codes | at most 5 ps | 1.69, 1.92, 2.17 ps (tt, ss 85 C, ss -40 C) | CI, 3de16fa | model codes, extracted |
+| Phase spacing at ff, -40 C | at most 5 ps | 1.80 ps (38.7 ps in the CI run, from a false operating point) | sim cal, 297b481 | model codes, extracted |
 | Residual skew, 198th of 200 draws at 1.6 V | at most 3 ps | 1.23, 1.06, 1.70, 1.24 ps | sim model, 9143e4e | model |
 | Timing spur, 198th of 200 draws at 1.6 V | at most -45 dBc | -58.4, -59.5, -54.4, -58.6 dBc | sim model, 9143e4e | model |
 | Replica against signal instant, sigma (own row) | at most 0.6 ps | 0.33, 0.35, 0.71 (missed, pending), 0.31 ps | sim model, 9143e4e | schematic samplers, extracted array |
