@@ -45,10 +45,11 @@ merged; the mirror, samplers, comparators and sequencer are schematics. "sim" is
 | Image spur, codes 0, 64, 0, 127 | none | -50.3, -41.1, -28.0, -64.5 dBc | CI, 3de16fa | extracted array |
 | Phase spacing with the model's codes | at most 5 ps | 1.69, 1.92, 2.17 ps (tt, ss 85 C, ss -40 C) | CI, 3de16fa | model codes, extracted |
 | Phase spacing at ff, -40 C | at most 5 ps | 1.80 ps (38.7 ps in the CI run, from a false operating point) | sim cal, 297b481 | model codes, extracted |
-| Residual skew, 198th of 200 draws at 1.6 V | at most 3 ps | 1.23, 1.06, 1.70, 1.24 ps | sim model, 9143e4e | model |
-| Timing spur, 198th of 200 draws at 1.6 V | at most -45 dBc | -58.4, -59.5, -54.4, -58.6 dBc | sim model, 9143e4e | model |
-| Replica against signal instant, sigma (own row) | at most 0.6 ps | 0.33, 0.35, 0.71 (missed, pending), 0.31 ps | sim model, 9143e4e | schematic samplers, extracted array |
-| Model against transistors, every code and channel | at most 1.5 ps | 0.46, 0.64, 0.46, 0.88 ps | sim model_fit, 365a117 | model, extracted |
+| Residual skew, 198th of 200 draws at 1.6 V | at most 3 ps | 1.11, 1.13, 1.73, 1.09 ps | CI, 3de16fa | model |
+| Residual skew at tt, 1.8 V (stretch, gates nothing) | at most 1.5 ps | 1.16 ps, met | CI, 3de16fa | model |
+| Timing spur, 198th of 200 draws at 1.6 V | at most -45 dBc | -59.0, -58.9, -54.6, -59.7 dBc | CI, 3de16fa | model |
+| Replica against signal instant, sigma (own row) | at most 0.6 ps | 0.33, 0.35, 0.71 (missed, pending), 0.31 ps; 0.28 ps at tt, 1.8 V | CI, 3de16fa | schematic samplers, extracted array |
+| Model against transistors, every code and channel | at most 1.5 ps | 0.45, 0.62, 0.46, 0.88 ps | CI, 3de16fa | model, extracted |
 | Power, logic included | at most 5 mW | 3.95 mW at tt | sim power, 7840aaa | extracted array |
 | Whole-circuit spacing error | at most 5 ps | 0.28 (tt), 0.28 (ss 85 C), 2.48 ps (ss -40 C) | sim top, 4403179 (tt) and 2f5ea2d | extracted array |
 | Whole-circuit decision errors | 0 | 0 at tt and both ss corners | sim top, as above | extracted array |
@@ -56,9 +57,10 @@ merged; the mirror, samplers, comparators and sequencer are schematics. "sim" is
 
 The top bench at ff, -40 C first stopped on a false operating point (design notes, "Whole circuit
 started from a false operating point at ff"); its run with the fix of commit 3de16fa had not ended
-when this page was written. The residual-skew rows with the model fit's weight scaling, the cal
-bench at tt, ss 85 C and ff, the stretch row at tt, 1.8 V and the planted faults of this state come
-from that CI run and are not given here. The datasheet's results table is that of the last finished
+when this page was written. The model rows of that CI run took their characterisation without the
+operating-point check, which the model bench's 1.6 V decks did not need in the runs checked here.
+The top bench at the other corners and the planted faults of this state come from that CI run and
+are not given here. The datasheet's results table is that of the last finished
 CI run and has not been made again.
 
 ## Use
@@ -123,7 +125,7 @@ the folders of a whole `signoff run` (the plots need matplotlib).
 The last finished whole CI run, `bash .ci/run` on a clean clone of commit 0026c2d, took 3,886 s
 of wall time and 427.5 user and 2.6 system CPU minutes on the 8-core machine. The figures below
 are this state's, each bench's own `cpu_s` (or `cpu_children_s` for the benches that run the
-model) from the runs named in the results table. The trim, th and cal runs are the CI run's, with
+model) from the runs named in the results table. The trim, th, cal, model and model_fit runs are the CI run's, with
 eight runs side by side, and the others ran one or two at a time beside other work. They add up
 to about 480 CPU minutes a CI run, above the 270 CPU minutes aimed for.
 
@@ -131,10 +133,10 @@ to about 480 CPU minutes a CI run, above the 270 CPU minutes aimed for.
 |---|---|---|---|
 | top | 4 | 2,141 to 2,415, the decision run 1,399 to 1,650 of it | about 9,200 |
 | trim | 44 | 134 to 179 | about 6,800 |
-| model | 5 | 1,037 to 1,114 | about 5,400 |
+| model | 5 | 1,052 to 1,190 | about 5,600 |
 | cal | 4, and 4 for the mirror fault | 278 to 379 | about 2,600 |
 | th | 4, and 4 for the bootstrap fault | 238 to 430 | about 2,400 |
-| model_fit | 4 | 176 to 224 | about 800 |
+| model_fit | 4 | 212 to 227 | about 900 |
 | power | 1 | 734 | 734 |
 | flow | 1 | 486 in the last finished run | 486 |
 | comp | 120 | about 2 | about 240 |
