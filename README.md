@@ -29,8 +29,8 @@ for this state but had not finished when this page was written, so the table tak
 from the run named beside it. That run's cal bench read 38.7 ps at ff, -40 C from a false
 operating point of its sampler decks, which commits 3a67b87 and 297b481 fix (design notes,
 "Characterisation decks from a false operating point at ff"), so it would have failed; no whole
-CI run of the final commit was made. `signoff/dlyarray.toml` ended in SIGNOFF PASS in that CI run. The
-delay array is simulated from its drawn layout, extracted with capacitance only and its fingers
+CI run of the final commit was made. `signoff/dlyarray.toml` ended in SIGNOFF PASS in that CI
+run. The delay array is simulated from its drawn layout, extracted with capacitance only and its fingers
 merged; the mirror, samplers, comparators and sequencer are schematics. "sim" is
 `signoff sim signoff/mudsit.toml BENCH --corner C`, one run a corner, on the commit given.
 
@@ -58,7 +58,7 @@ merged; the mirror, samplers, comparators and sequencer are schematics. "sim" is
 The top bench at ff, -40 C first stopped on a false operating point (design notes, "Whole circuit
 started from a false operating point at ff"); its run with the fix of commit 3de16fa had not ended
 when this page was written. The model rows of that CI run took their characterisation without the
-operating-point check, which the model bench's 1.6 V decks did not need in the runs checked here.
+operating-point check, and the operating points of their 1.6 V decks were not checked.
 The top bench at the other corners and the planted faults of this state come from that CI run and
 are not given here. The datasheet's results table is that of the last finished
 CI run and has not been made again.
