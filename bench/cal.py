@@ -51,7 +51,8 @@ def spacing_plan(parameters, codes, skews_ps):
 
 def spacing_figures(signal_instants):
     """Spacing error and spacings from each channel's signal instants (channels x cycles, absolute seconds)."""
-    residuals = [float(np.median(spacing.slot_residual(signal_instants[j], j + 1))) for j in range(ch.CHANNELS)]
+    residuals = spacing.aligned_residuals([float(np.median(spacing.slot_residual(signal_instants[j], j + 1)))
+                                           for j in range(ch.CHANNELS)])
     error, spacings = spacing.spacing_error(residuals)
     return error, spacings, residuals
 

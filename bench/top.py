@@ -108,13 +108,14 @@ def sampling_crossing(delay):
 def pin_run(folder, header, cells, vdd, name, schedule, crossing, stop, fine=False, precise=False):
     settings = {"step": SPACING_STEP, "reltol": SPACING_RELTOL} if precise else {}
     text = whole.deck(header, cells, stop, SKEWS_PS, schedule, crossing, [], f"{name}.txt", logic=False, fine=fine, **settings)
-    options, transient, cpu = whole.physical_options(text, folder, name)
-    cpu += whole.simulate(whole.with_options(text, options), folder, name, allow_transient_op=transient)
+    options, nodeset, transient, cpu = whole.physical_options(text, folder, name)
+    cpu += whole.simulate(whole.with_options(text, options, nodeset), folder, name, allow_transient_op=transient)
     return waves.read(folder / f"{name}.txt"), cpu
 
 
 def residuals_at(wave, vdd, crossing, codes, after=SETTLED, before=np.inf, least=4):
-    return [mean_residual(wave, j, vdd, crossing, codes[j - 1], before, after, least)[0] for j in range(1, 5)]
+    return list(spacing.aligned_residuals([mean_residual(wave, j, vdd, crossing, codes[j - 1], before, after, least)[0]
+                                           for j in range(1, 5)]))
 
 
 def array_curves(corner, folder):
@@ -224,8 +225,8 @@ def decision_run(folder, header, cells, vdd, crossing):
         schedule.append((moment, tuple(toggled)))
     text = whole.deck(header, cells, DECISION_STOP, SKEWS_PS, schedule, crossing, GATE_NODES, "decision.txt",
                       step=DECISION_STEP)
-    options, transient, cpu = whole.physical_options(text, folder, "decision")
-    cpu += whole.simulate(whole.with_options(text, options), folder, "decision", allow_transient_op=transient)
+    options, nodeset, transient, cpu = whole.physical_options(text, folder, "decision")
+    cpu += whole.simulate(whole.with_options(text, options, nodeset), folder, "decision", allow_transient_op=transient)
     return waves.read(folder / "decision.txt"), crossing, cpu
 
 

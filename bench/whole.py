@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import signal
 import subprocess
 import time
@@ -136,14 +137,28 @@ def deck(header, cells, stop, skews_ps, schedule, signal_crossing, saves, output
 # A whole-circuit operating point draws well under a milliampere. At ff, -40 C, 1.98 V ngspice's
 # gmin stepping ends in a state with the sequencer's nodes near mid-rail, 0.53 A from the supply and
 # the mirror's references off, which the transient then leaves over hundreds of nanoseconds. Such a
-# run takes its operating point by source stepping instead. Where source stepping also fails (the
-# sampler deck at ff), ngspice's transient op, a ramp of every source, stands if its current passes.
+# run takes its operating point by source stepping instead. Where source stepping fails too (the
+# sampler deck at ff with some mismatch seeds), ngspice's transient op, started from a nodeset of
+# 0 V on each buffer's output, finds the point that the delay deck of the same corner and seed finds
+# directly (each vbn within 0.1 mV). With the phases low each buffer's sense output is high, so its
+# cks is low by construction. Without the nodeset the transient op stopped on a step too small.
 OP_CURRENT_LIMIT = 20e-3
-OP_CHOICES = (("", False), ("gminsteps=0", False), ("gminsteps=0", True))
+OP_CHOICES = (("", False, False), ("gminsteps=0", False, False), ("gminsteps=0", True, True))
 
 
-def operating_point_deck(text, options):
-    """The deck with its transient, saves and control block replaced by an operating point that prints the supply current."""
+def buffer_nodeset(text):
+    """A nodeset line holding each buffer's output low, from the names the deck uses."""
+    if "\nXdut " in text:
+        names = [f"xdut.cks{j}" for j in range(1, 5)]
+    else:
+        names = [f"cks{j}" for j in range(1, 5) if re.search(rf"\bcks{j}\b", text)]
+    if not names:
+        raise ValueError("the deck has no buffer outputs to hold low")
+    return ".nodeset " + " ".join(f"v({name})=0" for name in names)
+
+
+def operating_point_deck(text, options, nodeset=""):
+    """The deck with its transient, saves and control block replaced by the start of a transient that prints the supply current."""
     lines, in_control, in_save = [], False, False
     for line in text.splitlines():
         if in_control:
@@ -158,7 +173,11 @@ def operating_point_deck(text, options):
             lines.append(line)
     if options:
         lines.append(f".options {options}")
-    return "\n".join(lines + [".control", "set num_threads=1", "op", "print i(vsup)", ".endc", ".end", ""])
+    if nodeset:
+        lines.append(nodeset)
+    # A 2 ps transient rather than op: ngspice's op analysis completed source stepping on a whole
+    # deck whose transient then failed it, so only the transient's own start is the run's point.
+    return "\n".join(lines + [".control", "set num_threads=1", "tran 1p 2p", "print i(vsup)[0]", ".endc", ".end", ""])
 
 
 def transient_op_final(log_text):
@@ -175,7 +194,7 @@ def operating_point_current(log_text, allow_transient_op=False):
     """Supply current of an operating-point run's log, in amperes; fails on a transient op or no value."""
     if transient_op_final(log_text) and not allow_transient_op:
         raise ValueError("the operating point fell back to a transient one")
-    found = [line.split("=", 1)[1] for line in log_text.splitlines() if line.strip().startswith("i(vsup) =")]
+    found = [line.split("=", 1)[1] for line in log_text.splitlines() if line.strip().startswith("i(vsup)[0] =")]
     if len(found) != 1:
         raise ValueError(f"expected one supply current in the log, found {len(found)}")
     value = float(found[0])
@@ -187,32 +206,36 @@ def operating_point_current(log_text, allow_transient_op=False):
 def physical_options(text, folder, name):
     """The first of OP_CHOICES whose operating point draws under OP_CURRENT_LIMIT.
 
-    Returns the options, whether the point is a transient op, and the CPU seconds spent.
+    Returns the options, the nodeset line, whether the point is a transient op, and the CPU seconds
+    spent.
     """
     folder = pathlib.Path(folder)
     cpu, seen = 0.0, []
-    for options, transient in OP_CHOICES:
+    for options, held, transient in OP_CHOICES:
         probe = f"{name}_op{len(seen)}"
+        label = (options or "default") + (" with cks held low" if held else "")
         try:
-            cpu += simulate(operating_point_deck(text, options), folder, probe, allow_transient_op=True)
+            nodeset = buffer_nodeset(text) if held else ""
+            cpu += simulate(operating_point_deck(text, options, nodeset), folder, probe, allow_transient_op=True)
             log_text = (folder / f"{probe}.log").read_text(errors="replace")
             current = operating_point_current(log_text, allow_transient_op=transient)
         except (RuntimeError, ValueError) as error:
-            seen.append(f"{options or 'default'}: {error}")
+            seen.append(f"{label}: {error}")
             continue
         if abs(current) < OP_CURRENT_LIMIT:
-            return options, transient and transient_op_final(log_text), cpu
-        seen.append(f"{options or 'default'}: {current * 1e3:.1f} mA")
+            return options, nodeset, transient and transient_op_final(log_text), cpu
+        seen.append(f"{label}: {current * 1e3:.1f} mA")
     raise RuntimeError(f"no operating point of {name} under {OP_CURRENT_LIMIT * 1e3:g} mA: {'; '.join(seen)}")
 
 
-def with_options(text, options):
-    """The deck with one more options line before its transient, or before its control block."""
-    if not options:
+def with_options(text, options, nodeset=""):
+    """The deck with an options line and a nodeset line before its transient or its control block."""
+    added = "".join(f"\n{line}" for line in ((f".options {options}" if options else ""), nodeset) if line)
+    if not added:
         return text
     for marker in ("\n.tran ", "\n.control"):
         if marker in text:
-            return text.replace(marker, f"\n.options {options}{marker}", 1)
+            return text.replace(marker, f"{added}{marker}", 1)
     raise ValueError("the deck has neither a .tran line nor a .control block")
 
 

@@ -41,6 +41,9 @@ xnkick xk vbn xk vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=3.48 as=4.35 pd=26
 * sink's current. The fingers are written
 * as m copies with mult, because the kit's model bins fail for nf of 4 to 16 such fingers, and mult
 * keeps one mismatch draw a bit, scaled by its area.
+* Bit 5 has 33 units and bit 6 has 66, so the carries into them (codes 31, 63 and 95) step by two
+* units. With binary weights the carry into bit 6 stepped by -0.18 ps in one mismatch sample at ss,
+* -40 C, where the unit's threshold mismatch weighs most.
 * A set bit holds q at vss, so the channel is inverted while s is high. A clear bit holds q at
 * vdd and leaves the channel off. The plates are always driven, so the bank has no history.
 * Each plate follows s a little through its driver, which weighs the bit, so the drivers of bits 3
@@ -63,10 +66,10 @@ xpq4 q4 b4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xc4 q4 s q4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 16 units
 xnq5 q5 b5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ plate driver, conductance 1/2 of bit 6's
 xpq5 q5 b5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ plate driver, conductance 1/2 of bit 6's
-xc5 q5 s q5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 32 units
+xc5 q5 s q5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 m=33 mult=33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 33 units
 xnq6 q6 b6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ plate driver, 20 ps with the plate's 60 fF
 xpq6 q6 b6 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ plate driver, 20 ps with the plate's 60 fF
-xc6 q6 s q6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 64 units
+xc6 q6 s q6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 m=66 mult=66 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 66 units
 
 * sense
 xnsen a s vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets a only

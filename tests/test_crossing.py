@@ -249,10 +249,6 @@ wrdata {output} v(ck) v(cks)
 """
 
 
-# Listed miss: with the cascoded bank's unfiltered vbn the 15 ps step reads edges up to 0.32 ps from
-# a 1 ps run (design notes, "Interpolation check fails with the new bank").
-@pytest.mark.xfail(reason="listed miss: 15 ps step reads edges up to 0.32 ps from a 1 ps run with the cascoded bank",
-                   strict=False)
 def test_crossing_at_the_bench_step_matches_a_1ps_run(tmp_path):
     if shutil.which("ngspice") is None or "PDK_ROOT" not in os.environ:
         pytest.fail("ngspice and PDK_ROOT are needed for this check")

@@ -153,3 +153,29 @@ def test_corrected_codes_pass_over_a_flat_step():
     assert spacing.corrected_codes([reordered] + others)[1][0] == pytest.approx(steps[0])
     with pytest.raises(ValueError):
         spacing.corrected_codes([[(84, 2.0 * PS), (82, 2.1 * PS)]] + others)
+
+
+def test_aligned_residuals_unfold_a_channel_across_the_fold():
+    # channel 2 sits 200 ps before its slot, which its own fold puts at 3.8 ns
+    folded = np.array([100, 3800, 110, 90]) * PS
+    aligned = spacing.aligned_residuals(folded)
+    assert aligned == pytest.approx(np.array([100, -200, 110, 90]) * PS)
+    error, spacings = spacing.spacing_error(aligned)
+    assert error == pytest.approx(310 * PS)
+    assert spacings == pytest.approx(np.array([700, 1310, 980, 1010]) * PS)
+    # the same with the channels in the other order, and a channel late across the fold
+    assert spacing.aligned_residuals(folded[::-1]) == pytest.approx(aligned[::-1])
+    late = spacing.aligned_residuals(np.array([3900, 3950, 60, 3920]) * PS)
+    assert late == pytest.approx(np.array([3900, 3950, 4060, 3920]) * PS)
+    # residuals away from the fold keep their values
+    steady = np.array([700, 720, 690, 705]) * PS
+    assert spacing.aligned_residuals(steady) == pytest.approx(steady)
+
+
+def test_aligned_residuals_refuse_garbled_input():
+    with pytest.raises(ValueError):
+        spacing.aligned_residuals([0, 0, 0])
+    with pytest.raises(ValueError):
+        spacing.aligned_residuals(np.array([0, np.nan, 0, 0]))
+    with pytest.raises(ValueError):
+        spacing.aligned_residuals(np.array([0, 1000, 2000, 3000]) * PS)

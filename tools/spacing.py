@@ -17,6 +17,25 @@ def slot_residual(times, channel):
     return np.unwrap(residual * 2 * np.pi / PERIOD) * PERIOD / (2 * np.pi)
 
 
+def aligned_residuals(residuals):
+    """The four channels' residuals, each moved by whole periods onto the period centred on their
+    circular mean, which lies within 0 to one period.
+
+    slot_residual folds each channel onto 0 to one period by itself, so a channel that moves across
+    the fold, as a channel with a faulty bias does, would read a period away from the others.
+    """
+    residuals = np.asarray(residuals, dtype=float)
+    if residuals.shape != (4,) or not np.all(np.isfinite(residuals)):
+        raise ValueError("four finite residuals")
+    phasors = np.exp(2j * np.pi * residuals / PERIOD)
+    mean = phasors.mean()
+    if abs(mean) < 0.1:
+        raise ValueError(f"residuals {residuals * 1e12} ps are spread over the period, with no common instant")
+    # centre within one period, so residuals away from the fold keep their values
+    centre = np.mod(np.angle(mean) * PERIOD / (2 * np.pi), PERIOD)
+    return centre + np.mod(residuals - centre + PERIOD / 2, PERIOD) - PERIOD / 2
+
+
 def equalising_codes(first, second, first_code, second_code, mean_code=64):
     """Codes that give four equal slot residuals, their mean held at mean_code.
 

@@ -78,10 +78,6 @@ Tests alone:
 
     make test
 
-One test is a listed miss and does not fail the run: `tests/test_crossing.py` compares the trim
-deck's 15 ps step with a 1 ps run, and with the cascoded bank's unfiltered bias it reads edges up
-to 0.32 ps apart against 0.3 ps (design notes, "Interpolation check fails with the new bank").
-
 `make` builds the sizing tables under `build/sizing/`, the logic (co-simulation image and
 kit-cell netlist) under `build/rtl/` and `build/logic/`, the drawn delay array with its merged
 extraction under `build/layout/`, and the real-number model's Verilator image under

@@ -2,11 +2,14 @@
 
 MUDSIT is a four-phase sampling clock and track-and-hold front end for a 1 GS/s, 6-bit, four-way
 time-interleaved ADC on SKY130. Each of the four 250 MHz phases passes a current-starved delay
-buffer whose 7-bit binary capacitor bank trims the sampling edge in steps of about 1.1 ps. The
-trimmed clock drives a differential bootstrapped track-and-hold for the signal and a replica that
-samples an asynchronous reference tone on the same edge. A StrongARM comparator takes the sign of
-each replica once per 32 ns frame, and the calibration logic counts ZCD2 events between adjacent
-channels and steps the four codes in the background until the sampling intervals are equal.
+buffer whose 7-bit capacitor bank trims the sampling edge in mean steps of 0.83 to 0.88 ps at ss,
+-40 C (`signoff sim signoff/mudsit.toml trim --corner ss_1v60_m40c`, ten mismatch samples). The bank
+is binary but for bits 5 and 6, which hold one and two units more, so the three carries into them
+step by two units and stay positive under mismatch. The trimmed clock drives a differential
+bootstrapped track-and-hold for the signal and a replica that samples an asynchronous reference tone
+on the same edge. A StrongARM comparator takes the sign of each replica once per 32 ns frame, and
+the calibration logic counts ZCD2 events between adjacent channels and steps the four codes in the
+background until the sampling intervals are equal.
 
 ## Operation
 

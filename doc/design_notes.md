@@ -1383,6 +1383,9 @@ closely. A 0.2 pF capacitor on each `vbn` did not bring it under 0.3 ps. The tes
 until the deck's step or the bank changes. The test reads whole delays, and the steps of the
 trim deck were not checked against a 1 ps run with the new bank.
 
+With bits 5 and 6 at 33 and 66 units (see "Smallest trim step under mismatch at the carries") the
+same test reads 0.256 ps at most and passes, so it is no longer a listed miss.
+
 ## Top bench over its CPU share
 
 The four top runs took 2,555 to 3,621 CPU-s each in the final CI run, against 900 CPU-s a corner.
@@ -1616,3 +1619,62 @@ The replica-offset deck at ff found no point by source stepping either: ngspice 
 transient op, a ramp of every source, which drew 0.19 mA. Such a point now stands as the last
 choice when its supply current passes the same check, and the run says so in its log by the
 operating-point probe it keeps.
+
+## Sampler deck without an operating point at ff
+
+The whole CI run on a clean clone of commit 217ca7d stopped the model bench at ff, -40 C, 1.6 V:
+the replica-offset deck of mismatch seed 4 found no point under 20 mA. Its default point drew
+0.44 A with every cks near 0.53 V, so every sampler's clock inverters conducted from rail to rail.
+Source stepping failed, and ngspice's transient op after it stopped on a step too small. The same
+failure came back in `signoff sim signoff/mudsit.toml model --corner ff_1v98_m40c --at vdd=1.6`
+here. Seeds 1 to 3 found their points by the transient op.
+
+With the phases low each buffer's sense output is high, so each cks is low by construction. A
+nodeset of 0 V on the four cks nodes with `gminsteps=0` let ngspice's transient op reach the
+point that the delay deck of the same seed finds directly: each `vbn` within 0.1 mV (0.949 V),
+the mirror's `dn` at 0.695 V. This is now the last operating-point choice. Two other ways were
+tried on the same deck and dropped. A transient op of 40 ns with a 20 ns supply ramp (`optran 0 0
+0 10p 40n 20n`) ended with the mirror not started, and the run's buffers never made a falling cks.
+One of 2 us ended with 0.1 uA in the reference's 1 kOhm resistor, where the source gives 20 uA.
+
+The whole-circuit confirm run of the top bench at ff failed in the same CI run, and again here on
+commit 217ca7d: the operating-point probe completed source stepping at 0.40 mA, but the run's own
+transient failed it and fell back to a transient op, which the run refuses. ngspice's `op` and the
+operating point of `tran` took different paths on the same deck and options. The probe is now a
+2 ps transient of the deck, which reproduced the run's fallback (0.21 mA), so the probe's point is
+the run's.
+
+## A faulty channel folded a period away
+
+With the planted mirror fault (channel 2's leg diode at a quarter width) the cal bench at ss,
+-40 C stopped on spacings of 4,701.7, -2,717.3, 1,010.3 and 1,005.3 ps in the same CI run, so the
+fault's row gave no value and the fault was not caught. Channel 2 sampled 0.3 ns before its slot,
+and each channel's residual is folded onto 0 to 4 ns by itself, so channel 2 read 3.7 ns. The four
+residuals are now moved by whole periods onto the period centred on their circular mean
+(`tools/spacing.aligned_residuals`, with tests), and spacings outside 0 to 2 slots still fail.
+`signoff sim signoff/mudsit.toml cal --corner ss_1v60_m40c` on a copy with the fault's patch then
+read 298.3 ps against the 5 ps limit.
+
+## Smallest trim step under mismatch at the carries
+
+The whole CI run of commit 3de16fa read a step of -0.18 ps at the carry into bit 6 (code 63 to 64)
+of channel 2 in mismatch sample 9 at ss, -40 C, against a mean step of 0.83 ps. The step is bit 6's
+weight less the sum of bits 0 to 5, and at ss, -40 C the unit's threshold mismatch weighs most, so
+that difference spreads most there. Each attempt below was run with `signoff sim
+signoff/mudsit.toml trim --corner C` (ten mismatch samples). Every change of the bank moves
+signoff's mismatch draws, so each attempt drew new samples.
+
+| Attempt | Bits 5 and 6 | Smallest step under mismatch | Largest step under mismatch |
+|---|---|---|---|
+| binary bank (CI of 3de16fa, sample 9) | 32, 64 units | -0.18 ps at ss, -40 C | 1.48 ps |
+| binary bank, rerun here | 32, 64 units | -0.18 ps at ss, -40 C | 1.48 ps |
+| bit 6 one unit over | 32, 65 units | 0.23 ps at ss, -40 C (carry into bit 5) | 2.24 ps |
+| bits 5 and 6 one unit over | 33, 65 units | 0.06 ps at ss, -40 C (carry into bit 6) | 2.27 ps |
+| bit 5 one and bit 6 two units over | 33, 66 units | 0.45 ps at ss, -40 C; 0.45 ps at ss, 85 C | 2.53 ps; 1.66 ps |
+
+The third attempt gave bit 6's carry a margin of one unit, but the carry into bit 5 then read
+0.23 ps. In the fourth, bit 5's extra unit cancelled bit 6's at code 63. The kept bank has 33 and
+66 units, so the carries at codes 31, 63 and 95 each step by two units (1.66 ps at ss, -40 C
+without mismatch) and the rest by one. The range down grows from 53.1 to 54.8 ps at ss, -40 C. The
+carry into bit 4 (codes 15, 47, 79 and 111) read 0.42 ps at the least and keeps its binary weight. `signoff run
+signoff/dlyarray.toml` gave SIGNOFF PASS on the redrawn array (22,685 um2).
