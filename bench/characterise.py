@@ -466,8 +466,8 @@ def run(text, folder, name):
     false state, so every deck first has its point checked as the whole-circuit runs do.
     """
     folder.mkdir(parents=True, exist_ok=True)
-    options, nodeset, transient, cpu = whole.physical_options(text, folder, name)
-    return cpu + whole.simulate(whole.with_options(text, options, nodeset), folder, name, allow_transient_op=transient)
+    initial, cpu = whole.physical_options(text, folder, name)
+    return cpu + whole.simulate(whole.with_initial(text, initial), folder, name)
 
 
 def characterise_delays(corner, codes, folder, seed=None, name="delay", hold=1):

@@ -108,8 +108,8 @@ def sampling_crossing(delay):
 def pin_run(folder, header, cells, vdd, name, schedule, crossing, stop, fine=False, precise=False):
     settings = {"step": SPACING_STEP, "reltol": SPACING_RELTOL} if precise else {}
     text = whole.deck(header, cells, stop, SKEWS_PS, schedule, crossing, [], f"{name}.txt", logic=False, fine=fine, **settings)
-    options, nodeset, transient, cpu = whole.physical_options(text, folder, name)
-    cpu += whole.simulate(whole.with_options(text, options, nodeset), folder, name, allow_transient_op=transient)
+    initial, cpu = whole.physical_options(text, folder, name)
+    cpu += whole.simulate(whole.with_initial(text, initial), folder, name)
     return waves.read(folder / f"{name}.txt"), cpu
 
 
@@ -225,8 +225,8 @@ def decision_run(folder, header, cells, vdd, crossing):
         schedule.append((moment, tuple(toggled)))
     text = whole.deck(header, cells, DECISION_STOP, SKEWS_PS, schedule, crossing, GATE_NODES, "decision.txt",
                       step=DECISION_STEP)
-    options, nodeset, transient, cpu = whole.physical_options(text, folder, "decision")
-    cpu += whole.simulate(whole.with_options(text, options, nodeset), folder, "decision", allow_transient_op=transient)
+    initial, cpu = whole.physical_options(text, folder, "decision")
+    cpu += whole.simulate(whole.with_initial(text, initial), folder, "decision")
     return waves.read(folder / "decision.txt"), crossing, cpu
 
 

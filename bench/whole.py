@@ -137,13 +137,23 @@ def deck(header, cells, stop, skews_ps, schedule, signal_crossing, saves, output
 # A whole-circuit operating point draws well under a milliampere. At ff, -40 C, 1.98 V ngspice's
 # gmin stepping ends in a state with the sequencer's nodes near mid-rail, 0.53 A from the supply and
 # the mirror's references off, which the transient then leaves over hundreds of nanoseconds. Such a
-# run takes its operating point by source stepping instead. Where source stepping fails too (the
-# sampler deck at ff with some mismatch seeds), ngspice's transient op, started from a nodeset of
-# 0 V on each buffer's output, finds the point that the delay deck of the same corner and seed finds
-# directly (each vbn within 0.1 mV). With the phases low each buffer's sense output is high, so its
-# cks is low by construction. Without the nodeset the transient op stopped on a step too small.
+# deck takes its point by source stepping instead. Where source stepping fails too (the sampler
+# deck at ff with some mismatch seeds), ngspice's transient op, started from a nodeset of 0 V on
+# each buffer's output, finds the point that the delay deck of the same corner and seed finds
+# directly. With the phases low each buffer's sense output is high, so its cks is low by
+# construction. The run then starts from the probe's node voltages as initial conditions, because
+# the operating point of its own transient took another path from the same deck and options.
 OP_CURRENT_LIMIT = 20e-3
-OP_CHOICES = (("", False, False), ("gminsteps=0", False, False), ("gminsteps=0", True, True))
+# Each choice sets ngspice's steps by its optran command: initial iteration, gmin stepping and source
+# stepping on or off, then the transient op's step and length. The first two end their transient op
+# after 10 ps, so a failed point costs seconds and is refused; ngspice's own 100 ns steps for 10 us
+# ran for over 13 CPU minutes on a whole-circuit deck with the logic.
+OP_CHOICES = (("optran 1 1 1 1p 10p 0", False, False), ("optran 1 0 1 1p 10p 0", False, False),
+              ("optran 1 0 1 100n 10u 0", True, True))
+# The run itself starts from the probe's point, and a failed start ends it at once.
+RUN_OPTRAN = "optran 1 1 1 1p 10p 0"
+# ngspice's constants, which 'print all' lists among the node voltages
+CONSTANTS = {"boltz", "c", "e", "echarge", "false", "i", "kelvin", "no", "pi", "planck", "true", "yes"}
 
 
 def buffer_nodeset(text):
@@ -157,8 +167,9 @@ def buffer_nodeset(text):
     return ".nodeset " + " ".join(f"v({name})=0" for name in names)
 
 
-def operating_point_deck(text, options, nodeset=""):
-    """The deck with its transient, saves and control block replaced by the start of a transient that prints the supply current."""
+def operating_point_deck(text, command, nodeset=""):
+    """The deck with its transient, saves and control block replaced by an operating point that
+    prints the supply current and every node voltage."""
     lines, in_control, in_save = [], False, False
     for line in text.splitlines():
         if in_control:
@@ -171,13 +182,10 @@ def operating_point_deck(text, options, nodeset=""):
             in_control = True
         elif not line.startswith((".save", ".tran", ".end")):
             lines.append(line)
-    if options:
-        lines.append(f".options {options}")
     if nodeset:
         lines.append(nodeset)
-    # A 2 ps transient rather than op: ngspice's op analysis completed source stepping on a whole
-    # deck whose transient then failed it, so only the transient's own start is the run's point.
-    return "\n".join(lines + [".control", "set num_threads=1", "tran 1p 2p", "print i(vsup)[0]", ".endc", ".end", ""])
+    return "\n".join(lines + [".control", "set num_threads=1", command, "op", "print i(vsup)", "print all", ".endc",
+                              ".end", ""])
 
 
 def transient_op_final(log_text):
@@ -194,7 +202,7 @@ def operating_point_current(log_text, allow_transient_op=False):
     """Supply current of an operating-point run's log, in amperes; fails on a transient op or no value."""
     if transient_op_final(log_text) and not allow_transient_op:
         raise ValueError("the operating point fell back to a transient one")
-    found = [line.split("=", 1)[1] for line in log_text.splitlines() if line.strip().startswith("i(vsup)[0] =")]
+    found = [line.split("=", 1)[1] for line in log_text.splitlines() if line.strip().startswith("i(vsup) =")]
     if len(found) != 1:
         raise ValueError(f"expected one supply current in the log, found {len(found)}")
     value = float(found[0])
@@ -203,39 +211,79 @@ def operating_point_current(log_text, allow_transient_op=False):
     return value
 
 
-def physical_options(text, folder, name):
-    """The first of OP_CHOICES whose operating point draws under OP_CURRENT_LIMIT.
+def node_voltages(log_text):
+    """Node voltages of an operating-point log's 'print all', without device-internal nodes and branches."""
+    voltages = {}
+    for line in log_text.splitlines():
+        match = re.fullmatch(r"([A-Za-z0-9_.]+) = (\S+)", line.strip())
+        if match and match.group(1) not in CONSTANTS:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise ValueError(f"node {match.group(1)} reads {match.group(2)}") from None
+            if value != value or abs(value) == float("inf"):
+                raise ValueError(f"node {match.group(1)} reads {match.group(2)}")
+            voltages[match.group(1)] = value
+    if "vdd" not in voltages:
+        raise ValueError("no node voltages in the log")
+    return voltages
 
-    Returns the options, the nodeset line, whether the point is a transient op, and the CPU seconds
-    spent.
+
+def xspice_nodes(text):
+    """Nodes on the deck's XSPICE instances (A lines and their continuations)."""
+    nodes, inside = set(), False
+    for line in text.splitlines():
+        if line[:1] in "Aa":
+            inside = True
+        elif not line.startswith("+"):
+            inside = False
+        if inside:
+            nodes.update(token.strip("[]").lower() for token in line.lstrip("+").split()[0 if line.startswith("+") else 1:])
+    return nodes
+
+
+def initial_conditions(voltages):
+    """Initial-condition lines that hold every node at its operating-point voltage."""
+    return wrap(".ic " + " ".join(f"v({node})={value:.9g}" for node, value in sorted(voltages.items())))
+
+
+def physical_options(text, folder, name):
+    """Initial conditions from the first of OP_CHOICES whose operating point draws under OP_CURRENT_LIMIT.
+
+    Returns the initial-condition lines and the CPU seconds spent.
     """
     folder = pathlib.Path(folder)
     cpu, seen = 0.0, []
-    for options, held, transient in OP_CHOICES:
+    for command, held, transient in OP_CHOICES:
         probe = f"{name}_op{len(seen)}"
-        label = (options or "default") + (" with cks held low" if held else "")
+        label = command + (" with cks held low" if held else "")
         try:
             nodeset = buffer_nodeset(text) if held else ""
-            cpu += simulate(operating_point_deck(text, options, nodeset), folder, probe, allow_transient_op=True)
+            cpu += simulate(operating_point_deck(text, command, nodeset), folder, probe, allow_transient_op=True)
             log_text = (folder / f"{probe}.log").read_text(errors="replace")
             current = operating_point_current(log_text, allow_transient_op=transient)
+            # KLU cannot hold an initial condition on a node that only the logic's bridges touch,
+            # so the bridges' nodes are left to the operating point.
+            bridged = xspice_nodes(text)
+            voltages = {node: value for node, value in node_voltages(log_text).items() if node not in bridged}
         except (RuntimeError, ValueError) as error:
             seen.append(f"{label}: {error}")
             continue
         if abs(current) < OP_CURRENT_LIMIT:
-            return options, nodeset, transient and transient_op_final(log_text), cpu
+            return initial_conditions(voltages), cpu
         seen.append(f"{label}: {current * 1e3:.1f} mA")
     raise RuntimeError(f"no operating point of {name} under {OP_CURRENT_LIMIT * 1e3:g} mA: {'; '.join(seen)}")
 
 
-def with_options(text, options, nodeset=""):
-    """The deck with an options line and a nodeset line before its transient or its control block."""
-    added = "".join(f"\n{line}" for line in ((f".options {options}" if options else ""), nodeset) if line)
-    if not added:
-        return text
+def with_initial(text, initial):
+    """The deck with initial-condition lines before its transient or its control block, and
+    RUN_OPTRAN at the head of its control block."""
+    if "\n.control\n" not in text:
+        raise ValueError("the deck has no control block")
+    text = text.replace("\n.control\n", f"\n.control\n{RUN_OPTRAN}\n", 1)
     for marker in ("\n.tran ", "\n.control"):
         if marker in text:
-            return text.replace(marker, f"{added}{marker}", 1)
+            return text.replace(marker, f"\n{initial}{marker}", 1)
     raise ValueError("the deck has neither a .tran line nor a .control block")
 
 

@@ -367,7 +367,9 @@ Findings of the review of the built specification
        fault's header quoted another channel's move.
      - moderate
      - Spacings outside 0 to 2 slots fail as garbled input, and the fault's header states the
-       planted channel's own move from a run.
+       planted channel's own move from a run. The four residuals are first moved by whole periods
+       onto the period about their circular mean, so a channel that moves across the fold reads
+       its true spacing.
      - ``tests/test_spacing.py``, and the ``mirror_leg_quarter`` fault caught by its figure.
    * - A10
      - A whole CI run took 427 CPU minutes.

@@ -12,7 +12,7 @@ import whole  # noqa: E402
 LOG = """Note: Starting dynamic gmin stepping
 Note: Dynamic gmin stepping completed
 No. of Data Rows : 1
-i(vsup)[0] = -3.070961023e-04
+i(vsup) = -3.070961023e-04
 Note: Simulation executed from .control section
 """
 
@@ -23,9 +23,9 @@ def test_supply_current_read_with_its_sign():
 
 
 @pytest.mark.parametrize("log", [
-    "Note: Transient op started\nNote: Transient op finished successfully\ni(vsup)[0] = -3e-04\n",
+    "Note: Transient op started\nNote: Transient op finished successfully\ni(vsup) = -3e-04\n",
     "No. of Data Rows : 1\n",
-    LOG + "i(vsup)[0] = -1e-04\n",
+    LOG + "i(vsup) = -1e-04\n",
     LOG.replace("-3.070961023e-04", "nan"),
     LOG.replace("-3.070961023e-04", "garbled"),
 ])
@@ -37,20 +37,22 @@ def test_supply_current_refuses_a_transient_op_or_a_garbled_log(log):
 def test_operating_point_deck_keeps_the_circuit_and_drops_the_transient():
     text = whole.deck("h.spice", "c.spice", 100e-9, (25, -25, 10, -10), [(0.0, (64,) * 4)], 1e-9, [], "x.txt",
                       logic=False)
-    deck = whole.operating_point_deck(text, "gminsteps=0")
+    deck = whole.operating_point_deck(text, whole.OP_CHOICES[1][0])
     assert ".tran" not in deck and ".save" not in deck and "wrdata" not in deck
     assert "Xdut " in deck and "Vsup vdd 0 {vdd}" in deck
     assert deck.count(".control") == 1 and deck.rstrip().endswith(".end")
-    assert ".options gminsteps=0\n.control\nset num_threads=1\ntran 1p 2p\nprint i(vsup)[0]" in deck
+    assert f".control\nset num_threads=1\n{whole.OP_CHOICES[1][0]}\nop\nprint i(vsup)\nprint all\n" in deck
     assert not any(line.startswith("+") and "v(" in line for line in deck.splitlines())
-    assert ".options gminsteps=0" not in whole.operating_point_deck(text, "")
 
 
-def test_options_go_before_the_transient_once():
+def test_initial_conditions_go_before_the_transient_once():
     text = whole.deck("h.spice", "c.spice", 100e-9, (0, 0, 0, 0), [(0.0, (64,) * 4)], 1e-9, [], "x.txt", logic=False)
-    changed = whole.with_options(text, "gminsteps=0")
-    assert changed.count(".options gminsteps=0\n.tran ") == 1
-    assert whole.with_options(text, "") == text
+    initial = whole.initial_conditions({"vdd": 1.8, "xdut.cks1": 0.0})
+    assert initial == ".ic v(vdd)=1.8 v(xdut.cks1)=0"
+    changed = whole.with_initial(text, initial)
+    assert changed.count(f"{initial}\n.tran ") == 1
+    assert changed.count(f".control\n{whole.RUN_OPTRAN}\nset num_threads=1\n") == 1
+    assert changed.replace(initial + "\n", "", 1).replace(whole.RUN_OPTRAN + "\n", "", 1) == text
 
 
 def test_transient_op_stands_only_without_a_later_stepping():
@@ -59,25 +61,43 @@ def test_transient_op_stands_only_without_a_later_stepping():
     assert not whole.transient_op_final(final + "Note: Starting source stepping\nNote: Source stepping completed\n")
     assert not whole.transient_op_final(LOG)
     with pytest.raises(ValueError):
-        whole.operating_point_current(final + "i(vsup)[0] = -3e-04\n")
-    resumed = final + "Note: Source stepping completed\ni(vsup)[0] = -4.19e-04\n"
+        whole.operating_point_current(final + "i(vsup) = -3e-04\n")
+    resumed = final + "Note: Source stepping completed\ni(vsup) = -4.19e-04\n"
     assert whole.operating_point_current(resumed) == pytest.approx(-4.19e-04)
 
 
-def test_options_go_before_a_control_block_without_a_tran_line():
+def test_initial_conditions_go_before_a_control_block_without_a_tran_line():
     text = "* deck\nvsup vdd 0 1.8\n.options klu\n.control\ntran 5p 3n\n.endc\n.end\n"
-    assert whole.with_options(text, "gminsteps=0") == ("* deck\nvsup vdd 0 1.8\n.options klu\n.options gminsteps=0\n"
-                                                        ".control\ntran 5p 3n\n.endc\n.end\n")
+    assert whole.with_initial(text, ".ic v(vdd)=1.8") == ("* deck\nvsup vdd 0 1.8\n.options klu\n.ic v(vdd)=1.8\n"
+                                                         f".control\n{whole.RUN_OPTRAN}\ntran 5p 3n\n.endc\n.end\n")
     with pytest.raises(ValueError):
-        whole.with_options("* deck\nvsup vdd 0 1.8\n.end\n", "gminsteps=0")
+        whole.with_initial("* deck\nvsup vdd 0 1.8\n.end\n", ".ic v(vdd)=1.8")
+
+
+def test_node_voltages_leave_out_constants_branches_and_device_nodes():
+    log = LOG + """vdd = 1.800000000e+00
+xdut.xmirror.dn = 6.942490000e-01
+vsup#branch = -3.070961023e-04
+m.xdut.xsw.msky130_fd_pr__nfet_01v8#body = 1.2e-01
+pi = 3.141593e+00
+i = 0.000000e+00,1.000000e+00
+"""
+    assert whole.node_voltages(log) == {"vdd": 1.8, "xdut.xmirror.dn": pytest.approx(0.694249)}
+    with pytest.raises(ValueError):
+        whole.node_voltages(LOG)
+    with pytest.raises(ValueError):
+        whole.node_voltages(log.replace("6.942490000e-01", "nan"))
+    with pytest.raises(ValueError):
+        whole.node_voltages(log.replace("6.942490000e-01", "garbled"))
 
 
 def test_transient_op_current_read_only_when_allowed():
-    final = "Note: Transient op started\nNote: Transient op finished successfully\ni(vsup)[0] = -1.96e-04\n"
+    final = "Note: Transient op started\nNote: Transient op finished successfully\ni(vsup) = -1.96e-04\n"
     with pytest.raises(ValueError):
         whole.operating_point_current(final)
     assert whole.operating_point_current(final, allow_transient_op=True) == pytest.approx(-1.96e-04)
-    assert whole.OP_CHOICES[-1] == ("gminsteps=0", True, True)
+    assert whole.OP_CHOICES[-1] == ("optran 1 0 1 100n 10u 0", True, True)
+    assert [command.split()[1:4] for command, _, _ in whole.OP_CHOICES] == [["1", "1", "1"], ["1", "0", "1"], ["1", "0", "1"]]
     assert all(not allowed for _, _, allowed in whole.OP_CHOICES[:-1])
 
 
@@ -85,11 +105,16 @@ def test_buffer_outputs_held_low_by_the_names_of_the_deck():
     text = whole.deck("h.spice", "c.spice", 100e-9, (0, 0, 0, 0), [(0.0, (64,) * 4)], 1e-9, [], "x.txt", logic=False)
     nodeset = whole.buffer_nodeset(text)
     assert nodeset == ".nodeset v(xdut.cks1)=0 v(xdut.cks2)=0 v(xdut.cks3)=0 v(xdut.cks4)=0"
-    changed = whole.with_options(text, "gminsteps=0", nodeset)
-    assert changed.count(f".options gminsteps=0\n{nodeset}\n.tran ") == 1
-    deck = whole.operating_point_deck(text, "gminsteps=0", nodeset)
-    assert f".options gminsteps=0\n{nodeset}\n.control\nset num_threads=1\ntran 1p 2p" in deck
+    deck = whole.operating_point_deck(text, whole.OP_CHOICES[-1][0], nodeset)
+    assert f"{nodeset}\n.control\nset num_threads=1\n{whole.OP_CHOICES[-1][0]}\nop\n" in deck
     sampler = "* deck\nxl cks2 0 cap\nxm cks1 0 cap\n.control\nrun\n.endc\n"
     assert whole.buffer_nodeset(sampler) == ".nodeset v(cks1)=0 v(cks2)=0"
     with pytest.raises(ValueError):
         whole.buffer_nodeset("* deck\nxl cks12 0 cap\n.control\nrun\n.endc\n")
+
+
+def test_bridge_nodes_read_from_the_instances_and_their_continuations():
+    text = ("* deck\nAin [clk dec1\n+ ovr0] [d_clk d_dec1 d_ovr0] bridge\nxbuf vdd cks1 buf\n"
+            "Aout [d_code] [code1_0] dac\nrload code1_0 0 1k\n")
+    assert whole.xspice_nodes(text) >= {"clk", "dec1", "ovr0", "d_clk", "code1_0"}
+    assert not whole.xspice_nodes(text) & {"ain", "aout", "vdd", "cks1", "xbuf"}

@@ -1632,7 +1632,8 @@ here. Seeds 1 to 3 found their points by the transient op.
 With the phases low each buffer's sense output is high, so each cks is low by construction. A
 nodeset of 0 V on the four cks nodes with `gminsteps=0` let ngspice's transient op reach the
 point that the delay deck of the same seed finds directly: each `vbn` within 0.1 mV (0.949 V),
-the mirror's `dn` at 0.695 V. This is now the last operating-point choice. Two other ways were
+the mirror's `dn` at 0.695 V. This is now the last operating-point choice, and the only one that
+takes a transient op. Two other ways were
 tried on the same deck and dropped. A transient op of 40 ns with a 20 ns supply ramp (`optran 0 0
 0 10p 40n 20n`) ended with the mirror not started, and the run's buffers never made a falling cks.
 One of 2 us ended with 0.1 uA in the reference's 1 kOhm resistor, where the source gives 20 uA.
@@ -1640,9 +1641,19 @@ One of 2 us ended with 0.1 uA in the reference's 1 kOhm resistor, where the sour
 The whole-circuit confirm run of the top bench at ff failed in the same CI run, and again here on
 commit 217ca7d: the operating-point probe completed source stepping at 0.40 mA, but the run's own
 transient failed it and fell back to a transient op, which the run refuses. ngspice's `op` and the
-operating point of `tran` took different paths on the same deck and options. The probe is now a
-2 ps transient of the deck, which reproduced the run's fallback (0.21 mA), so the probe's point is
-the run's.
+operating point of `tran` took different paths on the same deck and options. A probe by a 2 ps
+transient reproduced the fallback, but ngspice's transient op of 100 ns steps for 10 us then ran
+for over 13 CPU minutes on the decision deck, which has the logic. A nodeset of every node at the
+probe's point did not help either: the run's direct iteration still failed and gmin stepping
+ended in the 0.53 A state.
+
+Each run now starts from its probe's point. The probe is an `op` of the deck that prints every
+node voltage, and the run holds those nodes by `.ic` (all but the nodes that only the logic's
+bridges touch, which KLU cannot hold). The probes' own transient ops are cut to 10 ps on the
+first two choices, so a failed choice costs seconds, and the run's own to 10 ps too, so a start
+that fails ends the run. On the decks of that top run at ff the confirm and decision runs then
+started with each `vbn` at 0.936 V and the mirror's `dn` at 0.694 V, and the sampler deck of
+seed 4 with each `vbn` at 0.949 V.
 
 ## A faulty channel folded a period away
 
@@ -1654,6 +1665,9 @@ residuals are now moved by whole periods onto the period centred on their circul
 (`tools/spacing.aligned_residuals`, with tests), and spacings outside 0 to 2 slots still fail.
 `signoff sim signoff/mudsit.toml cal --corner ss_1v60_m40c` on a copy with the fault's patch then
 read 298.3 ps against the 5 ps limit.
+With the bank of the next section the planted channel's code-64 delay moved by -292 ps at tt, from
+724 to 432 ps (`signoff sim signoff/mudsit.toml trim --corner tt_1v80_27c --samples 0` on the same
+copy), and the patch's header says so.
 
 ## Smallest trim step under mismatch at the carries
 
