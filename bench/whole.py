@@ -148,8 +148,11 @@ OP_CURRENT_LIMIT = 20e-3
 # stepping on or off, then the transient op's step and length. The first two end their transient op
 # after 10 ps, so a failed point costs seconds and is refused; ngspice's own 100 ns steps for 10 us
 # ran for over 13 CPU minutes on a whole-circuit deck with the logic.
+# The transient ops of the last three choices each failed on a step too small on one of the ff
+# sampler decks that another of them passed (seeds 1 and 4 of the model bench).
 OP_CHOICES = (("optran 1 1 1 1p 10p 0", False, False), ("optran 1 0 1 1p 10p 0", False, False),
-              ("optran 1 0 1 100n 10u 0", True, True))
+              ("optran 1 0 1 10n 10u 0", True, True), ("optran 1 0 1 100n 10u 0", True, True),
+              ("optran 1 0 1 100n 10u 0", False, True))
 # The run itself starts from the probe's point, and a failed start ends it at once.
 RUN_OPTRAN = "optran 1 1 1 1p 10p 0"
 # ngspice's constants, which 'print all' lists among the node voltages

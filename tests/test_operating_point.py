@@ -96,17 +96,17 @@ def test_transient_op_current_read_only_when_allowed():
     with pytest.raises(ValueError):
         whole.operating_point_current(final)
     assert whole.operating_point_current(final, allow_transient_op=True) == pytest.approx(-1.96e-04)
-    assert whole.OP_CHOICES[-1] == ("optran 1 0 1 100n 10u 0", True, True)
-    assert [command.split()[1:4] for command, _, _ in whole.OP_CHOICES] == [["1", "1", "1"], ["1", "0", "1"], ["1", "0", "1"]]
-    assert all(not allowed for _, _, allowed in whole.OP_CHOICES[:-1])
+    assert [allowed for _, _, allowed in whole.OP_CHOICES] == [False, False, True, True, True]
+    assert [command.split()[1:4] for command, _, _ in whole.OP_CHOICES[1:]] == [["1", "0", "1"]] * 4
+    assert whole.OP_CHOICES[0][0].split()[1:4] == ["1", "1", "1"]
 
 
 def test_buffer_outputs_held_low_by_the_names_of_the_deck():
     text = whole.deck("h.spice", "c.spice", 100e-9, (0, 0, 0, 0), [(0.0, (64,) * 4)], 1e-9, [], "x.txt", logic=False)
     nodeset = whole.buffer_nodeset(text)
     assert nodeset == ".nodeset v(xdut.cks1)=0 v(xdut.cks2)=0 v(xdut.cks3)=0 v(xdut.cks4)=0"
-    deck = whole.operating_point_deck(text, whole.OP_CHOICES[-1][0], nodeset)
-    assert f"{nodeset}\n.control\nset num_threads=1\n{whole.OP_CHOICES[-1][0]}\nop\n" in deck
+    deck = whole.operating_point_deck(text, whole.OP_CHOICES[2][0], nodeset)
+    assert f"{nodeset}\n.control\nset num_threads=1\n{whole.OP_CHOICES[2][0]}\nop\n" in deck
     sampler = "* deck\nxl cks2 0 cap\nxm cks1 0 cap\n.control\nrun\n.endc\n"
     assert whole.buffer_nodeset(sampler) == ".nodeset v(cks1)=0 v(cks2)=0"
     with pytest.raises(ValueError):
