@@ -20,48 +20,46 @@ of the held replica once every 32 ns, and the calibration logic counts pseudo ze
 
 ## Results
 
-Each channel's signal and replica samplers now end tracking on one local clock, and each delay
-buffer takes its starving current from its own cascoded leg of the mirror bank. The model bench
-draws every channel of its 200 draws independently from sigmas fitted to its seeded samples.
+Each channel's signal and replica samplers end tracking on one local clock, and each delay buffer
+takes its starving current from its own cascoded leg of the mirror bank. The model bench draws
+every channel of its 200 draws independently from sigmas fitted to its seeded samples. Bits 5 and
+6 of the bank hold one and two units over their binary weights.
 
-A whole CI run (`bash .ci/run` on a clean clone of commit 3de16fa with an empty HOME) was started
-for this state but had not finished when this page was written, so the table takes each figure
-from the run named beside it. That run's cal bench read 38.7 ps at ff, -40 C from a false
-operating point of its sampler decks, which commits 3a67b87 and 297b481 fix (design notes,
-"Characterisation decks from a false operating point at ff"), so it would have failed; no whole
-CI run of the final commit was made. `signoff/dlyarray.toml` ended in SIGNOFF PASS in that CI
-run. The delay array is simulated from its drawn layout, extracted with capacitance only and its fingers
-merged; the mirror, samplers, comparators and sequencer are schematics. "sim" is
-`signoff sim signoff/mudsit.toml BENCH --corner C`, one run a corner, on the commit given.
+The figures below come from one whole CI run, `bash .ci/run` on a clean clone of commit 6c24194
+with an empty HOME (CI of 6c24194). Its outcome is given under "Sign-off of this state". The
+delay array is simulated from its drawn layout, extracted with capacitance only and its fingers
+merged; the mirror, samplers, comparators and sequencer are schematics.
 
-| Figure | Limit | Value | Run | Shown on |
-|---|---|---|---|---|
-| Trim step, largest | at most 3 ps | 1.26 (tt), 1.20 (ss 85 C), 1.34 (ss -40 C), 1.31 ps (ff) | CI, 3de16fa | extracted |
-| Trim step, smallest | at least 0 | 0.65, 0.56, 0.65, 0.70 ps | CI, 3de16fa | extracted |
-| Trim range below and above code 64 | at least 40 ps each | 51.5 / 51.3, 46.2 / 45.8, 53.1 / 52.9, 56.2 / 56.0 ps | CI, 3de16fa | extracted |
-| Trim under mismatch, 10 samples a corner | as above | largest step 1.48 ps, ranges at least 44.4 ps, smallest step -0.18 ps at ss -40 C (missed, pending) | CI, 3de16fa | extracted |
-| Code-64 delay against supply | none | -129, -293, -384, -99 ps/V | CI, 3de16fa | extracted |
-| Track-and-hold SFDR, worst channel | at least 44 dBc | 72.96, 75.65, 67.12, 69.88 dBc | CI, 3de16fa | extracted array |
-| Image spur, codes 0, 64, 0, 127 | none | -50.3, -41.1, -28.0, -64.5 dBc | CI, 3de16fa | extracted array |
-| Phase spacing with the model's codes | at most 5 ps | 1.69, 1.92, 2.17 ps (tt, ss 85 C, ss -40 C) | CI, 3de16fa | model codes, extracted |
-| Phase spacing at ff, -40 C | at most 5 ps | 1.80 ps (38.7 ps in the CI run, from a false operating point) | sim cal, 297b481 | model codes, extracted |
-| Residual skew, 198th of 200 draws at 1.6 V | at most 3 ps | 1.11, 1.13, 1.73, 1.09 ps | CI, 3de16fa | model |
-| Residual skew at tt, 1.8 V (stretch, gates nothing) | at most 1.5 ps | 1.16 ps, met | CI, 3de16fa | model |
-| Timing spur, 198th of 200 draws at 1.6 V | at most -45 dBc | -59.0, -58.9, -54.6, -59.7 dBc | CI, 3de16fa | model |
-| Replica against signal instant, sigma (own row) | at most 0.6 ps | 0.33, 0.35, 0.71 (missed, pending), 0.31 ps; 0.28 ps at tt, 1.8 V | CI, 3de16fa | schematic samplers, extracted array |
-| Model against transistors, every code and channel | at most 1.5 ps | 0.45, 0.62, 0.46, 0.88 ps | CI, 3de16fa | model, extracted |
-| Power, logic included | at most 5 mW | 3.95 mW at tt | sim power, 7840aaa | extracted array |
-| Whole-circuit spacing error | at most 5 ps | 0.28 (tt), 0.28 (ss 85 C), 2.48 ps (ss -40 C) | sim top, 4403179 (tt) and 2f5ea2d | extracted array |
-| Whole-circuit decision errors | 0 | 0 at tt and both ss corners | sim top, as above | extracted array |
-| Override toggle 63 to 64, glitch (own row) | at most 3 ps | 2.63 (tt), 2.37 (ss 85 C), 1.22 ps (ss -40 C) | sim top, as above | extracted array |
+| Figure | Limit | Value (tt, ss 85 C, ss -40 C, ff) | Shown on |
+|---|---|---|---|
+| Trim step, largest | at most 3 ps | 1.61, 1.45, 1.65, 1.86 ps | extracted |
+| Trim step, smallest | at least 0 | 0.68, 0.57, 0.76, 0.77 ps | extracted |
+| Trim range below and above code 64 | at least 40 ps each | 53.1 / 52.1, 47.6 / 46.5, 54.8 / 53.8, 58.0 / 56.8 ps | extracted |
+| Trim under mismatch, 10 samples a corner | as above | largest step 2.53 ps (ss -40 C), smallest 0.45 ps (ss 85 C and ss -40 C), ranges at least 45.3 ps | extracted |
+| Code-64 delay against supply | none | -128, -293, -383, -99 ps/V | extracted |
+| Track-and-hold SFDR, worst channel | at least 44 dBc | 72.24, 75.44, 66.58, 69.84 dBc | extracted array |
+| Image spur, codes 0, 64, 0, 127 | none | -55.3, -41.1, -28.1, -47.4 dBc | extracted array |
+| Phase spacing with the model's codes | at most 5 ps | 1.66, 1.85, 2.66, 0.75 ps | model codes, extracted |
+| Residual skew, 198th of 200 draws at 1.6 V | at most 3 ps | 1.06, 1.14, 1.68, 0.95 ps | model |
+| Residual skew at tt, 1.8 V (stretch, gates nothing) | at most 1.5 ps | 1.17 ps, met | model |
+| Timing spur, 198th of 200 draws at 1.6 V | at most -45 dBc | -59.3, -59.1, -54.1, -60.3 dBc | model |
+| Replica against signal instant, sigma (own row) | at most 0.6 ps | 0.33, 0.35, 0.70 (missed, pending), 0.29 ps; 0.28 ps at tt, 1.8 V | schematic samplers, extracted array |
+| Model against transistors, every code and channel | at most 1.5 ps | 0.59, 0.56, 0.40, 0.49 ps | model, extracted |
+| Power, logic included | at most 5 mW | 4.07 mW at tt (3.91 analog, 0.16 logic) | extracted array |
+| Whole-circuit spacing error | at most 5 ps | 0.41, 0.25, 1.84, 0.52 ps | extracted array |
+| Whole-circuit decision errors | 0 | 0, 0, 0, 0 | extracted array |
+| Override toggle 63 to 64, glitch (own row) | at most 3 ps | 2.54, 0.81, 2.43, 2.82 ps | extracted array |
 
-The top bench at ff, -40 C first stopped on a false operating point (design notes, "Whole circuit
-started from a false operating point at ff"); its run with the fix of commit 3de16fa had not ended
-when this page was written. The model rows of that CI run took their characterisation without the
-operating-point check, and the operating points of their 1.6 V decks were not checked.
-The top bench at the other corners and the planted faults of this state come from that CI run and
-are not given here. The datasheet's results table is that of the last finished
-CI run and has not been made again.
+### Sign-off of this state
+
+The CI of 6c24194 exited 0 after 4,952 s of wall time. `signoff/dlyarray.toml` ended in SIGNOFF
+PASS. `signoff/mudsit.toml` ended in SIGNOFF OPEN: 25 of 26 spec items passed, and the one that
+failed, `replica_offset_sigma` at ss, -40 C (0.70 ps against 0.6 ps), stands in `signoff/pending`
+with its attempts. All three planted faults were caught: the mirror fault read spacing errors of
+193 to 300 ps, the bootstrap fault an SFDR of 9.7 to 26.4 dBc, and the reversed step
+direction failed the logic bench. The glitch at ff, 2.82 ps against 3 ps, has the least margin of
+the whole-circuit rows. Commits after 6c24194 change only the README, `doc/` and the reason text
+of the pending row.
 
 ## Use
 
@@ -118,27 +116,24 @@ the folders of a whole `signoff run` (the plots need matplotlib).
 
 ## CPU time
 
-The last finished whole CI run, `bash .ci/run` on a clean clone of commit 0026c2d, took 3,886 s
-of wall time and 427.5 user and 2.6 system CPU minutes on the 8-core machine. The figures below
-are this state's, each bench's own `cpu_s` (or `cpu_children_s` for the benches that run the
-model) from the runs named in the results table. The trim, th, cal, model and model_fit runs are the CI run's, with
-eight runs side by side, and the others ran one or two at a time beside other work. They add up
-to about 480 CPU minutes a CI run, above the 270 CPU minutes aimed for.
+The CI of 6c24194 took 4,952 s of wall time and 495.3 user and 3.8 system CPU minutes on the
+8-core machine, against the 270 CPU minutes and 40 minutes of wall time aimed for. Each bench's
+figure below is its own `cpu_s` (`cpu_children_s` for the model bench) in that run, with eight
+runs side by side.
 
 | Bench | Runs a CI | CPU per run (s) | CPU in all (s) |
 |---|---|---|---|
-| top | 4 | 2,141 to 2,415, the decision run 1,399 to 1,650 of it | about 9,200 |
-| trim | 44 | 134 to 179 | about 6,800 |
-| model | 5 | 1,052 to 1,190 | about 5,600 |
-| cal | 4, and 4 for the mirror fault | 278 to 379 | about 2,600 |
-| th | 4, and 4 for the bootstrap fault | 238 to 430 | about 2,400 |
-| model_fit | 4 | 212 to 227 | about 900 |
-| power | 1 | 734 | 734 |
-| flow | 1 | 486 in the last finished run | 486 |
+| top | 4 | 2,306 to 4,019, the decision run 1,506 to 2,234 of it | 11,206 |
+| trim | 44 | 130 to 194 | 7,475 |
+| model | 5 | 948 to 1,118 | 5,025 |
+| cal | 4, and 4 for the mirror fault | 236 to 358 | 1,107 without the fault's runs |
+| th | 4, and 4 for the bootstrap fault | 159 to 267 | 746 without the fault's runs |
+| power | 1 | 758 | 758 |
+| model_fit | 4 | 172 to 191 | 725 |
 | comp | 120 | about 2 | about 240 |
-| logic | 1 | 13 in the last finished run | |
 
-The decision run sets two thirds of each top run. The logic's fixed block schedule puts the 1 to 2
+The decision run sets over half of each top run. The logic's fixed block schedule puts the 1 to 2
 block boundary about 590 ns after reset, so that run cannot end sooner without a change to the
-logic, and at a 50 ps step it stopped on a time reversal between the simulator and the logic. The
-trim deck grew by its two supply runs, and the model bench by its hold-load run.
+logic, and at a 50 ps step it stopped on a time reversal between the simulator and the logic. Each
+whole-circuit and sampler run now starts with an operating-point probe of 5 to 80 CPU-s, more at
+ff, where the first choices fail.

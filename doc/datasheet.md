@@ -180,32 +180,32 @@ kit's OpenROAD flow, it meets setup and hold at the slow (ss, 100 C, 1.6 V) and 
 The table gives each row of the specification over the four corners (tt 1.8 V 27 C, ss 1.6 V
 85 C, ss 1.6 V -40 C, ff 1.98 V -40 C) and, for mismatch rows, over every sample. Typical is the
 plain typical corner, or the median of its samples. The figures come from the whole CI run,
-`bash .ci/run` on a clean clone of commit 0026c2d, whose `signoff run signoff/mudsit.toml` ended in
-SIGNOFF PASS. The model rows run at 1.6 V at every corner, and the stretch row at typical at 1.8 V.
+`bash .ci/run` on a clean clone of commit 6c24194, whose `signoff run signoff/mudsit.toml` ended in
+SIGNOFF OPEN: the replica row missed at ss, -40 C and stands on the pending list. The model rows run at 1.6 V at every corner, and the stretch row at typical at 1.8 V.
 The delay array is simulated from its drawn layout, extracted with capacitance only, and the
 mirror, samplers, comparators and sequencer from their schematics.
 
 <!-- results table: made by doc/results.py, do not edit by hand -->
 | Figure | Limit | Least | Typical | Greatest | Unit | Shown on |
 |---|---|---|---|---|---|---|
-| Delay trim step, largest of the 127 steps | at most 3 | 1.553 | 1.668 | 1.71 | ps | extracted array |
-| Delay trim step, smallest of the 127 steps (monotonic) | at least 0 | 0.8989 | 0.965 | 1.001 | ps | extracted array |
-| Delay trim range below mid-code, delay(64) - delay(0) | at least 40 | 68.19 | 70.76 | 75.21 | ps | extracted array |
-| Delay trim range above mid-code, delay(127) - delay(64) | at least 40 | 66.03 | 69.29 | 73.78 | ps | extracted array |
-| Delay trim step under mismatch | at most 3 | 1.506 | 1.674 | 2.275 | ps | extracted array |
-| Delay trim monotonic under mismatch | at least 0 | 0.3984 | 0.8851 | 0.9902 | ps | extracted array |
-| Delay trim range below mid-code under mismatch | at least 40 | 66.96 | 70.64 | 76.17 | ps | extracted array |
-| Delay trim range above mid-code under mismatch | at least 40 | 64.92 | 69.05 | 75.21 | ps | extracted array |
-| Track-and-hold SFDR at -1 dBFS, 240 MHz, 250 MS/s, into the sub-ADC input load | at least 44 | 72.16 | 80.26 | 80.26 | dBc | extracted array, samplers schematic |
+| Delay trim step, largest of the 127 steps | at most 3 | 1.45 | 1.605 | 1.855 | ps | extracted array |
+| Delay trim step, smallest of the 127 steps (monotonic) | at least 0 | 0.5692 | 0.6819 | 0.7687 | ps | extracted array |
+| Delay trim range below mid-code, delay(64) - delay(0) | at least 40 | 47.57 | 53.06 | 57.96 | ps | extracted array |
+| Delay trim range above mid-code, delay(127) - delay(64) | at least 40 | 46.5 | 52.15 | 56.84 | ps | extracted array |
+| Delay trim step under mismatch | at most 3 | 1.476 | 1.676 | 2.533 | ps | extracted array |
+| Delay trim monotonic under mismatch | at least 0 | 0.4451 | 0.6525 | 0.7749 | ps | extracted array |
+| Delay trim range below mid-code under mismatch | at least 40 | 46.37 | 52.4 | 59.17 | ps | extracted array |
+| Delay trim range above mid-code under mismatch | at least 40 | 45.35 | 51.65 | 58.4 | ps | extracted array |
+| Track-and-hold SFDR at -1 dBFS, 240 MHz, 250 MS/s, into the sub-ADC input load | at least 44 | 66.58 | 72.24 | 75.44 | dBc | extracted array, samplers schematic |
 | Comparator input offset, sigma, untrimmed | at most 10 | 3.537 | 4.082 | 4.62 | mV | schematic |
-| Adjacent phase-spacing error, from bench skews up to 25 ps, with the model's codes on the extracted netlist | at most 5 | 1.79 | 2.99 | 2.99 | ps | model codes on the extracted array, samplers schematic |
-| Residual skew, rms over four channels, met by 198 of 200 mismatch draws at 1.6 V (model) | at most 3 | 1.47 | 1.883 | 2.625 | ps | model, parameters from the extracted array |
-| Interleaving timing spur at 240 MHz after calibration, met by 198 of 200 draws at 1.6 V (model) | at most -45 | -55.15 | -54.12 | -50.62 | dBc | model, parameters from the extracted array |
-| Residual skew at typical, 198 of 200 draws (model) (stretch) | at most 1.5 | 1.553 | 1.553 | 1.553 | ps | model, parameters from the extracted array |
-| Model against extracted transistors, delay error at every code | at most 1.5 | 0.7202 | 0.7202 | 1.008 | ps | model against the extracted array |
-| Power, logic included | at most 5 | 3.462 | 3.462 | 3.462 | mW | extracted array, other blocks schematic, logic as kit cells |
-| Whole circuit, adjacent sampling-instant spacing error, typical | at most 5 | 1.651 | 1.651 | 1.651 | ps | extracted array, other blocks schematic |
-| Whole circuit, adjacent sampling-instant spacing error | at most 5 | 0.7074 | 1.651 | 1.651 | ps | extracted array, other blocks schematic |
+| Adjacent phase-spacing error, from bench skews up to 25 ps, with the model's codes on the extracted netlist | at most 5 | 0.7513 | 1.663 | 2.658 | ps | model codes on the extracted array, samplers schematic |
+| Residual skew, rms over four channels, met by 198 of 200 mismatch draws at 1.6 V (model) | at most 3 | 0.9491 | 1.063 | 1.682 | ps | model, parameters from the extracted array |
+| Interleaving timing spur at 240 MHz after calibration, met by 198 of 200 draws at 1.6 V (model) | at most -45 | -60.27 | -59.31 | -54.11 | dBc | model, parameters from the extracted array |
+| Residual skew at typical, 198 of 200 draws (model) (stretch) | at most 1.5 | 1.165 | 1.165 | 1.165 | ps | model, parameters from the extracted array |
+| Model against extracted transistors, delay error at every code | at most 1.5 | 0.3969 | 0.5882 | 0.5882 | ps | model against the extracted array |
+| Power, logic included | at most 5 | 4.067 | 4.067 | 4.067 | mW | extracted array, other blocks schematic, logic as kit cells |
+| Whole circuit, adjacent sampling-instant spacing error, typical | at most 5 | 0.4104 | 0.4104 | 0.4104 | ps | extracted array, other blocks schematic |
+| Whole circuit, adjacent sampling-instant spacing error | at most 5 | 0.2459 | 0.4104 | 1.843 | ps | extracted array, other blocks schematic |
 | Whole circuit, wrong sign decisions and miscounted sign changes, typical | at most 0 | 0 | 0 | 0 |  | extracted array, other blocks schematic |
 | Whole circuit, wrong sign decisions and miscounted sign changes | at most 0 | 0 | 0 | 0 |  | extracted array, other blocks schematic |
 | Calibration logic, self-checking bench failures | at most 0 | 0 | 0 | 0 |  | RTL |
@@ -213,7 +213,8 @@ mirror, samplers, comparators and sequencer from their schematics.
 | Calibration logic, routing violations | at most 0 | 0 | 0 | 0 |  | routed logic |
 | Calibration logic, worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.723 | 0.723 | 0.723 | ns | routed logic |
 | Calibration logic, worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1588 | 0.1588 | 0.1588 | ns | routed logic |
-| Whole circuit, sampling-instant excursion on an override toggle 63 to 64 | at most 3 | 0.1547 | 0.3693 | 1.266 | ps | extracted array, other blocks schematic |
+| Whole circuit, sampling-instant excursion on an override toggle 63 to 64 | at most 3 | 0.8072 | 2.535 | 2.818 | ps | extracted array, other blocks schematic |
+| Replica against signal sampling instant, sigma over the seeded channels, worst of codes 0, 64 and 127 | at most 0.6 | 0.2917 | 0.3278 | 0.6957 | ps | model, parameters from the extracted array |
 <!-- end of results table -->
 
 ## Plots

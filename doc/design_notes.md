@@ -1636,7 +1636,11 @@ the mirror's `dn` at 0.695 V. In the whole CI run of commit f26405a the same cho
 too small on seed 1's deck, which ngspice's transient op without the nodeset passed (0.23 mA), and
 with 10 ns steps in place of 100 ns it passed both seeds (0.58 and 0.17 mA) and the top bench's
 decision deck at ff (0.19 mA). The choices after source stepping are now those three transient
-ops in that order, 10 ns steps with the nodeset first. Two other ways were
+ops in that order, 10 ns steps with the nodeset first. In that CI run each of the four ff sampler decks took its
+point from that choice, at 0.17 to 0.58 mA. The second choice's 10 ps transient op on the same
+decks ended at 16.6 to 18.8 mA, under the 20 mA limit, and only its refusal of a transient op kept
+it out. The true points draw 0.17 to 0.6 mA, so the limit has room to come down, which has not been
+done. Two other ways were
 tried on the same deck and dropped. A transient op of 40 ns with a 20 ns supply ramp (`optran 0 0
 0 10p 40n 20n`) ended with the mirror not started, and the run's buffers never made a falling cks.
 One of 2 us ended with 0.1 uA in the reference's 1 kOhm resistor, where the source gives 20 uA.
