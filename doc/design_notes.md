@@ -1632,7 +1632,8 @@ here. Seeds 1 to 3 found their points by the transient op.
 With the phases low each buffer's sense output is high, so each cks is low by construction. A
 nodeset of 0 V on the four cks nodes with `gminsteps=0` let ngspice's transient op reach the
 point that the delay deck of the same seed finds directly: each `vbn` within 0.1 mV (0.949 V),
-the mirror's `dn` at 0.695 V. In the whole CI run of commit f26405a the same choice failed on a step
+the mirror's `dn` at 0.695 V. In the whole CI run of commit f26405a, stopped here once its model bench
+had failed, the same choice failed on a step
 too small on seed 1's deck, which ngspice's transient op without the nodeset passed (0.23 mA), and
 with 10 ns steps in place of 100 ns it passed both seeds (0.58 and 0.17 mA) and the top bench's
 decision deck at ff (0.19 mA). The choices after source stepping are now those three transient
