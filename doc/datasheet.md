@@ -3,7 +3,7 @@
 MUDSIT is a four-phase sampling clock and track-and-hold front end for a 1 GS/s, 6-bit, four-way
 time-interleaved ADC on SKY130. Each of the four 250 MHz phases passes a current-starved delay
 buffer whose 7-bit capacitor bank trims the sampling edge in mean steps of 0.83 to 0.88 ps at ss,
--40 C (`signoff sim signoff/mudsit.toml trim --corner ss_1v60_m40c`, ten mismatch samples). The bank
+-40 C (ten mismatch samples in the CI run of commit 6c24194). The bank
 is binary but for bits 5 and 6, which hold one and two units more, so the three carries into them
 step by two units and stay positive under mismatch. The trimmed clock drives a differential
 bootstrapped track-and-hold for the signal and a replica that samples an asynchronous reference tone

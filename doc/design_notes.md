@@ -1672,7 +1672,8 @@ and each channel's residual is folded onto 0 to 4 ns by itself, so channel 2 rea
 residuals are now moved by whole periods onto the period centred on their circular mean
 (`tools/spacing.aligned_residuals`, with tests), and spacings outside 0 to 2 slots still fail.
 `signoff sim signoff/mudsit.toml cal --corner ss_1v60_m40c` on a copy with the fault's patch then
-read 298.3 ps against the 5 ps limit.
+read 298.3 ps against the 5 ps limit (a working copy of commit 217ca7d with this change and the
+patch; the binary bank).
 With the bank of the next section the planted channel's code-64 delay moved by -292 ps at tt, from
 724 to 432 ps (`signoff sim signoff/mudsit.toml trim --corner tt_1v80_27c --samples 0` on the same
 copy), and the patch's header says so.
@@ -1683,8 +1684,10 @@ The whole CI run of commit 3de16fa read a step of -0.18 ps at the carry into bit
 of channel 2 in mismatch sample 9 at ss, -40 C, against a mean step of 0.83 ps. The step is bit 6's
 weight less the sum of bits 0 to 5, and at ss, -40 C the unit's threshold mismatch weighs most, so
 that difference spreads most there. Each attempt below was run with `signoff sim
-signoff/mudsit.toml trim --corner C` (ten mismatch samples). Every change of the bank moves
-signoff's mismatch draws, so each attempt drew new samples.
+signoff/mudsit.toml trim --corner C` (ten mismatch samples) on a working copy of commit 217ca7d with
+only the bank changed, before commit 0ea805e took the kept bank. Every change of the bank moves
+signoff's mismatch draws, so each attempt drew new samples. The CI run of commit 6c24194 read the
+kept bank at all four corners: smallest step 0.45 ps, largest 2.53 ps.
 
 | Attempt | Bits 5 and 6 | Smallest step under mismatch | Largest step under mismatch |
 |---|---|---|---|
