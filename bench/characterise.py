@@ -466,7 +466,7 @@ def run(text, folder, name):
     false state, so every deck first has its point checked as the whole-circuit runs do.
     """
     folder.mkdir(parents=True, exist_ok=True)
-    initial, cpu = whole.physical_options(text, folder, name)
+    initial, cpu = whole.starting_point(text, folder, name)
     return cpu + whole.simulate(whole.with_initial(text, initial), folder, name)
 
 

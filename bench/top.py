@@ -18,11 +18,12 @@ from tools import frames, instants, spacing, trim_codes, waves  # noqa: E402
 from tools.crossing import crossings  # noqa: E402
 
 SKEWS_PS = (25, -25, 10, -10)
-# In the whole circuit the sampler's instant follows the array deck's cks delay by about 50 ps at
-# tt (the sampler's own 40 ps and the heavier cks load), so a signal crossing placed there keeps
-# each held value near zero. Held values far from a zero crossing bend the instants by a few
-# picoseconds, by different amounts per channel and code.
-APERTURE_GUESS = 50e-12
+# The sampler's instant follows its cks crossing by a delay that scales with the corner as the
+# buffers' own delay does. In the CI of 6c24194 it was 106 to 175 ps against 670 to 904 ps of
+# buffer delay at code 64 (ff to ss, -40 C), 0.16 to 0.19 of it. A signal crossing placed there
+# keeps each held value near zero, and held values far from a zero crossing bend the instants by
+# a few picoseconds, by different amounts per channel and code.
+APERTURE_FRACTION = 0.18
 READ_AFTER = 0.6e-9         # held value read this long after the sampling edge
 SEARCH_WINDOW = 0.3e-9      # instant sought this far about the clock edge
 FRAME = 32e-9
@@ -51,12 +52,20 @@ WHOLE_OFFSETS_PS = (0.1, 0.0, 1.0, -1.1)
 CORRECT_ABOVE = 2.5e-12
 CROSSING_LIMIT = 30e-12     # sampled this far from the signal's zero crossing at most
 
+# Glitch: the confirm run goes on past its late window with the toggled channel's pins at 63 and
+# then 64. Its latches take each on the next capture after the pins move (105.7 and 137.7 ns), so
+# the run holds 8 samples at 63 and 4 at 64. The decision run's 20 ps step and default tolerance
+# moved channel 4's instants by up to 10 ps and hid its 1.7 ps step from 63 to 64, which the
+# spacing runs' settings resolve within 0.2 ps, so the excursion is read here.
+GLITCH_CHANNEL = 4
+GLITCH_TOGGLES = (90e-9, 122e-9)
+GLITCH_STOP = 154e-9
+
 # Decision run: the logic from reset with fixed codes through the override, which reach the
 # latches about 190 ns after reset, then a 63, 64 toggle on one channel.
 DECISION_CODES = (0, 127, 34, 94)
-GLITCH_CHANNEL = 4
-GLITCH_START = 380e-9
-TOGGLES = (GLITCH_START, 450e-9, 520e-9)
+OVERRIDE_START = 380e-9
+TOGGLES = (OVERRIDE_START, 450e-9, 520e-9)
 DECISION_STOP = 615e-9      # through the first counted frame of the third block, read on the 604.4 ns edge
 DECISION_STEP = 20e-12
 GATE_NODES = [f"v(xdut.xseq.{name}{j})" for name in ("enable", "fire") for j in range(1, 5)]
@@ -101,14 +110,14 @@ def mean_residual(wave, channel, vdd, signal_crossing, code, before=np.inf, afte
 
 
 def sampling_crossing(delay):
-    """A signal zero crossing at the instant of a channel-1 sample taken delay after its phase falls."""
-    return whole.CLOCK_START + 2e-9 + delay + APERTURE_GUESS
+    """A signal zero crossing at the instant of a channel-1 sample whose cks falls delay after its phase."""
+    return whole.CLOCK_START + 2e-9 + delay * (1 + APERTURE_FRACTION)
 
 
 def pin_run(folder, header, cells, vdd, name, schedule, crossing, stop, fine=False, precise=False):
     settings = {"step": SPACING_STEP, "reltol": SPACING_RELTOL} if precise else {}
     text = whole.deck(header, cells, stop, SKEWS_PS, schedule, crossing, [], f"{name}.txt", logic=False, fine=fine, **settings)
-    initial, cpu = whole.physical_options(text, folder, name)
+    initial, cpu = whole.starting_point(text, folder, name)
     cpu += whole.simulate(whole.with_initial(text, initial), folder, name)
     return waves.read(folder / f"{name}.txt"), cpu
 
@@ -146,13 +155,31 @@ def first_codes(curves):
     return codes, predicted
 
 
-def spacing_run(folder, header, cells, vdd, codes, crossing, fine=False, name="spacing", log=print):
-    """Codes on the pins from the start, read once the bias has settled. Returns (error, spacings, cpu, residuals)."""
-    cpu = 0.0
+def glitch_schedule(codes):
+    """Pin codes that hold codes, then move the toggled channel to 63 and to 64."""
+    schedule = [(0.0, tuple(codes))]
+    for moment, code in zip(GLITCH_TOGGLES, (63, 64)):
+        toggled = list(codes)
+        toggled[GLITCH_CHANNEL - 1] = code
+        schedule.append((moment, tuple(toggled)))
+    return schedule
+
+
+def spacing_run(folder, header, cells, vdd, codes, crossing, fine=False, name="spacing", log=print, glitch=False):
+    """Codes on the pins from the start, read once the bias has settled.
+
+    A run with glitch set goes on through the glitch toggle, and its late window comes from the same
+    run. Returns (error, spacings, cpu, residuals, glitch excursion or None).
+    """
+    cpu, wave = 0.0, None
     for after, stop, suffix in ((SETTLED, SPACING_STOP, ""), (LATE_SETTLED, LATE_STOP, "_late")):
-        wave, run_cpu = pin_run(folder, header, cells, vdd, name + suffix, [(0.0, tuple(codes))], crossing, stop,
+        if not glitch:
+            wave, run_cpu = pin_run(folder, header, cells, vdd, name + suffix, [(0.0, tuple(codes))], crossing, stop,
+                                    fine=fine, precise=True)
+            cpu += run_cpu
+        elif wave is None:
+            wave, cpu = pin_run(folder, header, cells, vdd, name, glitch_schedule(codes), crossing, GLITCH_STOP,
                                 fine=fine, precise=True)
-        cpu += run_cpu
         drift = halves_drift(wave, vdd, crossing, codes, after, stop)
         log(f"{name + suffix}_drift_ps = {drift * 1e12:.3f}")
         if drift <= SETTLE_LIMIT:
@@ -160,9 +187,10 @@ def spacing_run(folder, header, cells, vdd, codes, crossing, fine=False, name="s
     else:
         raise SystemExit(f"{name}: spacings still move by {drift * 1e12:.2f} ps between {after * 1e9:.0f} and "
                          f"{stop * 1e9:.0f} ns")
-    residuals = residuals_at(wave, vdd, crossing, codes, after=after)
+    residuals = residuals_at(wave, vdd, crossing, codes, after=after, before=stop)
     error, spacings = spacing.spacing_error(residuals)
-    return error, spacings, cpu, residuals
+    excursion = toggle_excursion(wave, vdd, crossing, GLITCH_TOGGLES[0])[0] if glitch else None
+    return error, spacings, cpu, residuals, excursion
 
 
 def crossing_miss(residuals, crossing):
@@ -177,12 +205,14 @@ def crossing_miss(residuals, crossing):
 def search(folder, header, cells, vdd, curves, log):
     """Codes predicted from the array's curves, confirmed on the whole circuit, and corrected once if they err.
 
-    Returns the final codes, their spacing error and spacings, and the CPU seconds of each run.
+    Returns the final codes, their spacing error and spacings, the CPU seconds of each run and the
+    glitch excursion of the confirm run.
     """
     codes, predicted = first_codes(curves)
     crossing = sampling_crossing(float(np.mean(predicted)))
     log(f"predicted_codes = {' '.join(map(str, codes))}")
-    error, spacings, cpu, residuals = spacing_run(folder, header, cells, vdd, codes, crossing, name="confirm", log=log)
+    error, spacings, cpu, residuals, glitch_ps = spacing_run(folder, header, cells, vdd, codes, crossing,
+                                                             name="confirm", log=log, glitch=True)
     log(f"confirm_error_ps = {error * 1e12:.3f}")
     # Each channel's whole-circuit residual less the array's prediction, about their mean
     offsets = trim_codes.measured_offsets(curves, codes, residuals)
@@ -196,22 +226,22 @@ def search(folder, header, cells, vdd, curves, log):
     near = abs(miss) <= CROSSING_LIMIT
     if error <= CORRECT_ABOVE and near:
         log("spacing_run = confirm")
-        return codes, error, spacings, runs
+        return codes, error, spacings, runs, glitch_ps
     corrected, predicted, _ = trim_codes.equalising_codes(curves, offsets)
     log(f"corrected_codes = {' '.join(map(str, corrected))}")
     if corrected == codes and near:
         log("spacing_run = confirm")
-        return codes, error, spacings, runs
+        return codes, error, spacings, runs, glitch_ps
     # measured residuals already hold the sampler's own delay
     crossing = whole.CLOCK_START + 2e-9 + float(np.mean(predicted))
-    corrected_error, corrected_spacings, runs["correction"], _ = spacing_run(folder, header, cells, vdd, corrected,
+    corrected_error, corrected_spacings, runs["correction"], _, _ = spacing_run(folder, header, cells, vdd, corrected,
                                                                             crossing, name="correction", log=log)
     log(f"correction_error_ps = {corrected_error * 1e12:.3f}")
     # Both sets of codes are confirmed on the whole circuit, so the better one stands, unless the
     # first run sampled too far from the crossing to be trusted.
     if corrected_error < error or not near:
         log("spacing_run = correction")
-        return corrected, corrected_error, corrected_spacings, runs
+        return corrected, corrected_error, corrected_spacings, runs, glitch_ps
     log("spacing_run = confirm")
     return codes, error, spacings, runs
 
@@ -225,18 +255,21 @@ def decision_run(folder, header, cells, vdd, crossing):
         schedule.append((moment, tuple(toggled)))
     text = whole.deck(header, cells, DECISION_STOP, SKEWS_PS, schedule, crossing, GATE_NODES, "decision.txt",
                       step=DECISION_STEP)
-    initial, cpu = whole.physical_options(text, folder, "decision")
+    initial, cpu = whole.starting_point(text, folder, "decision")
     cpu += whole.simulate(whole.with_initial(text, initial), folder, "decision")
     return waves.read(folder / "decision.txt"), crossing, cpu
 
 
-def glitch(wave, vdd, crossing):
-    """Largest excursion of the toggled channel's instants outside the band between codes 63 and 64."""
-    edges, found = held_instants(wave, GLITCH_CHANNEL, vdd, crossing, after=GLITCH_START)
+def toggle_excursion(wave, vdd, crossing, start):
+    """Largest excursion of the toggled channel's instants outside the band between codes 63 and 64.
+
+    The window opens at the first sample after start at either code. Returns (excursion, band) in seconds.
+    """
+    edges, found = held_instants(wave, GLITCH_CHANNEL, vdd, crossing, after=start)
     codes = latched_codes(wave, GLITCH_CHANNEL, edges - 0.2e-9, vdd)
-    arrived = np.nonzero((edges > GLITCH_START) & np.isin(codes, (63, 64)))[0]
+    arrived = np.nonzero(np.isin(codes, (63, 64)))[0]
     if not len(arrived):
-        raise SystemExit("the override toggle never reached the code latches")
+        raise SystemExit("the toggle never reached the code latches")
     window = slice(arrived[0], None)
     return spacing.glitch_excursion(spacing.slot_residual(found, GLITCH_CHANNEL)[window], codes[window])
 
@@ -296,9 +329,10 @@ def glitch_crossing(curves):
 
 def decision_part(folder, header, cells, vdd, crossing):
     wave, crossing, cpu = decision_run(folder, header, cells, vdd, crossing)
-    glitch_ps, _ = glitch(wave, vdd, crossing)
+    # Read at the run's coarse settings, so only an excursion of tens of picoseconds shows.
+    override_ps, _ = toggle_excursion(wave, vdd, crossing, OVERRIDE_START)
     errors, checked, blocks = decision_errors(wave, vdd)
-    return errors, checked, blocks, glitch_ps, gate_margins(wave, vdd), cpu
+    return errors, checked, blocks, override_ps, gate_margins(wave, vdd), cpu
 
 
 def accuracy(folder, header, cells, vdd, corner):
@@ -307,8 +341,8 @@ def accuracy(folder, header, cells, vdd, corner):
     codes, predicted = first_codes(curves)
     crossing = sampling_crossing(float(np.mean(predicted)))
     # One run at a time, so the check can run beside a top run within three simulations.
-    normal_error, normal_spacings, normal_cpu, _ = spacing_run(folder, header, cells, vdd, codes, crossing)
-    fine_error, fine_spacings, fine_cpu, _ = spacing_run(folder, header, cells, vdd, codes, crossing, True,
+    normal_error, normal_spacings, normal_cpu, _, _ = spacing_run(folder, header, cells, vdd, codes, crossing)
+    fine_error, fine_spacings, fine_cpu, _, _ = spacing_run(folder, header, cells, vdd, codes, crossing, True,
                                                          "spacing_fine")
     print(f"predicted_codes = {' '.join(map(str, codes))}")
     print("spacings_ps = " + " ".join(f"{value * 1e12:.2f}" for value in normal_spacings))
@@ -335,8 +369,8 @@ def main():
     # The decision run needs no searched codes, so it runs beside the search.
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         decision = pool.submit(decision_part, folder, header, cells, vdd, glitch_crossing(curves))
-        codes, error, spacings, runs = search(folder, header, cells, vdd, curves, lines.append)
-        errors, checked, blocks, glitch_ps, margins, cpu_decision = decision.result()
+        codes, error, spacings, runs, glitch_ps = search(folder, header, cells, vdd, curves, lines.append)
+        errors, checked, blocks, override_ps, margins, cpu_decision = decision.result()
     cpu_search = sum(runs.values())
 
     for line in lines:
@@ -350,6 +384,7 @@ def main():
     for j, (before, after) in margins.items():
         print(f"gate_margin_ps channel {j} = {before * 1e12:.0f} before, {after * 1e12:.0f} after")
     print(f"gate_margin_min_ps = {min(min(pair) for pair in margins.values()) * 1e12:.0f}")
+    print(f"override_excursion_ps = {override_ps * 1e12:.1f} at the decision run's settings")
     print(f"cpu_curves_s = {cpu_curves:.1f}")
     for name, cpu in runs.items():
         print(f"cpu_{name}_s = {cpu:.1f}")

@@ -143,7 +143,8 @@ def deck(header, cells, stop, skews_ps, schedule, signal_crossing, saves, output
 # directly. With the phases low each buffer's sense output is high, so its cks is low by
 # construction. The run then starts from the probe's node voltages as initial conditions, because
 # the operating point of its own transient took another path from the same deck and options.
-OP_CURRENT_LIMIT = 20e-3
+# In the CI of 6c24194 the points taken drew at most 1.4 mA and the wrong ones at least 16.6 mA.
+OP_CURRENT_LIMIT = 5e-3
 # Each choice sets ngspice's steps by its optran command: initial iteration, gmin stepping and source
 # stepping on or off, then the transient op's step and length. The first two end their transient op
 # after 10 ps, so a failed point costs seconds and is refused; ngspice's own 100 ns steps for 10 us
@@ -201,6 +202,17 @@ def transient_op_final(log_text):
     return not any("stepping completed" in line for line in lines[started[-1]:])
 
 
+def finite_reading(name, text):
+    """A value printed by ngspice, which must be a finite number."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{name} reads {text.strip()}") from None
+    if value != value or abs(value) == float("inf"):
+        raise ValueError(f"{name} reads {text.strip()}, not a finite number")
+    return value
+
+
 def operating_point_current(log_text, allow_transient_op=False):
     """Supply current of an operating-point run's log, in amperes; fails on a transient op or no value."""
     if transient_op_final(log_text) and not allow_transient_op:
@@ -208,10 +220,7 @@ def operating_point_current(log_text, allow_transient_op=False):
     found = [line.split("=", 1)[1] for line in log_text.splitlines() if line.strip().startswith("i(vsup) =")]
     if len(found) != 1:
         raise ValueError(f"expected one supply current in the log, found {len(found)}")
-    value = float(found[0])
-    if value != value or abs(value) == float("inf"):
-        raise ValueError(f"supply current {found[0].strip()} is not a number")
-    return value
+    return finite_reading("supply current", found[0])
 
 
 def node_voltages(log_text):
@@ -220,13 +229,7 @@ def node_voltages(log_text):
     for line in log_text.splitlines():
         match = re.fullmatch(r"([A-Za-z0-9_.]+) = (\S+)", line.strip())
         if match and match.group(1) not in CONSTANTS:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise ValueError(f"node {match.group(1)} reads {match.group(2)}") from None
-            if value != value or abs(value) == float("inf"):
-                raise ValueError(f"node {match.group(1)} reads {match.group(2)}")
-            voltages[match.group(1)] = value
+            voltages[match.group(1)] = finite_reading(f"node {match.group(1)}", match.group(2))
     if "vdd" not in voltages:
         raise ValueError("no node voltages in the log")
     return voltages
@@ -250,13 +253,16 @@ def initial_conditions(voltages):
     return wrap(".ic " + " ".join(f"v({node})={value:.9g}" for node, value in sorted(voltages.items())))
 
 
-def physical_options(text, folder, name):
+def starting_point(text, folder, name):
     """Initial conditions from the first of OP_CHOICES whose operating point draws under OP_CURRENT_LIMIT.
 
     Returns the initial-condition lines and the CPU seconds spent.
     """
     folder = pathlib.Path(folder)
     cpu, seen = 0.0, []
+    # KLU cannot hold an initial condition on a node that only the logic's bridges touch, so the
+    # bridges' nodes are left to the operating point.
+    bridged = xspice_nodes(text)
     for command, held, transient in OP_CHOICES:
         probe = f"{name}_op{len(seen)}"
         label = command + (" with cks held low" if held else "")
@@ -265,9 +271,6 @@ def physical_options(text, folder, name):
             cpu += simulate(operating_point_deck(text, command, nodeset), folder, probe, allow_transient_op=True)
             log_text = (folder / f"{probe}.log").read_text(errors="replace")
             current = operating_point_current(log_text, allow_transient_op=transient)
-            # KLU cannot hold an initial condition on a node that only the logic's bridges touch,
-            # so the bridges' nodes are left to the operating point.
-            bridged = xspice_nodes(text)
             voltages = {node: value for node, value in node_voltages(log_text).items() if node not in bridged}
         except (RuntimeError, ValueError) as error:
             seen.append(f"{label}: {error}")

@@ -80,7 +80,8 @@ Findings of the plan
      - moderate
      - A 7-bit code latch per channel in ``seq``, opened by that channel's own phase 2 ns from its
        trimmed edge, and override pins synchronised to clk_cal and taken only when stable.
-     - ``top`` bench ``glitch_ps`` with an override toggle 63 to 64 on channel 1.
+     - ``top`` bench ``glitch_ps``, read on channel 4's pins moved from 63 to 64 in the confirm
+       run, and the decision run's override toggle through the logic.
    * - L3
      - Code 127 plus one wraps to 0, a 95 ps jump.
      - serious

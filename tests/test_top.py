@@ -92,3 +92,76 @@ def test_crossing_miss_sign_and_wrap():
         top.crossing_miss(np.array([base, np.nan, base, base]), CROSSING)
     with pytest.raises(ValueError):
         top.crossing_miss(np.full(3, base), CROSSING)
+
+
+def toggled(levels_ps, codes, start=60e-9, aperture=40e-12):
+    """Channel 4 alone, sample k taken levels_ps[k] after its slot with codes[k] in its latches."""
+    stop = start + 4e-9 * len(codes) + 2e-9
+    time = np.arange(0, stop, STEP)
+    cks, held = np.full_like(time, VDD), np.zeros_like(time)
+    bits = np.zeros((7, time.size))
+    first = CROSSING + 3e-9 + np.ceil((start - CROSSING - 3e-9) / 4e-9) * 4e-9
+    for k, (level, code) in enumerate(zip(levels_ps, codes)):
+        instant = first + k * 4e-9 + level * PS
+        edge = instant - aperture
+        cks[(time >= edge) & (time < edge + 2e-9)] = 0.0
+        ramp = (time > edge - 10e-12) & (time < edge + 10e-12)
+        cks[ramp] = VDD * (edge + 10e-12 - time[ramp]) / 20e-12
+        held[time >= instant] = whole.SIGNAL_AMPLITUDE * np.sin(2 * np.pi * whole.SIGNAL_HZ * (instant - CROSSING))
+        # the latches take the code 1 ns before the edge
+        for bit in range(7):
+            bits[bit, time >= edge - 1e-9] = VDD if (code >> bit) & 1 else 0.0
+    columns = {"time": time, "v(cks4)": cks, "v(holdp4,holdn4)": held}
+    columns.update({f"v(xdut.b4_{bit})": bits[bit] for bit in range(7)})
+    return Waves(list(columns), np.column_stack(list(columns.values())))
+
+
+TOGGLE_CODES = [77] * 4 + [63] * 8 + [64] * 4
+
+
+def toggle_levels(spike_at=None, spike_ps=0.0):
+    levels = [10.0] * 4 + [0.0] * 8 + [1.7] * 4
+    if spike_at is not None:
+        levels[spike_at] += spike_ps
+    return levels
+
+
+def test_steady_toggle_has_no_excursion():
+    excursion, band = top.toggle_excursion(toggled(toggle_levels(), TOGGLE_CODES), VDD, CROSSING, 60e-9)
+    assert excursion < 0.05 * PS
+    assert band == pytest.approx(1.7 * PS, abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("spike_at, spike_ps, expected_ps", [(6, 40.0, 38.3), (13, -30.0, 28.3), (14, 3.0, 3.0)])
+def test_one_sample_excursion_is_read(spike_at, spike_ps, expected_ps):
+    wave = toggled(toggle_levels(spike_at, spike_ps), TOGGLE_CODES)
+    excursion, _ = top.toggle_excursion(wave, VDD, CROSSING, 60e-9)
+    assert excursion == pytest.approx(expected_ps * PS, abs=0.1 * PS)
+
+
+def test_sample_at_another_code_counts():
+    codes = list(TOGGLE_CODES)
+    codes[12] = 0
+    levels = toggle_levels(12, -50.0)
+    excursion, _ = top.toggle_excursion(toggled(levels, codes), VDD, CROSSING, 60e-9)
+    assert excursion == pytest.approx(48.3 * PS, abs=0.1 * PS)
+
+
+def test_toggle_that_never_arrives_fails():
+    with pytest.raises(SystemExit):
+        top.toggle_excursion(toggled([0.0] * 16, [77] * 16), VDD, CROSSING, 60e-9)
+
+
+def test_toggle_without_code_bits_fails():
+    wave = toggled(toggle_levels(), TOGGLE_CODES)
+    names = [name for name in wave.names if not name.startswith("v(xdut.b4_6")]
+    broken = Waves(names, np.column_stack([wave[name] for name in names]))
+    with pytest.raises(KeyError):
+        top.toggle_excursion(broken, VDD, CROSSING, 60e-9)
+
+
+def test_glitch_schedule_moves_one_channel():
+    schedule = top.glitch_schedule((40, 89, 51, 75))
+    assert schedule == [(0.0, (40, 89, 51, 75)), (top.GLITCH_TOGGLES[0], (40, 89, 51, 63)),
+                        (top.GLITCH_TOGGLES[1], (40, 89, 51, 64))]
+    assert top.GLITCH_TOGGLES[0] > top.LATE_STOP - 16e-9 and top.GLITCH_STOP > top.GLITCH_TOGGLES[1] + 16e-9

@@ -1703,3 +1703,26 @@ The third attempt gave bit 6's carry a margin of one unit, but the carry into bi
 without mismatch) and the rest by one. The range down grows from 53.1 to 54.8 ps at ss, -40 C. The
 carry into bit 4 (codes 15, 47, 79 and 111) read 0.42 ps at the least and keeps its binary weight. `signoff run
 signoff/dlyarray.toml` gave SIGNOFF PASS on the redrawn array (22,685 um2).
+
+## Glitch figure read through the decision run's numerical error
+
+The glitch row failed in the CI of commit 70e9559 at 3.27 ps at tt, where the CI of commit 6c24194,
+on the same circuit and deck, had read 2.54 ps. Pin runs of the whole circuit at tt (codes 0, 127,
+34 and 63 on the pins, channel 4 moved to 64, 63 and 64 at 90, 122 and 154 ns, 190 ns, outside
+signoff from the header and cells of that CI) show the cause. At the decision run's settings (20
+ps largest step, reltol 1e-3) channel 4's instants sat 9 ps late, its step from 63 to 64 read 0.5
+ps, and channels 2 and 3 wandered by up to 4.8 ps over 100 ns. At the spacing runs' settings (10 ps,
+reltol 1e-4) every channel held within 0.2 ps at a fixed code and the step read 1.7 to 2.0 ps, the
+two units of the carry into bit 6. Without the reference tone the precise run read the same within
+0.2 ps. The band excursion read 1.23 ps on the coarse run and 0.31 ps on the precise one. The CI's
+decision deck itself, run to 420 ns at 10 ps and reltol 1e-4 (tt, outside signoff), held channels 3
+and 4 within 0.4 ps from 240 to 420 ns, where the CI's run at 20 ps had wandered by up to 10 ps. The wander
+of the earlier section, "Sampling instants of the whole circuit wander by a few picoseconds", is
+therefore the simulator's, and the decision run could not resolve a 3 ps row.
+
+The confirm run of the top bench now goes on to 154 ns with the glitch channel's pins at 63 from
+90 ns and at 64 from 122 ns, which its latches take at 105.7 and 137.7 ns, and `glitch_ps` is read
+there at the spacing runs' settings. Its late window, 80 to 102 ns, comes from the same run, so a
+drifting first window costs no second run. The decision run keeps its override toggle and prints
+the coarse excursion as `override_excursion_ps`, which only a glitch of tens of picoseconds would
+move.
