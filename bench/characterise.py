@@ -7,6 +7,7 @@ import os
 import pathlib
 import re
 import sys
+import threading
 
 import numpy as np
 
@@ -58,9 +59,24 @@ SHIFT_AT = 2.55e-9
 # tt its replica offsets agreed within 0.04 ps and its signal instants within 0.45 ps between
 # channels.
 SAMPLER_STEP = 10e-12
+# The trim deck's settings, which kept its steps within 0.1 ps of a fine run: step, largest step, options.
+DELAY_SETTINGS = (5e-12, 15e-12, "")
 SAMPLER_RELTOL = 1e-4
 SETTLE_CYCLES = 6
 BLOCK_CYCLES = 3            # the first cycle of each block is not read
+# The replica-offset deck reads code 64 four and five cycles after the operating point, where
+# each channel's bias lies within 0.03 ps of its settled delay. Replica offsets need no settling.
+RHO_SETTLE_CYCLES = 4
+# The weight deck reads code 0 at cycle 8, within 0.02 ps of its settled delay.
+WEIGHT_START_CYCLE = 6
+# A deck ends this long after the last phase's last falling edge, which covers an instant up to
+# 1.4 ns after that edge and the held value read 0.6 ns later.
+LAST_READ_MARGIN = 2e-9
+
+
+# ngspice runs at once in one bench, at most; MUDSIT_JOBS lowers it on a shared machine.
+JOBS = max(1, int(os.environ.get("MUDSIT_JOBS", 4)))
+RUN_SLOTS = threading.BoundedSemaphore(JOBS)
 
 
 class Corner:
@@ -175,20 +191,23 @@ def channel_code(code, channel):
     return 127 - code if COMPLEMENTED[channel - 1] else code
 
 
-def delay_schedule(codes, hold=1):
-    """Each code held for hold cycles from START_CYCLE on; the first code also holds before.
+def delay_schedule(codes, hold=1, start=START_CYCLE):
+    """Each code held for hold cycles from cycle start on; the first code also holds before.
 
     Returns the schedule and the cycle read for each code, the last of its hold.
     """
     schedule = [(0, tuple(channel_code(codes[0], j) for j in range(1, CHANNELS + 1)))]
     for index, code in enumerate(codes[1:], start=1):
-        schedule.append((START_CYCLE + index * hold, tuple(channel_code(code, j) for j in range(1, CHANNELS + 1))))
-    return schedule, [START_CYCLE + index * hold + hold - 1 for index in range(len(codes))]
+        schedule.append((start + index * hold, tuple(channel_code(code, j) for j in range(1, CHANNELS + 1))))
+    return schedule, [start + index * hold + hold - 1 for index in range(len(codes))]
 
 
-def delay_deck(corner, codes, hold=1, seed=None, output="delay.dat"):
-    """Trim-deck text with the given codes, each held for hold cycles, cks loaded as in the trim deck."""
-    schedule, cycles = delay_schedule(codes, hold)
+def delay_deck(corner, codes, hold=1, seed=None, output="delay.dat", start=START_CYCLE, settings=None):
+    """Trim-deck text with the given codes, each held for hold cycles, cks loaded as in the trim deck.
+
+    settings: (step, largest step, options) of the transient, the trim deck's by default.
+    """
+    schedule, cycles = delay_schedule(codes, hold, start)
     stop = (cycles[-1] + 1) * PERIOD + FIRST_RISE + 3 * SLOT + 2.5e-9
     lines = preamble("MUDSIT delay deck: cks delay at each code, four channels in one transient", corner, seed)
     lines += supply_lines() + phase_lines((0,) * CHANNELS) + bit_lines(schedule, (0,) * CHANNELS) + array_lines()
@@ -197,8 +216,9 @@ def delay_deck(corner, codes, hold=1, seed=None, output="delay.dat"):
         lines += [f"xla{j} cks{j} 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7",
                   f"xlb{j} cks{j} 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7"] + gate_load_lines(j)
     vectors = [f"v(ck{j})" for j in range(1, 5)] + [f"v(cks{j})" for j in range(1, 5)]
-    # The trim deck's settings, which kept its steps within 0.1 ps of a fine run.
-    lines += [""] + control(f"tran 5p {stop:.6e} 0 15p", output, vectors)
+    step, largest, options = DELAY_SETTINGS if settings is None else settings
+    lines += [""] + ([f".options {options}"] if options else [])
+    lines += control(f"tran {step:.3e} {stop:.6e} 0 {largest:.3e}", output, vectors)
     return "\n".join(lines)
 
 
@@ -215,13 +235,13 @@ def cycle_delays(table, vdd, cycles, skews_ps=(0,) * CHANNELS):
     return result
 
 
-def code_delays(table, vdd, codes, hold=1):
+def code_delays(table, vdd, codes, hold=1, start=START_CYCLE):
     """Delays of a delay deck, channels x codes in the order of codes, in seconds.
 
     Even channels ran the complement of each code, so their row is ordered by the deck's code,
     not their own.
     """
-    return cycle_delays(table, vdd, delay_schedule(codes, hold)[1])
+    return cycle_delays(table, vdd, delay_schedule(codes, hold, start)[1])
 
 
 def by_own_code(delays):
@@ -308,7 +328,7 @@ def sequencer_input_lines(channel):
 
 
 def sampler_deck(corner, schedule, shift_blocks, stop, skews_ps=(0,) * CHANNELS, seed=None, output="sampler.dat",
-                 fine=False, signal_extra_ff=(0,) * CHANNELS):
+                 fine=False, signal_extra_ff=(0,) * CHANNELS, settings=None):
     """Array with its four sampler pairs, each hold node loaded with 128 fF, and the top netlist's route loads.
 
     Each replica also drives its comparator, held in reset, and each signal side the pair's own
@@ -340,9 +360,13 @@ def sampler_deck(corner, schedule, shift_blocks, stop, skews_ps=(0,) * CHANNELS,
                       f"cextran{j} holdn{j} 0 {signal_extra_ff[j - 1]:g}f"]
     vectors = [f"v(ck{j})" for j in range(1, 5)] + [f"v(cks{j})" for j in range(1, 5)]
     vectors += [f"v(holdp{j},holdn{j})" for j in range(1, 5)] + [f"v(repp{j},repn{j})" for j in range(1, 5)]
-    step, options = (2e-12, "bypass=0 reltol=1e-5") if fine else (SAMPLER_STEP, f"bypass=1 reltol={SAMPLER_RELTOL:g}")
+    if fine:
+        step, largest, options = 2e-12, 2e-12, "bypass=0 reltol=1e-5"
+    else:
+        step, largest, options = (SAMPLER_STEP, SAMPLER_STEP, f"bypass=1 reltol={SAMPLER_RELTOL:g}") \
+            if settings is None else settings
     lines += ["", f".options {options}"]
-    lines += control(f"tran {step:.3e} {stop:.6e} 0 {step:.3e}", output, vectors)
+    lines += control(f"tran {step:.3e} {stop:.6e} 0 {largest:.3e}", output, vectors)
     return "\n".join(lines)
 
 
@@ -376,21 +400,22 @@ def block_instants(table, vdd, points, cycles, skews_ps=(0,) * CHANNELS):
     return falls, edges, signal, replica
 
 
-def rho_plan(expected_delay):
+def rho_plan(expected_delay, settle=RHO_SETTLE_CYCLES, block=BLOCK_CYCLES):
     """Schedule, shift blocks, measured cycles of each code and stop time of the replica-offset deck.
 
     expected_delay(code) gives the mean cks delay at a code, to place the wave's crossings.
+    settle cycles come first, then a block of block cycles a code.
     """
     schedule, blocks, measured = [(0, (RHO_CODES[0],) * CHANNELS)], [], {}
     for index, code in enumerate(RHO_CODES):
-        first = SETTLE_CYCLES + index * BLOCK_CYCLES
+        first = settle + index * block
         if index:
             schedule.append((first, (code,) * CHANNELS))
         instant = phase_start(1) + EDGE / 2 + HIGH + EDGE + expected_delay(code) + APERTURE_GUESS
         blocks.append((0 if index == 0 else first, crossing_shift(instant)))
-        measured[code] = list(range(first + 1, first + BLOCK_CYCLES))
-    last = SETTLE_CYCLES + len(RHO_CODES) * BLOCK_CYCLES
-    stop = FIRST_RISE + last * PERIOD + 3 * SLOT + 2.5e-9
+        measured[code] = list(range(first + 1, first + block))
+    last = settle + len(RHO_CODES) * block
+    stop = phase_start(CHANNELS) + (last - 1) * PERIOD + EDGE / 2 + HIGH + EDGE + LAST_READ_MARGIN
     return schedule, blocks, measured, stop
 
 
@@ -466,22 +491,24 @@ def run(text, folder, name):
     false state, so every deck first has its point checked as the whole-circuit runs do.
     """
     folder.mkdir(parents=True, exist_ok=True)
-    initial, cpu = whole.physical_options(text, folder, name)
-    return cpu + whole.simulate(whole.with_initial(text, initial), folder, name)
+    with RUN_SLOTS:
+        initial, cpu = whole.physical_options(text, folder, name)
+        return cpu + whole.simulate(whole.with_initial(text, initial), folder, name)
 
 
-def characterise_delays(corner, codes, folder, seed=None, name="delay", hold=1):
+def characterise_delays(corner, codes, folder, seed=None, name="delay", hold=1, start=START_CYCLE, settings=None):
     """Delays of a delay deck at the given codes, channels x codes in seconds, and the CPU seconds."""
-    cpu = run(delay_deck(corner, codes, hold, seed, f"{name}.dat"), folder, name)
-    return code_delays(waves.read(folder / f"{name}.dat"), corner.vdd, codes, hold), cpu
+    cpu = run(delay_deck(corner, codes, hold, seed, f"{name}.dat", start, settings), folder, name)
+    return code_delays(waves.read(folder / f"{name}.dat"), corner.vdd, codes, hold, start), cpu
 
 
 def characterise_samplers(corner, expected_delay, folder, seed=None, name="rho", fine=False,
-                          signal_extra_ff=(0,) * CHANNELS):
+                          signal_extra_ff=(0,) * CHANNELS, settle=RHO_SETTLE_CYCLES, block=BLOCK_CYCLES,
+                          settings=None):
     """Signal delay, rho and aperture at codes 0, 64 and 127 (channels x 3, seconds) and the CPU seconds."""
-    schedule, blocks, measured, stop = rho_plan(expected_delay)
+    schedule, blocks, measured, stop = rho_plan(expected_delay, settle, block)
     text = sampler_deck(corner, schedule, blocks, stop, seed=seed, output=f"{name}.dat", fine=fine,
-                        signal_extra_ff=signal_extra_ff)
+                        signal_extra_ff=signal_extra_ff, settings=settings)
     cpu = run(text, folder, name)
     table = waves.read(folder / f"{name}.dat")
     points = shift_points(blocks)
@@ -531,7 +558,8 @@ def characterise(corner, folder, seed=None, log=print):
     tag = "" if seed is None else f"_{seed}"
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         comparators = pool.submit(characterise_comparators, corner, folder, seed, f"comp{tag}")
-        delays, cpu_delay = characterise_delays(corner, WEIGHT_CODES, folder, seed, f"delay{tag}", WEIGHT_HOLD)
+        delays, cpu_delay = characterise_delays(corner, WEIGHT_CODES, folder, seed, f"delay{tag}", WEIGHT_HOLD,
+                                                WEIGHT_START_CYCLE)
         d0, weights = weights_from_codes(delays)
         mean_d0, mean_weights = d0.mean(), weights.mean(axis=0)
 

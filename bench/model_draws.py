@@ -29,6 +29,8 @@ CONFIDENCE = 0.9            # each fitted sigma at its 90% upper bound
 # deck's plain run with LOAD_STEP_FF more on channels 1 and 3 gives the delay each fF adds.
 LOAD_MATCH_FF = 2.0
 LOAD_STEP_FF = 4.0
+# The hold-load run reads replica offsets alone, which hold from the first cycle on.
+LOAD_SETTLE_CYCLES = 1
 # The tone is the benches' 230.0325 MHz in every draw. Tones whose advance per 32 ns frame lies
 # near a fraction of small denominator (229.17 MHz, a third of a cycle, or 231.25 MHz, two fifths)
 # visit only a few phases, and the search does not settle there.
@@ -119,11 +121,12 @@ def worst_index(values):
 
 
 def simulate_draws(draws, folder):
-    """All draws on the model, in CHUNKS sessions side by side, each with its own fixed seed."""
+    """All draws on the model, in CHUNKS sessions of equal size, each with its own fixed seed, at
+    most JOBS at once."""
     simulate = ch.model_api()
     size = -(-len(draws) // CHUNKS)
     chunks = [draws[start:start + size] for start in range(0, len(draws), size)]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(chunks)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(chunks), ch.JOBS)) as pool:
         futures = [pool.submit(simulate.run, chunk, frames=FRAMES, measure_frames=MEASURE_FRAMES,
                                workdir=folder / f"model{index}", seed=MODEL_SEED + index)
                    for index, chunk in enumerate(chunks)]
@@ -161,7 +164,8 @@ def load_sensitivity(corner, folder, reference):
         return d0 + float(np.dot(weights, [(code >> bit) & 1 for bit in range(ch.BITS)]))
 
     loads = (LOAD_STEP_FF, 0, LOAD_STEP_FF, 0)
-    (_, rho, _), cpu = ch.characterise_samplers(corner, expected, folder, name="load", signal_extra_ff=loads)
+    (_, rho, _), cpu = ch.characterise_samplers(corner, expected, folder, name="load", signal_extra_ff=loads,
+                                                settle=LOAD_SETTLE_CYCLES)
     return load_slope(rho * 1e12), cpu
 
 
@@ -171,9 +175,9 @@ def main():
     folder = corner.folder
     cpu = 0.0
     samples = {}
-    # Two samples at a time, each with up to two ngspice runs, then the plain hold-load run, which
-    # places its input from the first sample's delays.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    # Every sample and the plain hold-load run, which places its input from the first sample's
+    # delays, share the characterisation's JOBS ngspice slots.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(SEEDS) + 1) as pool:
         runs = {seed: pool.submit(ch.characterise, corner, folder / f"seed{seed}", seed) for seed in SEEDS}
         load = pool.submit(lambda: load_sensitivity(corner, folder / "load", runs[SEEDS[0]].result()[0]))
         for seed, future in runs.items():

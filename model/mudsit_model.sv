@@ -122,7 +122,20 @@ module mudsit_model;
     return mid + (high - mid) * real'(c - 64) / 63.0;
   endfunction
 
-  // Differential tone with its harmonics at a phase given in cycles
+  // Sine of a phase in cycles, within 4e-6: odd series to the ninth power on a quarter cycle.
+  // Decisions far from the threshold take it in place of $sin, which costs a sixth of a frame.
+  localparam real ROUGH_SINE_ERROR = 1.0e-4;
+
+  function automatic real rough_sine(real cycles);
+    real x = cycles >= 0.5 ? cycles - 1.0 : cycles;
+    real angle, square;
+    if (x > 0.25) x = 0.5 - x;
+    else if (x < -0.25) x = -0.5 - x;
+    angle = 2.0 * PI * x;
+    square = angle * angle;
+    return angle * (1.0 - square / 6.0 * (1.0 - square / 20.0 * (1.0 - square / 42.0 * (1.0 - square / 72.0))));
+  endfunction
+
   // Harmonics of the tone at a phase given in cycles
   function automatic real harmonics(real cycles);
     real angle = 2.0 * PI * cycles;
@@ -136,6 +149,7 @@ module mudsit_model;
   real tone_per_ps;
   real amplitude;
   real near_threshold;
+  real rough_margin;
 
   task automatic begin_draw();
     amplitude = 0.5e-6 * real'(tone_uv);
@@ -143,6 +157,7 @@ module mudsit_model;
     for (int order = 2; order < HARMONICS; order++) begin
       near_threshold += amplitude * 1.0e-9 * real'(harmonic_ppb[order] < 0 ? -harmonic_ppb[order] : harmonic_ppb[order]);
     end
+    rough_margin = amplitude * ROUGH_SINE_ERROR;
     for (int j = 0; j < 4; j++) cached_code[j] = -1;
     tone_per_ps = real'(tone_hz) * 1.0e-12;
     random_state = 64'h9E3779B97F4A7C15 ^ (64'(unsigned'(seed)) * 64'hBF58476D1CE4E5B9);
@@ -178,7 +193,7 @@ module mudsit_model;
   real replica_instant [4];
 
   task automatic model_frame();
-    real mean, cycles, value;
+    real mean, cycles, value, rough;
     int  c;
     logic [3:0] decision;
 
@@ -195,15 +210,22 @@ module mudsit_model;
       // Replica instant within the frame, in ps
       cycles = phase + tone_per_ps * (replica_instant[j] + (late[j] ? 4000.0 : 0.0));
       cycles = cycles - $floor(cycles);
-      value = amplitude * $sin(2.0 * PI * cycles) + 1.0e-6 * real'(offset_uv[j]);
 
-      // Harmonics and noise can turn a decision only near the threshold, so they are worked out
-      // only within their largest sum, with the noise taken to 8 sigma.
-      if (value < near_threshold && value > -near_threshold) begin
-        value += harmonics(cycles);
-        if (noise_uv != 0) value += 1.0e-6 * real'(noise_uv) * gaussian();
+      // A rough value beyond the threshold band by more than the rough sine's error gives the
+      // decision that the exact value gives, and draws no noise, as the exact value would not.
+      rough = amplitude * rough_sine(cycles) + 1.0e-6 * real'(offset_uv[j]);
+      if (rough > near_threshold + rough_margin) decision[j] = 1'b1;
+      else if (rough < -near_threshold - rough_margin) decision[j] = 1'b0;
+      else begin
+        value = amplitude * $sin(2.0 * PI * cycles) + 1.0e-6 * real'(offset_uv[j]);
+        // Harmonics and noise can turn a decision only near the threshold, so they are worked
+        // out only within their largest sum, with the noise taken to 8 sigma.
+        if (value < near_threshold && value > -near_threshold) begin
+          value += harmonics(cycles);
+          if (noise_uv != 0) value += 1.0e-6 * real'(noise_uv) * gaussian();
+        end
+        decision[j] = value > 0.0;
       end
-      decision[j] = value > 0.0;
 
       last_seen[j][c] = frame;
       if (c < code_lowest[j]) code_lowest[j] = c;

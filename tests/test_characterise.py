@@ -252,3 +252,20 @@ def test_sampler_deck_loads_as_the_top_netlist():
     # the dummy comparator input sits inside the pair, on the signal hold nodes
     pair = (ROOT / "netlist" / "th.spice").read_text()
     assert re.search(r"(?m)^Xdummy vdd vss holdp holdn compinput$", pair)
+
+
+def test_rho_plan_reads_after_its_settling_and_before_its_end():
+    schedule, blocks, measured, stop = ch.rho_plan(lambda code: 900e-12 + code * 1.1e-12, settle=1)
+    assert measured == {0: [2, 3], 64: [5, 6], 127: [8, 9]}
+    assert [cycle for cycle, _ in schedule] == [0, 4, 7] and [cycle for cycle, _ in blocks] == [0, 4, 7]
+    # channel 4's last sample, 1.4 ns after its phase falls, is read 0.6 ns later, before the end
+    fall = ch.phase_start(4) + 9 * ch.PERIOD + ch.EDGE / 2 + ch.HIGH + ch.EDGE
+    assert fall + 1.4e-9 + ch.READ_AFTER <= stop < fall + 2.5e-9
+    _, _, measured, longer = ch.rho_plan(lambda code: 900e-12, settle=4)
+    assert measured[64] == [8, 9] and abs(longer - stop - 3 * ch.PERIOD) < 1e-15
+
+
+def test_delay_schedule_from_its_own_start():
+    schedule, cycles = ch.delay_schedule(ch.WEIGHT_CODES, ch.WEIGHT_HOLD, ch.WEIGHT_START_CYCLE)
+    assert cycles[0] == ch.WEIGHT_START_CYCLE + 2 and cycles[-1] == ch.WEIGHT_START_CYCLE + 26
+    assert schedule[1] == (ch.WEIGHT_START_CYCLE + 3, (1, 126, 1, 126))
