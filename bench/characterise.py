@@ -57,11 +57,13 @@ SHIFT_AT = 2.55e-9
 
 # The sampler deck runs at the top bench's spacing settings. Against a 2 ps, reltol 1e-5 run at
 # tt its replica offsets agreed within 0.04 ps and its signal instants within 0.45 ps between
-# channels.
+# channels. The shorter replica-offset deck below kept its replica offsets within 0.022 ps and its
+# signal instants within 0.36 ps of its fine run. A looser trtol took a tenth of the points off but
+# moved the signal instants up to 1.1 ps from the fine run.
 SAMPLER_STEP = 10e-12
+SAMPLER_RELTOL = 1e-4
 # The trim deck's settings, which kept its steps within 0.1 ps of a fine run: step, largest step, options.
 DELAY_SETTINGS = (5e-12, 15e-12, "")
-SAMPLER_RELTOL = 1e-4
 SETTLE_CYCLES = 6
 BLOCK_CYCLES = 3            # the first cycle of each block is not read
 # The replica-offset deck reads code 64 four and five cycles after the operating point, where
@@ -74,7 +76,7 @@ WEIGHT_START_CYCLE = 6
 LAST_READ_MARGIN = 2e-9
 
 
-# ngspice runs at once in one bench, at most; MUDSIT_JOBS lowers it on a shared machine.
+# The most ngspice runs or model sessions that one bench runs at once. MUDSIT_JOBS sets it.
 JOBS = max(1, int(os.environ.get("MUDSIT_JOBS", 4)))
 RUN_SLOTS = threading.BoundedSemaphore(JOBS)
 

@@ -10,8 +10,8 @@ model: $(MODEL_DIR)/mudsit_model
 
 # Only the model's ports are public, because --public-flat-rw made every frame several times slower.
 # The optimisation levels go to the make of the C++ itself, because verilator's -MAKEFLAGS reaches
-# only its own --build, and verilated.mk alone compiles with -Os, which ran frames 1.3 to 1.7 times
-# slower than -O2 with the same results.
+# only its own --build. verilated.mk alone compiles with -Os, which took 1.3 times the CPU of -O2
+# for the same results.
 MODEL_OPT := OPT_FAST=-O2 OPT_SLOW=-O1 OPT_GLOBAL=-O2
 
 $(MODEL_DIR)/mudsit_model: $(MODEL_SOURCES) model/model.mk

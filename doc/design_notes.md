@@ -1703,3 +1703,110 @@ The third attempt gave bit 6's carry a margin of one unit, but the carry into bi
 without mismatch) and the rest by one. The range down grows from 53.1 to 54.8 ps at ss, -40 C. The
 carry into bit 4 (codes 15, 47, 79 and 111) read 0.42 ps at the least and keeps its binary weight. `signoff run
 signoff/dlyarray.toml` gave SIGNOFF PASS on the redrawn array (22,685 um2).
+
+## Model bench cost
+
+The model bench characterises four seeded samples (a weight deck, a replica-offset deck and a
+comparator deck each) and one plain hold-load deck, then runs 200 draws of 2^21 frames on the
+model in four sessions. The CI of 6c24194 read `cpu_children_s` = 1,010.0 at tt, 1.8 V, with
+`cpu_characterise_s` = 679.4, against a plan of 600 CPU-s a run. What the bench measures is kept:
+the same four seeds, sigmas at their 90% upper bounds, 200 draws of 2^21 frames with every channel
+drawn independently, and replica instants at codes 0, 64 and 127. The changes are these.
+
+| Change | Check |
+|---|---|
+| The model's C++ is compiled at -O2. It had been compiled at -Os (next section). | 100 draws of a tt run replayed on the new image gave every output bit for bit the same |
+| The model decides from a rough sine (within 4e-6, an odd series on a quarter cycle) wherever that value lies beyond the noise and harmonic band by more than 1e-4 of the amplitude, and from `$sin` as before elsewhere, so no decision and no noise draw changes | as above, and the model's tests against the schedule replica |
+| The replica-offset deck settles 4 cycles (was 6) before its code-0 block and ends 2 ns after the last phase's last falling edge (was 4.5 ns). It has 7,350 points where it had 8,730. | against its fine run and against the 6-cycle deck, below |
+| The hold-load deck settles 1 cycle, since it reads only replica offsets, which hold from the first cycle (the per-cycle offsets of the CI's seeded and load decks at tt and ss, -40 C). 5,740 points, was 8,690. | its slope read 0.1118 ps/fF at tt, 1.8 V (0.1108 before) and 0.1146 at ss, -40 C (0.1138 in the CI) |
+| The weight deck starts its codes at cycle 6 (was 10), 10,200 points where it had 11,360. | delays within 0.015 ps of the deck started at cycle 10, weights within 0.03 ps (seed 1, tt) |
+| `MUDSIT_JOBS` caps the bench's ngspice runs and model sessions at once (4 by default, as before). | none needed; CPU time is the same |
+
+The cal bench and `make population` characterise their samples through the same function, so they
+take the shorter decks too. The top bench and `model_fit` keep their weight decks as they were.
+
+The shorter replica-offset deck of seed 1 at tt was run once more with `fine=True` (2 ps step,
+reltol 1e-5, no device bypass, 310.6 CPU-s, scratch runs of `characterise_samplers` with
+signoff's start-up file). Its replica offsets agreed with the fine run within 0.022 ps on every
+channel and code, the signal instants within 0.36 ps (0.21 ps about the four channels' mean) and
+the instants after `cks` within 0.35 ps. Against the 6-cycle deck at the same settings the replica
+offsets moved by 0.029 ps at most and the signal instants by 0.32 ps at most. The unchanged deck
+itself differs that much between two runs: the CI's and a rerun here, whose extracted netlists
+list their capacitors in another order, differ by 0.028 ps in the replica offsets and by 0.42 ps
+in the signal instants. A run with `trtol=14` had a tenth fewer points and kept the replica
+offsets within 0.028 ps of the fine run, but its signal instants lay up to 1.13 ps from it, so the
+settings were kept.
+
+### Figures before and after
+
+Each run is `signoff sim signoff/mudsit.toml model --corner C --at vdd=V --out DIR`. "Before" is
+commit 70e9559 with only the process-count setting added, "after" is commit af37386 (this change
+but for comments, tests and notes). The machine was shared with other simulations throughout.
+The two runs at tt had `MUDSIT_JOBS=2` and ran one after the other. The two at ss, -40 C had
+`MUDSIT_JOBS=1` and ran side by side, so they saw the same load.
+
+| Figure | tt, 1.8 V: CI of 6c24194 | before | after | ss, -40 C, 1.6 V: CI of 6c24194 | before | after |
+|---|---|---|---|---|---|---|
+| `cpu_children_s` | 1,010.0 | 1,179 | 1,064.4 | 972.9 | 1,129.2 | 916.3 |
+| `cpu_characterise_s` | 679.4 | 754.5 | 686.1 | 586.4 | 695.0 | 598.9 |
+| model CPU-s (difference) | 330.6 | 424.5 | 378.3 | 386.5 | 434.2 | 317.4 |
+| `replica_offset_sigma_ps` | 0.2810 | 0.2772 | 0.2799 | 0.6957 | 0.6938 | 0.6943 |
+| `skew_rms_198_ps` | 1.1652 | 1.2162 | 1.3432 | 1.6816 | 1.7441 | 1.7049 |
+| `skew_rms_max_ps` | 1.3409 | 1.3989 | 1.5441 | 2.0539 | 1.7754 | 1.8672 |
+| `spur_198_dbc` | -59.795 | -59.005 | -59.586 | -54.112 | -54.883 | -53.802 |
+| d0 sigma, drawn (ps) | 5.905 | 5.797 | 5.768 | 10.533 | 10.549 | 10.647 |
+| rho sigma at codes 0, 64, 127, drawn (ps) | 0.362 0.371 0.372 | 0.367 0.364 0.362 | 0.365 0.369 0.371 | 0.908 0.922 0.624 | 0.913 0.919 0.618 | 0.910 0.920 0.619 |
+| offset sigma, drawn (mV) | 6.392 | 6.392 | 6.392 | 4.663 | 4.663 | 4.663 |
+| weight sigma of bit 6, drawn (ps) | 1.303 | 1.302 | 1.314 | 1.521 | 1.553 | 1.523 |
+
+At ss, -40 C the run took 213 CPU-s less (19%): 96 less in characterisation and 117 less in the
+model. The same after run with `MUDSIT_JOBS=2`, alone, read the same figures to the last digit
+and 969.5 CPU-s. The whole-run CPU figures of this machine moved by up to a fifth with the other
+work on it (the before run at tt spent 2.1 CPU-s a model draw, the after run 1.9, and the old
+image 2.6 when timed later), so each part was also timed side by side with its old form:
+
+| Part, seed 1 at tt, 1.8 V | Before (CPU-s) | After (CPU-s) |
+|---|---|---|
+| replica-offset deck | 125.4 | 111.5 |
+| weight deck | 45.3 | 40.6 |
+| hold-load deck | 116.2 | 81.5 |
+| model, the first 20 draws of one session | 52.1 | 36.5 |
+
+From these the change saves about a fifth of a run: roughly 18 CPU-s a sample, 35 on the
+hold-load deck and 30% of the model. The figures stay within their noise. The draws scale with
+the fitted sigmas, and the search's path in each draw turns on single decisions near the
+threshold, so a change of 0.01 ps in a sigma draws the loop's noise afresh. The 198th draw's residual skew at tt read 1.165, 1.216 and 1.343 ps in the
+three runs (a bootstrap of the 200 draws gives it 0.08 to 0.18 ps of sigma), and the mean over the
+draws 0.590, 0.562 and 0.601 ps.
+
+### Why 600 CPU-s is out of reach
+
+The run still takes 900 to 1,100 CPU-s on this machine. Characterisation is 600 to 700 CPU-s of
+it: four replica-offset decks of 80 to 110 CPU-s, four weight decks of about 40, four comparator
+decks of about 9 and the hold-load deck of about 80. The replica-offset deck's points are set by
+its 10 ps largest step and by its edges, and the looser tolerance moved the signal instants, from
+which d0 comes, up to a picosecond further from the fine run. The delay and sampler decks need no other solver (KLU and
+ngspice's own sparse solver took the same time on the weight deck) and the operating-point probes
+cost 2 CPU-s a deck at most. The model spends about half of each frame in Verilator's scheduling
+of `mudsit_cal`'s clock edge and of its combinational logic, which evaluates twice a frame (a
+profile of the -O2 image), so its 200 draws still take 340 to 380 CPU-s here. 600 CPU-s would need either fewer transistor samples or frames,
+which the bench's meaning fixes, or a model whose frame loop runs the logic outside Verilator's
+scheduler.
+
+## Model compiled at -Os
+
+`model/model.mk` passed its optimisation levels to verilator as `-MAKEFLAGS`, which reaches only
+verilator's own `--build`. The makefile runs the generated makefile itself, so verilated.mk
+compiled the model and the runtime at -Os. The levels now go to that make call. On the first 20
+draws of one session of the tt run before, replayed two images at a time side by side, the -Os
+image took 56.5 CPU-s against 42.8 for -O2, the -O2 image 45.7 against 37.9 for -O2 with the rough
+sine, and -Os 52.1 against 36.5 for the image kept. Every image gave the same outputs.
+
+## Scratch decks drew another mismatch sample
+
+The first scratch runs of the replica-offset deck outside signoff read replica offsets 0.7 ps and
+signal instants 7 ps away from the bench's run of the same seed. ngspice reads its start-up file
+from `SPICE_USERINIT_DIR`, which signoff sets, and that file sets `ngbehavior=hsa` among other
+settings. Without it the same seed gave another sample, and another operating point of the
+comparators. Scratch runs now take signoff's start-up folder and `PDK`, and the figures above
+come from those.
