@@ -408,6 +408,8 @@ def rho_plan(expected_delay, settle=RHO_SETTLE_CYCLES, block=BLOCK_CYCLES):
     expected_delay(code) gives the mean cks delay at a code, to place the wave's crossings.
     settle cycles come first, then a block of block cycles a code.
     """
+    if not (int(settle) == settle >= 1 and int(block) == block >= 2):
+        raise ValueError(f"settle {settle} must be a whole number of at least 1 cycle and block {block} of at least 2")
     schedule, blocks, measured = [(0, (RHO_CODES[0],) * CHANNELS)], [], {}
     for index, code in enumerate(RHO_CODES):
         first = settle + index * block

@@ -269,3 +269,9 @@ def test_delay_schedule_from_its_own_start():
     schedule, cycles = ch.delay_schedule(ch.WEIGHT_CODES, ch.WEIGHT_HOLD, ch.WEIGHT_START_CYCLE)
     assert cycles[0] == ch.WEIGHT_START_CYCLE + 2 and cycles[-1] == ch.WEIGHT_START_CYCLE + 26
     assert schedule[1] == (ch.WEIGHT_START_CYCLE + 3, (1, 126, 1, 126))
+
+
+@pytest.mark.parametrize("settle, block", [(0, 3), (4, 1), (2.5, 3), (4, 0)])
+def test_rho_plan_refuses_a_block_without_reads(settle, block):
+    with pytest.raises(ValueError):
+        ch.rho_plan(lambda code: 900e-12, settle=settle, block=block)
