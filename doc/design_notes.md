@@ -1741,7 +1741,8 @@ settings were kept.
 
 Each run is `signoff sim signoff/mudsit.toml model --corner C --at vdd=V --out DIR`. "Before" is
 commit 70e9559 with only the process-count setting added, "after" is commit af37386 (this change
-but for comments, tests and notes). The machine was shared with other simulations throughout.
+but for comments, tests, notes and a check of its own inputs). The machine was shared with other
+simulations throughout.
 The two runs at tt had `MUDSIT_JOBS=2` and ran one after the other. The two at ss, -40 C had
 `MUDSIT_JOBS=1` and ran side by side, so they saw the same load.
 
