@@ -1703,3 +1703,103 @@ The third attempt gave bit 6's carry a margin of one unit, but the carry into bi
 without mismatch) and the rest by one. The range down grows from 53.1 to 54.8 ps at ss, -40 C. The
 carry into bit 4 (codes 15, 47, 79 and 111) read 0.42 ps at the least and keeps its binary weight. `signoff run
 signoff/dlyarray.toml` gave SIGNOFF PASS on the redrawn array (22,685 um2).
+
+## Trim bench CPU time
+
+The trim bench runs 44 times a CI, and in the CI of 6c24194 each run took 130 to 194 CPU s
+(7,475 s in all) against a plan of 90 s. No cheaper form of the deck kept its figures at every
+corner, so `bench/trim.sp` is unchanged. The runs below show where the time goes and why each
+lever failed.
+
+### Where the time goes
+
+Profiled at tt on commit 70e9559 (the deck as `signoff sim signoff/mudsit.toml trim --corner
+tt_1v80_27c --samples 0` writes it, run again in ngspice with `rusage all`), the 548 ns sweep
+took 43,065 timepoints and 146,817 Newton iterations, 3.4 a point, with none rejected. Device
+load took 69% of the time and factoring 14%. The circuit is 200 BSIM4 devices and 744 wiring
+capacitors, and the two 24 ns held runs took 6% of the total. The signoff run itself read
+154.0 CPU s, and 151.9 s at ss, -40 C.
+
+Three quarters of the timepoints stood at the 15 ps largest step, and most of the rest followed
+breakpoints. Each corner of a pulse source cuts the next step to a tenth of the one before, and
+the step then doubles back. The 28 bit sources set as many breakpoints as the four phases, at
+0.5 and 0.6 ns after each phase edge. Those fall inside the measured ramp of the channel two
+slots later, whose phase falls as the bits' own phase rises.
+
+### Behavioural bit sources with a longer step
+
+The candidate replaced each bit's pulse source by a behavioural source of the same trapezoid,
+which sets no breakpoints, and raised the largest step. Runs of the two decks at `reltol=1e-5`
+and a 5 ps largest step agreed within 0.02 ps on every step and delay at tt, so the behavioural
+bits leave the circuit's answer alone. Each row below compares a whole run at tt with the fine
+run of its own deck, in ngspice with `rusage all` on the deck as signoff writes it.
+
+| Deck at tt | Largest step | First eight steps of each channel | Every step | Code-64 delay, sweep | Code-64 delay, held run | Newton iterations |
+|---|---|---|---|---|---|---|
+| pulse bits (70e9559) | 15 ps | 0.054 ps | 0.054 ps | 0.50 ps | 0.48 ps | 158,361 |
+| behavioural bits | 20 ps | 0.014 ps | 0.025 ps | 0.43 ps | 0.41 ps | 123,073 |
+| behavioural bits | 25 ps | 0.027 ps | 0.042 ps | 0.43 ps | 0.44 ps | 109,780 |
+| behavioural bits | 30 ps | 0.023 ps | 0.063 ps | 0.57 ps | 0.58 ps | 99,009 |
+
+The code-64 delay misses 0.1 ps in every row, the present deck's included. The whole delay curve
+of the 15 ps deck lies 0.3 to 0.5 ps early, and its steps hold because that offset barely moves
+with the code. Only a 5 ps step at `reltol=1e-4` brought the first 24 codes' delays within
+0.07 ps of the fine run, at four times the iterations of the 30 ps deck.
+
+At the other corners single delays jumped. The candidate's whole runs came from `signoff sim
+signoff/mudsit.toml trim --corner C --samples 0` or from the same deck in ngspice, and the present
+deck's from the same command at ss, -40 C and from the CI of 6c24194 at ff:
+
+| Corner | Largest step | Smallest step, candidate | Smallest step, present deck | Worst step difference |
+|---|---|---|---|---|
+| ss, 1.6 V, -40 C | 30 ps | 0.729 ps | 0.761 ps | 0.14 ps |
+| ss, 1.6 V, -40 C | 20 ps | 0.130 ps | 0.761 ps | 0.68 ps |
+| ff, 1.98 V, -40 C | 30 ps | 0.099 ps | 0.769 ps | 1.3 ps |
+| ff, 1.98 V, -40 C | 25 ps | 0.764 ps | 0.769 ps | 0.16 ps |
+| ff, 1.98 V, -40 C | 20 ps | 0.763 ps | 0.769 ps | 0.12 ps |
+
+At ss, -40 C and 20 ps, single codes' delays stood 0.67 ps off both neighbours (channel 4, code
+11, and channel 2, code 16), which the 15 ps pulse deck and the 30 ps candidate did not show.
+Cosine edges on the behavioural bits left the same jumps. The error thus follows where the step
+pattern falls on a few ramps, not the step size alone, and no step was found that held at every
+corner. The ten mismatch samples at ss, -40 C with the 30 ps candidate (`signoff sim
+signoff/mudsit.toml trim --corner ss_1v60_m40c --samples 10 -j 1`) read largest steps within
+0.13 ps and smallest steps within 0.07 ps of the CI of 6c24194, so mismatch added no jumps there.
+
+The candidate's saving was smaller than its iteration count promised. With 20 ps it took 22%
+fewer iterations at tt, but run beside the present deck it took 146 against 155 CPU s and 167
+against 201 CPU s in two pairs, and at ss, -40 C its sweep took 139 against 186 CPU s. The first
+form of the bits, built from the code count with nested floor functions, spent a quarter more
+device-load time an iteration than the pulse deck beside it. A trapezoid with one floor function
+took 13% less load time an iteration than that form. Five runs of the present deck at tt on this
+machine took 154 to 201 CPU s, so only pairs run side by side compare.
+
+A held run of the 20 ps candidate that stopped at 24 ns, on the phases' breakpoint, failed at
+ss, -40 C with "Timestep too small", time 24.05 ns and a zero timestep. Stopping at 24.5 ns,
+between breakpoints, cleared it. A deck with another step should stop its runs between
+breakpoints.
+
+### Other levers
+
+Each was run over the first 24 codes (132 ns) at tt against the fine run of the
+behavioural-bit deck.
+
+| Setting | Every step | Iterations against the 30 ps candidate |
+|---|---|---|
+| 35 ps | 0.024 ps | -7% |
+| 40 ps | 0.84 ps | -14% |
+| `trtol=3` at 30 ps | 0.69 ps | +16% |
+| `trtol=14` at 30 ps | 0.064 ps | -3% |
+| `reltol=1e-4` at 30 ps | 0.30 ps | +107% |
+| `vntol=1e-4` or `abstol=1e-10` at 30 ps | 0.031 to 0.035 ps | -2 to -3% |
+| phases as raised-cosine sources without breakpoints, 30 ps | 7.6 ps against that deck's fine run | -13% |
+
+A tighter `trtol` or `reltol` lets the step vary, and it then falls differently on each code's
+ramp. Phases without breakpoints leave the LTE to find their edges, which it does not at 30 ps.
+Bit edges moved onto their own phase's rising edge, with 50 ps edges on the phases' own
+breakpoints, cost no breakpoints and no behavioural sources. A whole run of that deck at ff and
+20 ps read a largest step of 1.69 ps against 1.86 ps in the CI of 6c24194, so the other
+channels' bit edges move the carry steps and the bits keep their time. Device bypass and Gear
+integration, tried on runs without the kit's `hsa` mode against a fine run likewise without it,
+erred by 2.2 and 0.45 ps a step. In the 30 ps candidate at tt the code-0 delay of cycle 6 still
+lay 0.024 ps short of cycle 7's, so the seven-cycle settling prefix stays.
