@@ -375,8 +375,12 @@ Findings of the review of the built specification
    * - A10
      - A whole CI run took 427 CPU minutes.
      - serious
-     - The top bench's search starts from codes predicted by an array-only deck, the delay decks
-       read from cycle 10 on the cascoded bank. The decision run is unchanged.
+     - The top bench's search starts from codes predicted by an array-only deck and places the
+       signal's crossing at the sampler's instant, so the confirm run mostly stands alone, and its
+       late window comes from the same run. The model bench's decks are shorter and its model is
+       compiled at -O2. The trim deck and the decision run are unchanged (design notes, "Trim
+       bench CPU time" and "Decision run at a larger step stopped on time reversal"), and the CI
+       budget is not met.
      - The README's CPU table of the final CI run.
    * - A11
      - Start-up of the whole circuit is not shown in CI.
