@@ -1934,3 +1934,31 @@ channels' bit edges move the carry steps and the bits keep their time. Device by
 integration, tried on runs without the kit's `hsa` mode against a fine run likewise without it,
 erred by 2.2 and 0.45 ps a step. In the 30 ps candidate at tt the code-0 delay of cycle 6 still
 lay 0.024 ps short of cycle 7's, so the seven-cycle settling prefix stays.
+
+## Seeded population against the model bench's bounds
+
+`make population` (48 seeded samples of the model bench's characterisation at ss, -40 C, 1.6 V,
+192 channels, `MUDSIT_JOBS=3`, on commit edb098d, 6,558 CPU-s) gave every sigma that the model
+draws take below the bound that the bench fits to its own four seeds.
+
+| Figure | Population sigma | Bench sample sigma | Bench bound | Population over bound |
+|---|---|---|---|---|
+| d0 about each sample's mean | 6.854 ps | 7.642 ps | 10.544 ps | 0.65 |
+| comparator offset | 3.881 mV | 3.520 mV | 4.663 mV | 0.83 |
+| rho at code 0 | 0.658 ps | 0.695 ps | 0.921 ps | 0.71 |
+| rho at code 64 | 0.659 ps | 0.698 ps | 0.925 ps | 0.71 |
+| rho at code 127 | 0.587 ps | 0.468 ps | 0.620 ps | 0.95 |
+| weight of bit 0 | 0.034 ps | 0.038 ps | 0.051 ps | 0.68 |
+| weight of bit 1 | 0.058 ps | 0.061 ps | 0.081 ps | 0.72 |
+| weight of bit 2 | 0.102 ps | 0.095 ps | 0.126 ps | 0.80 |
+| weight of bit 3 | 0.164 ps | 0.210 ps | 0.279 ps | 0.59 |
+| weight of bit 4 | 0.320 ps | 0.269 ps | 0.357 ps | 0.90 |
+| weight of bit 5 | 0.611 ps | 0.586 ps | 0.777 ps | 0.79 |
+| weight of bit 6 | 1.288 ps | 1.157 ps | 1.533 ps | 0.84 |
+
+The bound factor is 1.325 (15 degrees of freedom). rho at code 127 comes closest, at 0.95 of its
+bound, because the bench's four seeds happen to read it low (0.468 ps against 0.587 ps in the
+population). The mean rho over the population is -0.025, -0.024 and -0.035 ps at the three codes.
+Over all 192 channels the replica offset reads 0.659 ps, worst of the three codes, so the row's
+miss at this corner (0.69 to 0.71 ps on the bench's 16 channels) is the design's and not the
+small sample's.
