@@ -243,7 +243,7 @@ def search(folder, header, cells, vdd, curves, log):
         log("spacing_run = correction")
         return corrected, corrected_error, corrected_spacings, runs, glitch_ps
     log("spacing_run = confirm")
-    return codes, error, spacings, runs
+    return codes, error, spacings, runs, glitch_ps
 
 
 def decision_run(folder, header, cells, vdd, crossing):

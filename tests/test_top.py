@@ -165,3 +165,33 @@ def test_glitch_schedule_moves_one_channel():
     assert schedule == [(0.0, (40, 89, 51, 75)), (top.GLITCH_TOGGLES[0], (40, 89, 51, 63)),
                         (top.GLITCH_TOGGLES[1], (40, 89, 51, 64))]
     assert top.GLITCH_TOGGLES[0] > top.LATE_STOP - 16e-9 and top.GLITCH_STOP > top.GLITCH_TOGGLES[1] + 16e-9
+
+
+@pytest.mark.parametrize("confirm_ps, miss_ps, correction_ps, expected_run",
+                         [(1.0, 5.0, None, "confirm"), (3.0, 5.0, 1.0, "correction"),
+                          (3.0, 5.0, 4.0, "confirm"), (1.0, 80.0, 4.0, "correction")])
+def test_search_returns_the_better_run_and_the_confirm_glitch(monkeypatch, confirm_ps, miss_ps, correction_ps,
+                                                              expected_run):
+    first, corrected = [40, 89, 51, 75], [41, 88, 52, 74]
+    crossing = top.sampling_crossing(700e-12)
+    calls = []
+
+    def fake_spacing_run(folder, header, cells, vdd, codes, crossing_used, name="spacing", log=print, glitch=False):
+        calls.append((name, glitch))
+        if name == "confirm":
+            residuals = np.full(4, crossing + miss_ps * PS)
+            return confirm_ps * PS, np.full(4, 1e-9), 400.0, residuals, 0.25 * PS
+        return correction_ps * PS, np.full(4, 1e-9), 300.0, np.zeros(4), None
+
+    monkeypatch.setattr(top, "first_codes", lambda curves: (first, np.full(4, 700e-12)))
+    monkeypatch.setattr(top, "spacing_run", fake_spacing_run)
+    monkeypatch.setattr(top.trim_codes, "measured_offsets", lambda curves, codes, residuals: np.zeros(4))
+    monkeypatch.setattr(top.trim_codes, "equalising_codes", lambda curves, offsets: (corrected, np.full(4, 700e-12), None))
+    lines = []
+    codes, error, _, runs, glitch_ps = top.search(None, None, None, VDD, None, lines.append)
+    assert f"spacing_run = {expected_run}" in lines
+    assert codes == (first if expected_run == "confirm" else corrected)
+    assert error == pytest.approx((confirm_ps if expected_run == "confirm" else correction_ps) * PS)
+    assert glitch_ps == pytest.approx(0.25 * PS)
+    assert calls[0] == ("confirm", True)
+    assert ("correction" in runs) == (correction_ps is not None)
