@@ -149,11 +149,13 @@ OP_CURRENT_LIMIT = 5e-3
 # stepping on or off, then the transient op's step and length. The first two end their transient op
 # after 10 ps, so a failed point costs seconds and is refused; ngspice's own 100 ns steps for 10 us
 # ran for over 13 CPU minutes on a whole-circuit deck with the logic.
-# The transient ops of the last three choices each failed on a step too small on one of the ff
-# sampler decks that another of them passed (seeds 1 and 4 of the model bench).
+# The transient ops of choices three to five each failed on a step too small on one of the ff
+# sampler decks that another of them passed (seeds 1 and 4 of the model bench). The last choice
+# steps no sources after its transient op, so it cannot fall into the loop that TRANSIENT_OP_STARTS
+# stops.
 OP_CHOICES = (("optran 1 1 1 1p 10p 0", False, False), ("optran 1 0 1 1p 10p 0", False, False),
               ("optran 1 0 1 10n 10u 0", True, True), ("optran 1 0 1 100n 10u 0", True, True),
-              ("optran 1 0 1 100n 10u 0", False, True))
+              ("optran 1 0 1 100n 10u 0", False, True), ("optran 1 0 0 10n 10u 0", True, True))
 # The run itself starts from the probe's point, and a failed start ends it at once.
 RUN_OPTRAN = "optran 1 1 1 1p 10p 0"
 # ngspice's constants, which 'print all' lists among the node voltages
@@ -190,6 +192,17 @@ def operating_point_deck(text, command, nodeset=""):
         lines.append(nodeset)
     return "\n".join(lines + [".control", "set num_threads=1", command, "op", "print i(vsup)", "print all", ".endc",
                               ".end", ""])
+
+
+# ngspice can go on alternating failed source stepping and transient ops without end: at ff, -40 C
+# the top bench's decision probe with 10 ns steps ran 74 of them in 52 minutes, where the same deck
+# of another clone had needed one. A probe that starts its transient op more often is refused.
+TRANSIENT_OP_STARTS = 3
+
+
+def transient_op_starts(log_text):
+    """How many times an ngspice log shows its transient op started."""
+    return log_text.count("Transient op started")
 
 
 def transient_op_final(log_text):
@@ -332,6 +345,11 @@ def simulate(text, folder, name, timeout=3600, allow_transient_op=False):
                 process.send_signal(signal.SIGKILL)
                 os.wait4(process.pid, 0)
                 raise RuntimeError(f"ngspice ran over {timeout} s in {folder / name}.log")
+            restarts = transient_op_starts((folder / f"{name}.log").read_text(errors="replace"))
+            if restarts > TRANSIENT_OP_STARTS:
+                process.send_signal(signal.SIGKILL)
+                os.wait4(process.pid, 0)
+                raise RuntimeError(f"ngspice started its transient op {restarts} times in {folder / name}.log")
             time.sleep(0.5)
     process.returncode = os.waitstatus_to_exitcode(status)
     text = (folder / f"{name}.log").read_text(errors="replace")

@@ -96,8 +96,10 @@ def test_transient_op_current_read_only_when_allowed():
     with pytest.raises(ValueError):
         whole.operating_point_current(final)
     assert whole.operating_point_current(final, allow_transient_op=True) == pytest.approx(-1.96e-04)
-    assert [allowed for _, _, allowed in whole.OP_CHOICES] == [False, False, True, True, True]
-    assert [command.split()[1:4] for command, _, _ in whole.OP_CHOICES[1:]] == [["1", "0", "1"]] * 4
+    assert [allowed for _, _, allowed in whole.OP_CHOICES] == [False, False, True, True, True, True]
+    assert [command.split()[1:4] for command, _, _ in whole.OP_CHOICES[1:-1]] == [["1", "0", "1"]] * 4
+    # the last choice steps no sources after its transient op
+    assert whole.OP_CHOICES[-1][0].split()[1:4] == ["1", "0", "0"]
     assert whole.OP_CHOICES[0][0].split()[1:4] == ["1", "1", "1"]
 
 
@@ -118,3 +120,33 @@ def test_bridge_nodes_read_from_the_instances_and_their_continuations():
             "Aout [d_code] [code1_0] dac\nrload code1_0 0 1k\n")
     assert whole.xspice_nodes(text) >= {"clk", "dec1", "ovr0", "d_clk", "code1_0"}
     assert not whole.xspice_nodes(text) & {"ain", "aout", "vdd", "cks1", "xbuf"}
+
+
+def test_transient_op_starts_counted():
+    looping = "Note: Transient op started\nNote: Transient op finished successfully\n" \
+              "Note: Starting source stepping\nWarning: source stepping failed\n"
+    assert whole.transient_op_starts(looping * 5) == 5
+    assert whole.transient_op_starts(LOG) == 0
+
+
+def fake_ngspice(folder, body):
+    """An ngspice on the path that runs body as a shell script."""
+    binary = folder / "bin"
+    binary.mkdir()
+    program = binary / "ngspice"
+    program.write_text("#!/bin/sh\n" + body)
+    program.chmod(0o755)
+    return binary
+
+
+def test_probe_that_restarts_its_transient_op_is_stopped(tmp_path, monkeypatch):
+    binary = fake_ngspice(tmp_path, "while true; do echo 'Note: Transient op started'; sleep 0.05; done\n")
+    monkeypatch.setenv("PATH", f"{binary}:{__import__('os').environ['PATH']}")
+    with pytest.raises(RuntimeError, match="transient op"):
+        whole.simulate("* probe\n.end\n", tmp_path, "probe", timeout=60, allow_transient_op=True)
+
+
+def test_probe_with_one_transient_op_runs_through(tmp_path, monkeypatch):
+    binary = fake_ngspice(tmp_path, "echo 'Note: Transient op started'\necho 'Note: Transient op finished successfully'\n")
+    monkeypatch.setenv("PATH", f"{binary}:{__import__('os').environ['PATH']}")
+    assert whole.simulate("* probe\n.end\n", tmp_path, "probe", timeout=60, allow_transient_op=True) >= 0.0
