@@ -48,7 +48,13 @@ merged; the mirror, samplers, comparators and sequencer are schematics.
 | Power, logic included | at most 5 mW | 4.07 mW at tt (3.91 analog, 0.16 logic) | extracted array |
 | Whole-circuit spacing error | at most 5 ps | 0.41, 0.25, 1.84, 0.52 ps | extracted array |
 | Whole-circuit decision errors | 0 | 0, 0, 0, 0 | extracted array |
-| Override toggle 63 to 64, glitch (own row) | at most 3 ps | 2.54, 0.81, 2.43, 2.82 ps | extracted array |
+| Override toggle 63 to 64, glitch (own row) | at most 3 ps | 2.54, 0.81, 2.43, 2.82 ps (decision run, since replaced) | extracted array |
+
+The glitch row is now read on channel 4's pins toggled from 63 to 64 in the top bench's confirm
+run, at the spacing runs' 10 ps step and 1e-4 tolerance, because the decision run's settings moved
+the instants by up to 10 ps (design notes, "Glitch figure read through the decision run's
+numerical error"). Read that way in the CI run of commit 1c1b047, which was stopped before its end
+(below), it gave 0.10, 0.14, 0.20 and 0.12 ps.
 
 ### Sign-off of this state
 
@@ -57,9 +63,16 @@ PASS. `signoff/mudsit.toml` ended in SIGNOFF OPEN: 25 of 26 spec items passed, a
 failed, `replica_offset_sigma` at ss, -40 C (0.70 ps against 0.6 ps), stands in `signoff/pending`
 with its attempts. All three planted faults were caught: the mirror fault read spacing errors of
 193 to 300 ps, the bootstrap fault an SFDR of 9.7 to 26.4 dBc, and the reversed step
-direction failed the logic bench. The glitch at ff, 2.82 ps against 3 ps, has the least margin of
-the whole-circuit rows. Commits after 6c24194 change only the README, `doc/` and the reason text
-of the pending row.
+direction failed the logic bench.
+
+The CI run of commit 70e9559, on the same circuit, failed on the glitch row at tt (3.27 ps), which
+led to the change above. The CI run of commit 1c1b047 on a clean clone was stopped after 114
+minutes, in the top bench at ff, -40 C, where an operating-point probe of the decision run
+alternated transient ops and failed source stepping without end. `signoff/dlyarray.toml` had
+ended in SIGNOFF PASS, and every other bench of `signoff/mudsit.toml` had finished, the top bench
+at tt and both ss corners with no decision error and spacing errors of 1.44, 1.57 and 0.83 ps.
+Commit e09d321 stops such a probe after its fourth transient op and adds a last choice without
+source stepping, run by hand on the stopped deck. No whole CI run of the present state has ended.
 
 ## Use
 

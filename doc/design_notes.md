@@ -1962,3 +1962,20 @@ population). The mean rho over the population is -0.025, -0.024 and -0.035 ps at
 Over all 192 channels the replica offset reads 0.659 ps, worst of the three codes, so the row's
 miss at this corner (0.69 to 0.71 ps on the bench's 16 channels) is the design's and not the
 small sample's.
+
+## Operating-point probe that never ended at ff
+
+The CI run of commit 1c1b047 stopped in the top bench at ff, -40 C, 1.98 V, where the decision
+run's third probe (`optran 1 0 1 10n 10u 0`, each cks held low) alternated a finished transient op
+and a failed source stepping 74 times in 52 minutes. The same probe deck in the CI of 6c24194, from
+another clone whose extraction lists its capacitors in another order and with the signal's phase
+50 ps earlier, had needed one transient op and found 0.19 mA. Run by hand on the stopped deck,
+the same probe with 100 ns steps, and either probe without source stepping after the transient op
+(`optran 1 0 0`), each took one transient op and found 0.19 mA. A probe whose log shows a fourth
+transient op start is now stopped and refused (`whole.TRANSIENT_OP_STARTS`, a count, with a test on
+a stand-in ngspice), and a last choice, 10 ns steps without source stepping, follows the others.
+The CI run was stopped there, so its other figures are not a whole run's. Read from its finished
+benches, the glitch read 0.10, 0.14 and 0.20 ps at tt, ss 85 C and ss -40 C, and 0.12 ps at ff
+from the ff confirm run's waves by the bench's own function, where the decision run had read 0.81
+to 3.27 ps. Its CPU seconds ran 1.3 to 2.6 times those of the CI of 6c24194 on benches that did
+not change (trim 213 to 317 s a run against 130 to 194), so they tell nothing of the changes.
