@@ -73,6 +73,9 @@ ended in SIGNOFF PASS, and every other bench of `signoff/mudsit.toml` had finish
 at tt and both ss corners with no decision error and spacing errors of 1.44, 1.57 and 0.83 ps.
 Commit e09d321 stops such a probe after its fourth transient op and adds a last choice without
 source stepping, run by hand on the stopped deck. No whole CI run of the present state has ended.
+A top run at ff on that state read its confirm run's spacings moving by 0.63 ps between the halves
+of its late window, against the bench's 0.5 ps settling limit, so the top bench may stop at ff
+(design notes, "Slow settling of the spacings at ff").
 
 ## Use
 

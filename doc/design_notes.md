@@ -1979,3 +1979,13 @@ benches, the glitch read 0.10, 0.14 and 0.20 ps at tt, ss 85 C and ss -40 C, and
 from the ff confirm run's waves by the bench's own function, where the decision run had read 0.81
 to 3.27 ps. Its CPU seconds ran 1.3 to 2.6 times those of the CI of 6c24194 on benches that did
 not change (trim 213 to 317 s a run against 130 to 194), so they tell nothing of the changes.
+
+## Slow settling of the spacings at ff
+
+A top run at ff, -40 C (`signoff sim signoff/mudsit.toml top --corner ff_1v98_m40c` on commit
+3801908) read its confirm run's spacings moving by 0.64 ps between the halves of 52 to 76 ns and by
+0.63 ps between those of 80 to 102 ns, against the bench's 0.5 ps settling limit, so the bench stops
+there. The same check read 0.47 ps in the CI run of 1c1b047 and 0.51 and 0.42 ps in the CI of
+6c24194. Channel 4's instant rose by about 1.2 ps from 52 to 100 ns and channel 1's by 0.5 ps, a
+steady rise rather than noise, so the bias is still settling at ff when the windows are read. A
+later window or a faster start of the bias would meet the limit. Neither was tried.
