@@ -1983,7 +1983,7 @@ not change (trim 213 to 317 s a run against 130 to 194), so they tell nothing of
 ## Slow settling of the spacings at ff
 
 A top run at ff, -40 C (`signoff sim signoff/mudsit.toml top --corner ff_1v98_m40c` on commit
-3801908) read its confirm run's spacings moving by 0.64 ps between the halves of 52 to 76 ns and by
+e09d321) read its confirm run's spacings moving by 0.64 ps between the halves of 52 to 76 ns and by
 0.63 ps between those of 80 to 102 ns, against the bench's 0.5 ps settling limit, so the bench stops
 there. The same check read 0.47 ps in the CI run of 1c1b047 and 0.51 and 0.42 ps in the CI of
 6c24194. Channel 4's instant rose by about 1.2 ps from 52 to 100 ns and channel 1's by 0.5 ps, a
