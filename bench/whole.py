@@ -341,15 +341,13 @@ def simulate(text, folder, name, timeout=3600, allow_transient_op=False):
             pid, status, usage = os.wait4(process.pid, os.WNOHANG)
             if pid:
                 break
-            if time.monotonic() - started > timeout:
-                process.send_signal(signal.SIGKILL)
-                os.wait4(process.pid, 0)
-                raise RuntimeError(f"ngspice ran over {timeout} s in {folder / name}.log")
             restarts = transient_op_starts((folder / f"{name}.log").read_text(errors="replace"))
-            if restarts > TRANSIENT_OP_STARTS:
+            if time.monotonic() - started > timeout or restarts > TRANSIENT_OP_STARTS:
                 process.send_signal(signal.SIGKILL)
                 os.wait4(process.pid, 0)
-                raise RuntimeError(f"ngspice started its transient op {restarts} times in {folder / name}.log")
+                reason = f"started its transient op {restarts} times" if restarts > TRANSIENT_OP_STARTS \
+                    else f"ran over {timeout} s"
+                raise RuntimeError(f"ngspice {reason} in {folder / name}.log")
             time.sleep(0.5)
     process.returncode = os.waitstatus_to_exitcode(status)
     text = (folder / f"{name}.log").read_text(errors="replace")
