@@ -1989,3 +1989,12 @@ there. The same check read 0.47 ps in the CI run of 1c1b047 and 0.51 and 0.42 ps
 6c24194. Channel 4's instant rose by about 1.2 ps from 52 to 100 ns and channel 1's by 0.5 ps, a
 steady rise rather than noise, so the bias is still settling at ff when the windows are read. A
 later window or a faster start of the bias would meet the limit. Neither was tried.
+
+## Search returned four values on one path
+
+When the glitch moved into the confirm run, `top.search` came to return the glitch excursion as a
+fifth value, but its last path, a correction run that did not beat the confirm run, still returned
+four, which would have stopped the bench at a corner that took that path. It was found by reading
+the change after the CI run of commit 9139d6d had started, and that run was stopped after 3
+minutes. The path now returns five values, and `tests/test_top.py` runs the search through each of
+its four paths on a stand-in spacing run.
