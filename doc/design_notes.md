@@ -1995,6 +1995,6 @@ later window or a faster start of the bias would meet the limit. Neither was tri
 When the glitch moved into the confirm run, `top.search` came to return the glitch excursion as a
 fifth value, but its last path, a correction run that did not beat the confirm run, still returned
 four, which would have stopped the bench at a corner that took that path. It was found by reading
-the change after the CI run of commit 9139d6d had started, and that run was stopped after 3
+the change after the CI run of commit edb098d had started, and that run was stopped after 3
 minutes. The path now returns five values, and `tests/test_top.py` runs the search through each of
 its four paths on a stand-in spacing run.
