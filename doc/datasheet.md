@@ -126,8 +126,8 @@ the sink with no filter capacitor (0.28 to 0.32 ps with the former shared, filte
 | vdd, vss | supply | 1.6 to 1.98 V |
 | ck1 to ck4 | input | 250 MHz phases 1 ns apart, rail to rail |
 | iref | input | 20 uA into the IP |
-| inp, inn | input | signal, 0.8 Vpp differential full scale, 0.8 V common mode |
-| refp, refn | input | reference tone, 0.8 Vpp differential, 230 MHz +- 2 MHz, 0.8 V common mode |
+| inp, inn | input | signal, 0.8 Vpp differential full scale, 0.8 V common mode, driven through 50 Ω a side |
+| refp, refn | input | reference tone, 0.8 Vpp differential, 230 MHz +- 2 MHz, 0.8 V common mode, driven through 50 Ω a side |
 | holdp1 to holdp4, holdn1 to holdn4 | output | held samples to the sub-ADCs (128 fF a side, matched within 2 fF) |
 | cks1 to cks4 | output | trimmed sampling clocks, high while tracking |
 | rst_n | input | asynchronous reset of the sequencer and the logic, released synchronously |
@@ -136,11 +136,12 @@ the sink with no filter capacitor (0.28 to 0.32 ps with the former shared, filte
 
 The calibration equalises the replica samplers' instants, and each signal sampler follows its
 replica, because both samplers of a channel end tracking on one local clock and see equal hold
-loads inside the IP. A signal sampler's hold load is the sub-ADC's, outside the IP, and each
-femtofarad of it moves that channel's instant about 0.1 ps earlier (the held value lags the input
-by the switch's on-resistance times the load), which the calibration cannot see.
-Each channel's hold load, route included, must therefore match the other three within 2 fF on
-each side. The model bench draws every channel's load within that rule.
+loads inside the IP. The signal and the tone must be driven from equal source impedances, 50 Ω a
+side as in every figure here. A signal sampler's hold load is the sub-ADC's, outside the IP, and
+each femtofarad of it moves that channel's instant 0.1 to 0.18 ps earlier, depending on the corner
+(the held value lags the input by the switch's on-resistance times the load), which the
+calibration cannot see. Each channel's hold load, route included, must therefore match the other
+three within 2 fF on each side. The model bench draws every channel's load within that rule.
 
 ## Calibration logic
 
