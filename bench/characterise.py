@@ -322,6 +322,14 @@ def source_lines(name, positive, negative, points):
             f"r{name}p {name}drivep {positive} 50", f"r{name}n {name}driven {negative} 50"]
 
 
+def sine_lines(name, positive, negative, frequency, vpp):
+    """A differential sine of vpp peak to peak about the common mode, through 50 Ohm a side."""
+    half = vpp / 4
+    return [f"v{name}p {name}drivep 0 sin({COMMON_MODE} {half:.6g} {frequency:.6e} 0 0 0)",
+            f"v{name}n {name}driven 0 sin({COMMON_MODE} {half:.6g} {frequency:.6e} 0 0 180)",
+            f"r{name}p {name}drivep {positive} 50", f"r{name}n {name}driven {negative} 50"]
+
+
 def sequencer_input_lines(channel):
     """The sequencer's clock-gate input on cks; its route is in the top netlist's channel routes."""
     j = channel
@@ -330,11 +338,12 @@ def sequencer_input_lines(channel):
 
 
 def sampler_deck(corner, schedule, shift_blocks, stop, skews_ps=(0,) * CHANNELS, seed=None, output="sampler.dat",
-                 fine=False, signal_extra_ff=(0,) * CHANNELS, settings=None):
+                 fine=False, signal_extra_ff=(0,) * CHANNELS, settings=None, sources=None):
     """Array with its four sampler pairs, each hold node loaded with 128 fF, and the top netlist's route loads.
 
     Each replica also drives its comparator, held in reset, and each signal side the pair's own
-    dummy comparator input. Both inputs take the same steep wave through 50 Ohm a side. fine: a 2 ps step,
+    dummy comparator input. Both inputs take the same steep wave through 50 Ohm a side, or the
+    source lines given in sources. fine: a 2 ps step,
     reltol 1e-5 and no device bypass, to check the normal settings. signal_extra_ff: sub-ADC load
     above 128 fF on each side of each channel's signal hold node.
     """
@@ -344,8 +353,12 @@ def sampler_deck(corner, schedule, shift_blocks, stop, skews_ps=(0,) * CHANNELS,
     lines = preamble("MUDSIT sampler deck: signal and replica sampling instants", corner, seed)
     lines += ["* route loads as in the top netlist", f'.include "{ROOT / "netlist" / "mudsit.spice"}"', ""]
     lines += supply_lines() + phase_lines(skews_ps) + bit_lines(schedule, skews_ps) + array_lines()
-    lines += ["* signal and replica inputs, the same wave"] + source_lines("sig", "inp", "inn", points)
-    lines += source_lines("ref", "refp", "refn", points) + ["xinroutes 0 inp inn refp refn iref inputroutes", ""]
+    if sources is None:
+        lines += ["* signal and replica inputs, the same wave"] + source_lines("sig", "inp", "inn", points)
+        lines += source_lines("ref", "refp", "refn", points)
+    else:
+        lines += ["* signal and replica inputs"] + list(sources)
+    lines += ["xinroutes 0 inp inn refp refn iref inputroutes", ""]
     lines += ["* sampler pairs, 128 fF sub-ADC load a side, comparators in reset on the replicas", "vcclk cclk 0 0"]
     for j in range(1, CHANNELS + 1):
         bits = " ".join(f"b{j}_{bit}" for bit in range(BITS))

@@ -434,3 +434,9 @@ Findings of the review of the revision
      - The datasheet asks for each channel's hold load, route included, within 2 fF of the others,
        and the model draws carry that term with the sensitivity that each run measures.
      - ``model`` bench (prints the hold-load sensitivity and the loads of its worst draw).
+   * - W6
+     - At ss, -40 C tracking started too late on the drawn array, and instants followed the
+       input's frequency.
+     - serious
+     - Start path sized for the drawn ``cks`` net.
+     - ``cal`` bench at 240 and 90 MHz.

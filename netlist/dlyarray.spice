@@ -75,15 +75,18 @@ xc6 q6 s q6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 m=66 mult=66 ad=0.1218 as=
 xnsen a s vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets a only
 xpsen a s vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ drives the trimmed edge, wide for little overdrive at ss, -40 C
 
-* tracking start, a gate delay after the start input falls
+* Tracking start, a gate delay after the start input falls. The start inverters and the NOR's
+* pull-up are sized for the drawn cks net, whose wiring adds about 35 fF, so that cks rises about
+* 0.37 ns after the channel two slots earlier samples at ss, -40 C. The charge that tracking draws
+* from the shared input must settle before the channel one slot earlier samples.
 xnd0 dn start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, start delay
-xpd0 dn start vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tracking-start edge, 10 fF
-xnd1 d dn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ tracking-start edge into the NOR's 20 fF
+xpd0 dn start vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tracking-start edge, 15 fF
+xnd1 d dn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ tracking-start edge into the NOR's 35 fF
 xpd1 d dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holding edge, not timed
 
 * cks is NOR of a and d, and drives the load itself so the sampling edge passes one gate only
-xnra cks a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ sampling edge into 90 fF
+xnra cks a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ sampling edge into 125 fF
 xnrb cks d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds cks low after the trimmed edge
 xpra cks a pr vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ tracking edge, stack of two, small to unload a
-xprb pr d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ tracking edge, stack of two
+xprb pr d vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ tracking edge, stack of two
 .ends dlybuf

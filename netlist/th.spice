@@ -50,14 +50,14 @@ Xgprot gate vdd gmid vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=1
 Xgoff gmid trkb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, for a sharp sampling edge and less mismatch
 
 * track: top plate onto the gate, bottom plate onto the input
-* Tracking must start fast. The channel one phase earlier samples about 0.3 ns after this one
-* starts, and the charge drawn from the shared input has to settle before then.
-Xton gate pgate top top sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate starts to rise about 50 ps after trk at tt
+* Tracking must start fast. The channel one slot earlier samples about 0.63 ns after this one's
+* cks rises at ss, -40 C, and the charge drawn from the shared input has to settle before then.
+Xton gate pgate top top sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fast gate rise at track start
 Xbotin bot gate in vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ plate follows the input while tracking
 
 * gate of the top-plate PMOS; it follows the bottom plate while tracking, which keeps that PMOS near vdd
 Xpoff pgate trk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, small node
-Xpstart pgate trk bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, small node
+Xpstart pgate trk bot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the wider Xton on quickly
 Xpkeep pgate gate bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, small node
 .ends thside
 

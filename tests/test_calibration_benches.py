@@ -14,40 +14,72 @@ import cal  # noqa: E402
 import characterise as ch  # noqa: E402
 import model_draws as model_bench  # noqa: E402
 import model_fit  # noqa: E402
+from tools import spacing, waves  # noqa: E402
 
 PS = 1e-12
 
 
 
 
-def instants_from_residuals(residuals, cycles=4):
-    return np.array([[(j * 1e-9 + residuals[j]) + cycle * 4e-9 for cycle in range(cycles)] for j in range(4)])
+def sampler_waves(delays, cks_after=500 * PS, vdd=1.6, signal_hz=cal.SIGNAL_MHZ * 1e6, tone_hz=cal.TONE_MHZ * 1e6,
+                  replica_delays=None):
+    """Waves of four channels whose cks falls cks_after each phase fall and whose samplers hold the
+    input at that edge plus their delay (signal) or replica delay (tone), held until the next edge."""
+    replica_delays = delays if replica_delays is None else replica_delays
+    _, cycles, stop = cal.phase_plan([64] * 4)
+    time = np.arange(0.0, stop, 2 * PS)
+    columns = {"time": time}
+    for j in range(1, 5):
+        every = np.arange(0, cycles[-1] + 2)
+        falls = cal.ideal_grid(j, every) + cks_after
+        cks = np.zeros_like(time)
+        for fall in falls:
+            cks[(time > fall - 2e-9) & (time <= fall)] = vdd
+        columns[f"v(cks{j})"] = cks
+        previous = np.searchsorted(falls, time) - 1
+        sampled = falls[np.clip(previous, 0, None)]
+        columns[f"v(holdp{j},holdn{j})"] = 0.3 * np.sin(2 * np.pi * signal_hz * (sampled + delays[j - 1]))
+        columns[f"v(repp{j},repn{j})"] = 0.4 * np.sin(2 * np.pi * tone_hz * (sampled + replica_delays[j - 1]))
+    names = list(columns)
+    return waves.Waves(names, np.column_stack([columns[name] for name in names]))
 
 
-def test_spacing_error_of_known_instants():
-    residuals = np.array([900, 902, 897, 900]) * PS
-    error, spacings, found = cal.spacing_figures(instants_from_residuals(residuals))
-    assert np.allclose(found, residuals)
-    assert np.allclose(spacings, np.array([1002, 995, 1003, 1000]) * PS)
-    assert error == pytest.approx(5 * PS)
+def test_phase_instants_of_known_samplers():
+    delays = np.array([3.0, -2.0, 1.0, -2.0]) * PS
+    replica = np.array([1.0, 1.0, -1.0, -1.0]) * PS
+    table = sampler_waves(delays, replica_delays=replica)
+    _, cycles, _ = cal.phase_plan([64] * 4)
+    signal, found_replica, cks = cal.phase_instants(table, 1.6, cycles, cal.SIGNAL_MHZ * 1e6, cal.TONE_MHZ * 1e6)
+    assert np.allclose(signal, delays, atol=0.02 * PS)
+    assert np.allclose(found_replica, replica, atol=0.02 * PS)
+    assert np.allclose(cks, 0.0, atol=0.01 * PS)
+    error, spacings = spacing.spacing_error(signal)
+    assert error == pytest.approx(5 * PS, abs=0.05 * PS)
+    assert spacings[0] == pytest.approx(995 * PS, abs=0.05 * PS)
+    # the same channels in the other order
+    signal, _, _ = cal.phase_instants(sampler_waves(delays[::-1]), 1.6, cycles, cal.SIGNAL_MHZ * 1e6,
+                                      cal.TONE_MHZ * 1e6)
+    assert np.allclose(signal, delays[::-1], atol=0.02 * PS)
 
 
-def test_spacing_error_finds_the_wrap_pair_and_ignores_one_outlier():
-    residuals = np.array([900, 900, 900, 906]) * PS
-    instants = instants_from_residuals(residuals)
-    instants[1, 2] += 50 * PS                   # one sample of four, the median keeps it out
-    error, spacings, _ = cal.spacing_figures(instants)
-    assert error == pytest.approx(6 * PS)
-    assert spacings[3] == pytest.approx(994 * PS)
-    error, _, _ = cal.spacing_figures(instants_from_residuals(residuals[::-1]))
-    assert error == pytest.approx(6 * PS)
+def test_phase_instants_refuse_a_missing_edge_or_vector():
+    table = sampler_waves(np.zeros(4))
+    _, cycles, _ = cal.phase_plan([64] * 4)
+    column = table.names.index("v(cks3)")
+    flat = table.table.copy()
+    flat[:, column] = 0.0
+    with pytest.raises(ValueError):
+        cal.phase_instants(waves.Waves(table.names, flat), 1.6, cycles, cal.SIGNAL_MHZ * 1e6, cal.TONE_MHZ * 1e6)
+    names = [name.replace("v(repp2,repn2)", "v(other)") for name in table.names]
+    with pytest.raises(KeyError):
+        cal.phase_instants(waves.Waves(names, table.table), 1.6, cycles, cal.SIGNAL_MHZ * 1e6, cal.TONE_MHZ * 1e6)
 
 
-def test_expected_instant_follows_codes_and_skews():
-    parameters = ch.Parameters([800, 810, 790, 800], [[1, 2, 4, 8, 16, 32, 64]] * 4, [[0] * 3] * 4, [0] * 4)
-    # codes 64, 0, 127, 1 add 64, 0, 127 and 1 ps; skews 25, -25, 10, -10
-    value = cal.expected_instant(parameters, [64, 0, 127, 1], [25, -25, 10, -10])
-    assert value == pytest.approx(np.mean([889, 785, 927, 791]) * PS)
+def test_sine_sources_are_differential_about_the_common_mode():
+    lines = ch.sine_lines("sig", "inp", "inn", 240e6, cal.SIGNAL_VPP)
+    assert "sin(0.8 0.17825 2.400000e+08 0 0 0)" in lines[0]
+    assert lines[1].endswith("0 0 180)")
+    assert cal.SIGNAL_VPP == pytest.approx(0.713, abs=0.001)
 
 
 def test_worst_error_in_both_orders():

@@ -1998,3 +1998,53 @@ four, which would have stopped the bench at a corner that took that path. It was
 the change after the CI run of commit edb098d had started, and that run was stopped after 3
 minutes. The path now returns five values, and `tests/test_top.py` runs the search through each of
 its four paths on a stand-in spacing run.
+
+## Sampling instants that followed the input's frequency at ss, -40 C
+
+The cal bench read each channel's instant from a 500 MHz wave with a zero crossing placed at that
+instant. Read instead from the phase of 25 held samples of a 240 MHz, -1 dBFS sine through 50 Ohm
+a side, with the reference tone on refp and refn, its own spacing deck at ss, 1.6 V, -40 C (model
+codes 40, 90, 48, 78, skews +25, -25, +10, -10 ps) put the signal instants at +3.52, +2.91, -3.36
+and -3.07 ps about their mean, a spacing error of 6.6 ps, and at -3.25, -10.30, +6.33 and +7.22 ps
+on a 90 MHz input (16.6 ps). The replicas on the tone moved with the signal. The cal bench itself,
+reading this way on the old circuit (`signoff sim signoff/mudsit.toml cal --corner ss_1v60_m40c`),
+gave 6.82 ps.
+
+The cause was a late tracking start. Each channel starts tracking when the channel two slots
+earlier samples, and the charge that its sampler draws from the shared input (hold capacitor from
+its old sample, bootstrap bottom plate from vss) must settle through the source before the channel
+one slot earlier samples, 1 ns after that edge. On the drawn array, cks rose 0.50 to 0.51 ns after
+the channel two slots earlier sampled (0.45 to 0.46 ns at tt), against 0.27 ns with the schematic
+array, because the drawn cks net adds about 35 fF to the load of the NOR's tracking pull-up and of
+the start inverters before it. The sampler's own turn-on then left little time to settle. Each held
+value carried a share of the input at the neighbour's track start and of the neighbour's old
+sample, a linear term whose phase depends on the input's frequency, so no code could set the instant for all inputs. The runs that showed it,
+each a hand run of the cal bench's spacing deck at that corner, with the ss, -40 C codes and skews
+above unless said, and given as the largest move of an instant between 240 and 90 MHz:
+
+| Run | Spacing error at 240 MHz | Instants, 240 against 90 MHz |
+|---|---|---|
+| As drawn | 6.59 ps | 13.2 ps apart |
+| 10 Ohm a side in place of 50 Ohm | 2.29 ps | not run |
+| Bottom-plate switch 9 um in place of 3 um | 7.82 ps | not run |
+| Schematic array, code 64, no skew | 0.19 ps, signals within 0.1 ps of their cks | not run |
+| Sampler turn-on alone twice as wide (Xton 8 um, Xpstart 2 um) | 2.63 ps | 1.0 ps apart |
+| Start inverters and both NOR pull-ups twice as wide | 1.65 ps | 0.21 ps apart |
+| The same with the sampler turn-on | 1.48 ps | 0.11 ps apart |
+| Kept: start inverters and the d-side pull-up, with the sampler turn-on | 2.94 ps | 0.17 ps apart |
+
+The spacing errors in the table are at the codes of the old design, so only the last column says
+whether the circuit is mended. Doubling the pull-up on the trimmed node `a` as well added 15 ps to
+every buffer delay and moved the trim deck's crossing at its 15 ps step up to 0.33 ps from a 1 ps
+run, past the 0.3 ps that `tests/test_crossing.py` allows, so that device keeps its size. The kept
+change doubles `xpd0`, `xnd1` and `xprb` in each buffer and `Xton` and `Xpstart` in each sampler
+side. cks now rises 0.37 to 0.38 ns after the channel two slots earlier samples at ss, -40 C (0.24 ns
+at tt), the buffer delay at code 64 at tt moved by -0.2 ps, and the drawn array still passes
+`signoff run signoff/dlyarray.toml`. With the tt deck and the same codes, the instants at 240 and
+90 MHz lay within 0.12 ps of each other.
+
+The cal bench now reads every instant from the phase of the held samples on a 240 MHz input, runs
+its first skew set on a 90 MHz input as well, and reports the worst of the three runs. On the kept
+design (`signoff sim signoff/mudsit.toml cal --corner ss_1v60_m40c`) it read 2.02 ps at 240 MHz
+and 1.96 ps at 90 MHz, with model codes 39, 90, 49, 78 and every instant within 0.12 ps between
+the two inputs. A planted fault, `track_start_slow`, puts the old sizes back and must fail the row.
